@@ -1,0 +1,40 @@
+# ----------------------------------------------------------------------------
+# Makefile    Netlists, tests and sign-off of the sensor
+# ----------------------------------------------------------------------------
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLIST    := build/netlist
+CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
+JOBS       ?= 6
+
+.PHONY: all netlists test signoff main clean
+
+all: netlists
+
+# ---- Leaf netlists ---------------------------------------------------------
+
+netlists: $(CELLS:%=$(NETLIST)/%.spice)
+
+# Run xschem with undo kept in memory, because several runs started in one
+# second otherwise collide on their undo files and exit with no netlist.
+$(NETLIST)/%.spice: xschem/%.sch
+	@mkdir -p $(NETLIST) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(NETLIST)) -N $*.spice $<
+	@grep -q '^\.ends' $@ || { echo "$@: no subcircuit written"; rm -f $@; exit 1; }
+
+# ---- Checks ----------------------------------------------------------------
+
+test: netlists
+	python3 -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/tempsense.toml -j $(JOBS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,79 @@
+* ptat core operating point and start-up
+* ----------------------------------------------------------------------------
+* core.sp    Operating point and start-up of the PTAT core
+* ----------------------------------------------------------------------------
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.include "../build/netlist/ptat_core.spice"
+.include "../build/netlist/trim_dac.spice"
+.include "../build/netlist/comparator.spice"
+
+.param vdd=1.2 vref=0.5
+.options method=gear reltol=1e-4
+
+* ---- Core with its loads ---------------------------------------------------
+* The DAC at mid code loads VBP and the comparator loads VBN, as in the macro.
+.subckt loaded_core vdd vss
+Xc   vdd vss vbp vbn ptat_core
+Xdac vdd vss vbp vss vdd vdd vss vss vss vss vss vss vss iout trim_dac
+Vout iout vss 0.3
+Xcmp vdd vss vbn inp inn out comparator
+Vinp inp vss 0.3
+Vinn inn vss {vref}
+.ends loaded_core
+
+* ---- Three supplies --------------------------------------------------------
+* Fast ramp, steady supply from a forced zero-current state, and a 10 ms ramp.
+* Without the start-up circuit the second and third stay at zero current.
+Vfast  vf 0 pwl(0 0 10u {vdd})
+Vzero  vz 0 {vdd}
+Vslow  vs 0 pwl(0 0 10m {vdd})
+Xf vf 0 loaded_core
+Xz vz 0 loaded_core
+Xs vs 0 loaded_core
+.ic v(xz.vbp)={vdd} v(xz.vbn)=0 v(xz.xc.a)=0 v(xz.xc.b)=0 v(xz.xc.su)=0
+
+* ---- Replica of one R1 unit ------------------------------------------------
+Vrr rr 0 1
+Xrr rr 0 0 rhigh w=0.5e-6 l=72e-6 b=0 m=1
+
+.control
+set num_threads=1
+save v(xf.xc.a) v(xf.xc.b) v(xf.xc.qa) v(xf.xc.qbb) i(Vfast) i(Vrr)
+save v(xz.xc.a) v(xz.xc.qa) v(xs.xc.a) v(xs.xc.qa)
+tran 1u 10.3m
+let vr1f  = v(xf.xc.a) - v(xf.xc.qa)
+let dvbef = v(xf.xc.qbb) - v(xf.xc.qa)
+let vabf  = v(xf.xc.a) - v(xf.xc.b)
+let vr1z  = v(xz.xc.a) - v(xz.xc.qa)
+let vr1s  = v(xs.xc.a) - v(xs.xc.qa)
+
+* ---- Operating point after the fast ramp -----------------------------------
+meas tran vr1  find vr1f at=10.2m
+meas tran dvbe find dvbef at=10.2m
+meas tran vab  find vabf at=10.2m
+meas tran idd  find i(Vfast) at=10.2m
+meas tran irr  find i(Vrr) at=10.2m
+let r1_mohm       = -4e-6/irr
+let i1_na         = 1e9*vr1*(-irr)/4
+let va_vb_mv      = 1e3*vab
+let dvbe_mv       = 1e3*dvbe
+let r1_ratio      = vr1/dvbe
+let idd_loaded_ua = -1e6*idd
+
+* ---- Start from the zero-current state -------------------------------------
+meas tran vr1_zero find vr1z at=10.2m
+let level = 0.9*vr1_zero
+meas tran t_zero when vr1z=$&level cross=1
+let zero_start_us = 1e6*t_zero
+
+* ---- Start on a 10 ms ramp -------------------------------------------------
+meas tran vr1_slow find vr1s at=10.2m
+let slow_ramp_ratio = vr1_slow/vr1
+
+print r1_mohm i1_na va_vb_mv dvbe_mv r1_ratio idd_loaded_ua zero_start_us slow_ramp_ratio
+.endc
+.end

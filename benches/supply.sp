@@ -1,0 +1,67 @@
+* supply sensitivity at mid code
+* ----------------------------------------------------------------------------
+* supply.sp    Frequency change from 1.08 to 1.32 V at mid code
+* ----------------------------------------------------------------------------
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+.include "../build/netlist/ptat_core.spice"
+.include "../build/netlist/trim_dac.spice"
+.include "../build/netlist/comparator.spice"
+.include "../build/netlist/relax_osc.spice"
+.include "../spice/tempsense.spice"
+
+.param vdd=1.2 vref=0.5
+.param vsup=1.08
+.options method=gear reltol=1e-4
+
+* ---- Platform --------------------------------------------------------------
+Vsup  sup  0 pwl(0 0 10u {vsup})
+Rsup  sup  vdd 10
+Cdec  vdd  0 100p
+Vref  refs 0 pwl(0 0 10u {vref})
+Rref  refs vref 10k
+
+* ---- Mid code, RANGE 1 and CODE 128 ---------------------------------------
+Rr1 r1 0   1k
+Rr0 r0 vdd 1k
+Rc7 c7 vdd 1k
+Rc6 c6 0   1k
+Rc5 c5 0   1k
+Rc4 c4 0   1k
+Rc3 c3 0   1k
+Rc2 c2 0   1k
+Rc1 c1 0   1k
+Rc0 c0 0   1k
+
+Xdut vdd 0 vref r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 osc tempsense
+Xload oscq osc vdd 0 sg13g2_buf_1
+
+.control
+set num_threads=1
+save v(osc)
+
+* ---- Low supply ------------------------------------------------------------
+alterparam vsup=1.08
+reset
+tran 20n 260u
+meas tran lo1 when v(osc)=0.5 rise=2
+meas tran lo3 when v(osc)=0.5 rise=4
+let f_lo_hz = 4/(lo3 - lo1)
+
+* ---- High supply -----------------------------------------------------------
+alterparam vsup=1.32
+reset
+tran 20n 260u
+meas tran hi1 when v(osc)=0.5 rise=2
+meas tran hi3 when v(osc)=0.5 rise=4
+let f_hi_hz = 4/(hi3 - hi1)
+
+* ---- Sensitivity against the mean of the two ------------------------------
+let sens_pct_per_v = 100*(f_hi_hz - f_lo_hz)/(0.5*(f_hi_hz + f_lo_hz))/0.24
+print f_lo_hz f_hi_hz sens_pct_per_v
+.endc
+.end

@@ -1,0 +1,63 @@
+* whole circuit at mid code
+* ----------------------------------------------------------------------------
+* whole.sp    Untrimmed frequency and supply current at mid code
+* ----------------------------------------------------------------------------
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+.include "../build/netlist/ptat_core.spice"
+.include "../build/netlist/trim_dac.spice"
+.include "../build/netlist/comparator.spice"
+.include "../build/netlist/relax_osc.spice"
+.include "../spice/tempsense.spice"
+
+.param vdd=1.2 vref=0.5
+.param fnom=50k
+.options method=gear reltol=1e-4
+
+* ---- Platform --------------------------------------------------------------
+Vsup  sup  0 pwl(0 0 10u {vdd})
+Rsup  sup  vdd 10
+Cdec  vdd  0 100p
+Vref  refs 0 pwl(0 0 10u {vref})
+Rref  refs vref 10k
+
+* ---- Mid code, RANGE 1 and CODE 128 ---------------------------------------
+Rr1 r1 0   1k
+Rr0 r0 vdd 1k
+Rc7 c7 vdd 1k
+Rc6 c6 0   1k
+Rc5 c5 0   1k
+Rc4 c4 0   1k
+Rc3 c3 0   1k
+Rc2 c2 0   1k
+Rc1 c1 0   1k
+Rc0 c0 0   1k
+
+Xdut vdd 0 vref r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 osc tempsense
+
+* ---- Next stage, the synchroniser input ------------------------------------
+Xload oscq osc vdd 0 sg13g2_buf_1
+
+.save v(osc) i(Vsup)
+.tran 20n 260u
+
+* ---- Measures --------------------------------------------------------------
+* Count whole OSC periods late in the run, after start-up has settled.
+.meas tran t1 when v(osc)='vdd/2' rise=2
+.meas tran t3 when v(osc)='vdd/2' rise=4
+.meas tran q integ i(Vsup) from=t1 to=t3
+.meas tran vosc avg v(osc) from=t1 to=t3
+.meas tran f_hz         param='4/(t3 - t1)'
+.meas tran freq_dev_pct param='100*(f_hz/fnom - 1)'
+.meas tran idd_ua       param='-1e6*q/(t3 - t1)'
+.meas tran duty_pct     param='100*vosc/vdd'
+
+.control
+set num_threads=1
+run
+.endc
+.end
