@@ -31,7 +31,7 @@ $(NETLIST)/%.spice: xschem/%.sch
 # ---- Checks ----------------------------------------------------------------
 
 test: netlists
-	python3 -m pytest -q tests
+	/usr/bin/python3 -m pytest -q tests
 
 signoff: netlists
 	signoff run signoff/tempsense.toml -j $(JOBS)

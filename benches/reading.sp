@@ -16,7 +16,7 @@
 
 .param vdd=1.2 vref=0.5
 .param vsup=1.2
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-15
 
 * ---- Platform --------------------------------------------------------------
 Vsup  sup  0 pwl(0 0 10u {vsup})
@@ -24,6 +24,7 @@ Rsup  sup  vdd 10
 Cdec  vdd  0 100p
 Vref  refs 0 pwl(0 0 10u {vref})
 Rref  refs vref 10k
+Cref  vref 0    10p
 
 * Corner supply as a node, read back by the control script.
 Vcor  vcor 0 {vdd}
@@ -54,32 +55,32 @@ save v(osc) v(vcor)
 option temp=37
 alterparam vsup=1.2
 reset
-tran 20n 260u
+tran 200n 140u
 meas tran trim1 when v(osc)=0.5 rise=2
-meas tran trim3 when v(osc)=0.5 rise=4
-let f_trim_hz = 4/(trim3 - trim1)
+meas tran trim3 when v(osc)=0.5 rise=3
+let f_trim_hz = 2/(trim3 - trim1)
 
 * ---- Readings at the corner supply -----------------------------------------
 let vcorner = v(vcor)[0]
 alterparam vsup=$&vcorner
 reset
 option temp=30
-tran 20n 260u
+tran 200n 140u
 meas tran c30a when v(osc)=0.5 rise=2
-meas tran c30b when v(osc)=0.5 rise=4
-let f30_hz = 4/(c30b - c30a)
+meas tran c30b when v(osc)=0.5 rise=3
+let f30_hz = 2/(c30b - c30a)
 
 option temp=37
-tran 20n 260u
+tran 200n 140u
 meas tran c37a when v(osc)=0.5 rise=2
-meas tran c37b when v(osc)=0.5 rise=4
-let f37_hz = 4/(c37b - c37a)
+meas tran c37b when v(osc)=0.5 rise=3
+let f37_hz = 2/(c37b - c37a)
 
 option temp=45
-tran 20n 260u
+tran 200n 140u
 meas tran c45a when v(osc)=0.5 rise=2
-meas tran c45b when v(osc)=0.5 rise=4
-let f45_hz = 4/(c45b - c45a)
+meas tran c45b when v(osc)=0.5 rise=3
+let f45_hz = 2/(c45b - c45a)
 
 print f_trim_hz f30_hz f37_hz f45_hz
 .endc

@@ -24,6 +24,7 @@ Rsup  sup  vdd 10
 Cdec  vdd  0 100p
 Vref  refs 0 pwl(0 0 10u {vref})
 Rref  refs vref 10k
+Cref  vref 0    10p
 Rr1 r1 0   1k
 Rr0 r0 vdd 1k
 Rc7 c7 vdd 1k

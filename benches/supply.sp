@@ -16,7 +16,7 @@
 
 .param vdd=1.2 vref=0.5
 .param vsup=1.08
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-15
 
 * ---- Platform --------------------------------------------------------------
 Vsup  sup  0 pwl(0 0 10u {vsup})
@@ -24,6 +24,7 @@ Rsup  sup  vdd 10
 Cdec  vdd  0 100p
 Vref  refs 0 pwl(0 0 10u {vref})
 Rref  refs vref 10k
+Cref  vref 0    10p
 
 * ---- Mid code, RANGE 1 and CODE 128 ---------------------------------------
 Rr1 r1 0   1k
@@ -47,18 +48,18 @@ save v(osc)
 * ---- Low supply ------------------------------------------------------------
 alterparam vsup=1.08
 reset
-tran 20n 260u
+tran 200n 140u
 meas tran lo1 when v(osc)=0.5 rise=2
-meas tran lo3 when v(osc)=0.5 rise=4
-let f_lo_hz = 4/(lo3 - lo1)
+meas tran lo3 when v(osc)=0.5 rise=3
+let f_lo_hz = 2/(lo3 - lo1)
 
 * ---- High supply -----------------------------------------------------------
 alterparam vsup=1.32
 reset
-tran 20n 260u
+tran 200n 140u
 meas tran hi1 when v(osc)=0.5 rise=2
-meas tran hi3 when v(osc)=0.5 rise=4
-let f_hi_hz = 4/(hi3 - hi1)
+meas tran hi3 when v(osc)=0.5 rise=3
+let f_hi_hz = 2/(hi3 - hi1)
 
 * ---- Sensitivity against the mean of the two ------------------------------
 let sens_pct_per_v = 100*(f_hi_hz - f_lo_hz)/(0.5*(f_hi_hz + f_lo_hz))/0.24

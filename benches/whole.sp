@@ -15,8 +15,7 @@
 .include "../spice/tempsense.spice"
 
 .param vdd=1.2 vref=0.5
-.param fnom=50k
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-15
 
 * ---- Platform --------------------------------------------------------------
 Vsup  sup  0 pwl(0 0 10u {vdd})
@@ -24,6 +23,7 @@ Rsup  sup  vdd 10
 Cdec  vdd  0 100p
 Vref  refs 0 pwl(0 0 10u {vref})
 Rref  refs vref 10k
+Cref  vref 0    10p
 
 * ---- Mid code, RANGE 1 and CODE 128 ---------------------------------------
 Rr1 r1 0   1k
@@ -42,22 +42,21 @@ Xdut vdd 0 vref r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 osc tempsense
 * ---- Next stage, the synchroniser input ------------------------------------
 Xload oscq osc vdd 0 sg13g2_buf_1
 
-.save v(osc) i(Vsup)
-.tran 20n 260u
-
-* ---- Measures --------------------------------------------------------------
-* Count whole OSC periods late in the run, after start-up has settled.
-.meas tran t1 when v(osc)='vdd/2' rise=2
-.meas tran t3 when v(osc)='vdd/2' rise=4
-.meas tran q integ i(Vsup) from=t1 to=t3
-.meas tran vosc avg v(osc) from=t1 to=t3
-.meas tran f_hz         param='4/(t3 - t1)'
-.meas tran freq_dev_pct param='100*(f_hz/fnom - 1)'
-.meas tran idd_ua       param='-1e6*q/(t3 - t1)'
-.meas tran duty_pct     param='100*vosc/vdd'
-
 .control
 set num_threads=1
-run
+save v(osc) v(vdd) i(Vsup)
+tran 200n 140u
+
+* Count whole OSC periods late in the run, after start-up has settled.
+meas tran t1 when v(osc)=0.6 rise=2
+meas tran t2 when v(osc)=0.6 rise=3
+meas tran q integ i(Vsup) from=$&t1 to=$&t2
+meas tran vosc avg v(osc) from=$&t1 to=$&t2
+meas tran vtop avg v(vdd) from=$&t1 to=$&t2
+let f_hz         = 2/(t2 - t1)
+let freq_dev_pct = 100*(f_hz/50e3 - 1)
+let idd_ua       = -1e6*q/(t2 - t1)
+let duty_pct     = 100*vosc/vtop
+print f_hz freq_dev_pct idd_ua duty_pct
 .endc
 .end

@@ -1,0 +1,58 @@
+* nominal frequency against temperature
+* ----------------------------------------------------------------------------
+* curve.sp    Nominal part at mid code from 25 to 50 C
+* ----------------------------------------------------------------------------
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+.include "$ROOT/build/netlist/ptat_core.spice"
+.include "$ROOT/build/netlist/trim_dac.spice"
+.include "$ROOT/build/netlist/comparator.spice"
+.include "$ROOT/build/netlist/relax_osc.spice"
+.include "$ROOT/spice/tempsense.spice"
+
+.param vdd=1.2 vref=0.5
+.options method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-15
+
+* ---- Platform --------------------------------------------------------------
+Vsup  sup  0 pwl(0 0 10u {vdd})
+Rsup  sup  vdd 10
+Cdec  vdd  0 100p
+Vref  refs 0 pwl(0 0 10u {vref})
+Rref  refs vref 10k
+Cref  vref 0    10p
+
+* ---- Mid code, RANGE 1 and CODE 128 ---------------------------------------
+Rr1 r1 0   1k
+Rr0 r0 vdd 1k
+Rc7 c7 vdd 1k
+Rc6 c6 0   1k
+Rc5 c5 0   1k
+Rc4 c4 0   1k
+Rc3 c3 0   1k
+Rc2 c2 0   1k
+Rc1 c1 0   1k
+Rc0 c0 0   1k
+
+Xdut vdd 0 vref r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 osc tempsense
+
+* ---- Next stage, the synchroniser input ------------------------------------
+Xload oscq osc vdd 0 sg13g2_buf_1
+
+.control
+set num_threads=1
+save v(osc)
+foreach temp 25 27.5 30 32.5 35 37 37.5 40 42.5 45 47.5 50
+  option temp=$temp
+  tran 200n 140u
+  meas tran first when v(osc)=0.5 rise=2
+  meas tran third when v(osc)=0.5 rise=3
+  let f_hz = 2/(third - first)
+  echo "curve $temp $&f_hz"
+  destroy all
+end
+.endc
+.end
