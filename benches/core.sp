@@ -16,25 +16,32 @@
 
 * ---- Core with its loads ---------------------------------------------------
 * The DAC at mid code loads VBP and the comparator loads VBN, as in the macro.
-.subckt loaded_core vdd vss
+.subckt loaded_core vdd vss vbp
 Xc   vdd vss vbp vbn ptat_core
 Xdac vdd vss vbp vss vdd vdd vss vss vss vss vss vss vss iout trim_dac
 Vout iout vss 0.3
 Xcmp vdd vss vbn inp inn out comparator
-Vinp inp vss 0.3
-Vinn inn vss {vref}
+Vinp inps vss 0.3
+Rinp inps inp 10k
+Cinp inp  vss 10p
+Vinn inns vss {vref}
+Rinn inns inn 10k
+Cinn inn  vss 10p
 .ends loaded_core
 
 * ---- Three supplies --------------------------------------------------------
 * Fast ramp, steady supply from a forced zero-current state, and a 10 ms ramp.
+* A bench clamp holds VBP at VDD, the zero-current state, until 1 us, and
+* is then driven 0.3 V past off so that its leakage does not bias the core.
 * Without the start-up circuit the second and third stay at zero current.
 Vfast  vf 0 pwl(0 0 10u {vdd})
 Vzero  vz 0 {vdd}
 Vslow  vs 0 pwl(0 0 10m {vdd})
-Xf vf 0 loaded_core
-Xz vz 0 loaded_core
-Xs vs 0 loaded_core
-.ic v(xz.vbp)={vdd} v(xz.vbn)=0 v(xz.xc.a)=0 v(xz.xc.b)=0 v(xz.xc.su)=0
+Xf vf 0 vbpf loaded_core
+Xz vz 0 vbpz loaded_core
+Xs vs 0 vbps loaded_core
+Vhold  hold 0 pwl(0 0 1u 0 1.01u {vdd+0.3})
+Xclamp vbpz hold vz vz sg13_lv_pmos w=8u l=0.13u ng=4 m=1
 
 * ---- Replica of one R1 unit ------------------------------------------------
 Vrr rr 0 1
@@ -44,7 +51,7 @@ Xrr rr 0 0 rhigh w=0.5e-6 l=72e-6 b=0 m=1
 set num_threads=1
 save v(xf.xc.a) v(xf.xc.b) v(xf.xc.qa) v(xf.xc.qbb) i(Vfast) i(Vrr)
 save v(xz.xc.a) v(xz.xc.qa) v(xs.xc.a) v(xs.xc.qa)
-tran 1u 10.3m
+tran 10u 10.3m
 let vr1f  = v(xf.xc.a) - v(xf.xc.qa)
 let dvbef = v(xf.xc.qbb) - v(xf.xc.qa)
 let vabf  = v(xf.xc.a) - v(xf.xc.b)
@@ -65,15 +72,16 @@ let r1_ratio      = vr1/dvbe
 let idd_loaded_ua = -1e6*idd
 
 * ---- Start from the zero-current state -------------------------------------
-meas tran vr1_zero find vr1z at=10.2m
-let level = 0.9*vr1_zero
-meas tran t_zero when vr1z=$&level cross=1
-let zero_start_us = 1e6*t_zero
+* Compare with the fast-ramp copy 100 us after the clamp lets go.
+meas tran vr1_held find vr1z at=0.9u
+meas tran vr1_zero find vr1z at=101u
+let held_pct         = 100*vr1_held/vr1
+let zero_state_ratio = vr1_zero/vr1
 
 * ---- Start on a 10 ms ramp -------------------------------------------------
 meas tran vr1_slow find vr1s at=10.2m
 let slow_ramp_ratio = vr1_slow/vr1
 
-print r1_mohm i1_na va_vb_mv dvbe_mv r1_ratio idd_loaded_ua zero_start_us slow_ramp_ratio
+print r1_mohm i1_na va_vb_mv dvbe_mv r1_ratio idd_loaded_ua held_pct zero_state_ratio slow_ramp_ratio
 .endc
 .end

@@ -59,6 +59,7 @@ tran 200n 140u
 meas tran trim1 when v(osc)=0.5 rise=2
 meas tran trim3 when v(osc)=0.5 rise=3
 let f_trim_hz = 2/(trim3 - trim1)
+print f_trim_hz
 
 * ---- Readings at the corner supply -----------------------------------------
 let vcorner = v(vcor)[0]
@@ -69,19 +70,21 @@ tran 200n 140u
 meas tran c30a when v(osc)=0.5 rise=2
 meas tran c30b when v(osc)=0.5 rise=3
 let f30_hz = 2/(c30b - c30a)
+print f30_hz
 
 option temp=37
 tran 200n 140u
 meas tran c37a when v(osc)=0.5 rise=2
 meas tran c37b when v(osc)=0.5 rise=3
 let f37_hz = 2/(c37b - c37a)
+print f37_hz
 
 option temp=45
 tran 200n 140u
 meas tran c45a when v(osc)=0.5 rise=2
 meas tran c45b when v(osc)=0.5 rise=3
 let f45_hz = 2/(c45b - c45a)
+print f45_hz
 
-print f_trim_hz f30_hz f37_hz f45_hz
 .endc
 .end

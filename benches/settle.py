@@ -5,7 +5,7 @@
 """Prints settle_us for each OSC waveform that a start-up deck wrote.
 
 A waveform is steady from the rising edge after which every period lies
-within TOLERANCE of the last one. The time is counted from the start of the
+within TOLERANCE of the last one, half a trim step. The time is counted from the start of the
 run, so it includes the supply ramp.
 """
 
@@ -14,7 +14,7 @@ import sys
 
 import numpy
 
-TOLERANCE = 0.01
+TOLERANCE = 0.001
 LAST_PERIODS = 2
 
 

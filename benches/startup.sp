@@ -12,13 +12,11 @@
 .include "../build/netlist/trim_dac.spice"
 .include "../build/netlist/comparator.spice"
 .include "../build/netlist/relax_osc.spice"
-.include "../spice/tempsense.spice"
 
 .param vdd=1.2 vref=0.5
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-15
 
-* ---- One macro at mid code, fed by a 10 us ramp ----------------------------
-.subckt ramped_macro osc
+* ---- Macro at mid code, fed by a 10 us ramp ------------------------------
 Vsup  sup  0 pwl(0 0 10u {vdd})
 Rsup  sup  vdd 10
 Cdec  vdd  0 100p
@@ -35,22 +33,43 @@ Rc3 c3 0   1k
 Rc2 c2 0   1k
 Rc1 c1 0   1k
 Rc0 c0 0   1k
-Xdut vdd 0 vref r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 osc tempsense
-Xload oscq osc vdd 0 sg13g2_buf_1
-.ends ramped_macro
 
-* ---- RAMP starting empty and starting full ---------------------------------
-Xlow  osc_low  ramped_macro
-Xhigh osc_high ramped_macro
-.ic v(xlow.xdut.ramp)=0 v(xhigh.xdut.ramp)={vdd}
+* The blocks are joined here as in tempsense.spice, so that RAMP can be held.
+Xcore vdd 0 vbp vbn ptat_core
+Xdac  vdd 0 vbp r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 ramp trim_dac
+Xcmp  vdd 0 vbn ramp vref trig comparator
+Xosc  vdd 0 vbn ramp trig osc relax_osc
+XwVBP  vbp  0 cparasitic C=20f
+XwVBN  vbn  0 cparasitic C=10f
+XwRAMP ramp 0 cparasitic C=15f
+XwTRIG trig 0 cparasitic C=3f
+XwVREF vref 0 cparasitic C=5f
+Xload oscq osc vdd 0 sg13g2_buf_1
+
+* ---- RAMP charged before power-up -------------------------------------------
+* The second run starts with RAMP charged to the full supply while the supply
+* itself is still near zero, as charge left from a brown-out would leave it.
+* A bench switch connects it to the charge for the first 0.5 us only.
+.param full=0
+Vpre  pre   0 {vdd}
+Vfull fullg 0 pwl(0 {full} 0.5u {full} 0.51u 0)
+Sfull ramp pre fullg 0 precharge
+.model precharge sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 .control
 set num_threads=1
-save v(osc_low) v(osc_high)
-tran 20n 300u
-wrdata osc_low.txt v(osc_low)
-wrdata osc_high.txt v(osc_high)
-meas tran low_rise1  when v(osc_low)=0.5 rise=1
-meas tran high_rise1 when v(osc_high)=0.5 rise=1
+save v(osc)
+
+* ---- RAMP starting empty ---------------------------------------------------
+alterparam full=0
+reset
+tran 200n 200u
+wrdata osc_low.txt v(osc)
+
+* ---- RAMP starting full ----------------------------------------------------
+alterparam full=1
+reset
+tran 200n 200u
+wrdata osc_high.txt v(osc)
 .endc
 .end

@@ -52,6 +52,8 @@ tran 200n 140u
 meas tran lo1 when v(osc)=0.5 rise=2
 meas tran lo3 when v(osc)=0.5 rise=3
 let f_lo_hz = 2/(lo3 - lo1)
+print f_lo_hz
+set low = "$&f_lo_hz"
 
 * ---- High supply -----------------------------------------------------------
 alterparam vsup=1.32
@@ -60,9 +62,13 @@ tran 200n 140u
 meas tran hi1 when v(osc)=0.5 rise=2
 meas tran hi3 when v(osc)=0.5 rise=3
 let f_hi_hz = 2/(hi3 - hi1)
+print f_hi_hz
 
 * ---- Sensitivity against the mean of the two ------------------------------
-let sens_pct_per_v = 100*(f_hi_hz - f_lo_hz)/(0.5*(f_hi_hz + f_lo_hz))/0.24
-print f_lo_hz f_hi_hz sens_pct_per_v
+* The first run's plot is gone by now, so its frequency comes back as text.
+let f_low = $low
+let signed_pct_per_v = 100*(f_hi_hz - f_low)/(0.5*(f_hi_hz + f_low))/0.24
+let sens_pct_per_v   = abs(signed_pct_per_v)
+print signed_pct_per_v sens_pct_per_v
 .endc
 .end

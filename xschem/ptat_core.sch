@@ -130,19 +130,19 @@ C {lab_pin.sym} 1800 440 0 0 {name=l87 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1840 470 0 1 {name=l88 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 440 0 1 {name=l89 sig_type=std_logic lab=VSS}
 T {tail, one NMOS unit} 1790 485 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MP4 w=1u l=10u model=sg13_lv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MP4 w=1u l=20u model=sg13_lv_pmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 20 690 0 1 {name=l90 sig_type=std_logic lab=D1}
 C {lab_pin.sym} -20 660 0 0 {name=l91 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 20 630 0 1 {name=l92 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 660 0 1 {name=l93 sig_type=std_logic lab=VDD}
-T {load diode} -30 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 660 0 0 {name=MP5 w=1u l=10u model=sg13_lv_pmos spiceprefix=X ng=1 m=1}
+T {load diode, half a unit at I1/2} -30 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 660 0 0 {name=MP5 w=1u l=20u model=sg13_lv_pmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 280 690 0 1 {name=l94 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 240 660 0 0 {name=l95 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 280 630 0 1 {name=l96 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 660 0 1 {name=l97 sig_type=std_logic lab=VDD}
-T {load, output side} 230 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 660 0 0 {name=C1 model=cap_cmim spiceprefix=X w=20e-6 l=20e-6 m=1}
+T {VSD matches P1, no systematic offset} 230 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 660 0 0 {name=C1 model=cap_cmim spiceprefix=X w=28e-6 l=28e-6 m=1}
 C {lab_pin.sym} 520 630 0 1 {name=l98 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 690 0 1 {name=l99 sig_type=std_logic lab=VBP}
 T {dominant pole at VBP} 490 705 0 0 0.2 0.2 {}

@@ -115,12 +115,12 @@ C {lab_pin.sym} 60 -410 0 0 {name=l58 lab=X_BASE}
 C {lab_pin.sym} 20 -380 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 60 -380 0 0 {name=l60 lab=VDD}
 T {always on, as the switches} 100 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -500 0 0 {name=MUR1 l=13u w=360u ng=360 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -500 0 0 {name=MUR1 l=13u w=320u ng=320 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 -470 0 0 {name=l61 lab=X_R1}
 C {lab_pin.sym} 440 -530 0 0 {name=l62 lab=VDD}
 C {lab_pin.sym} 400 -500 0 0 {name=l63 lab=GL}
 C {lab_pin.sym} 440 -500 0 0 {name=l64 lab=VDD}
-T {360 units} 480 -520 0 0 0.2 0.2 {}
+T {320 units} 480 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 -380 0 0 {name=MSR1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 -350 0 0 {name=l65 lab=Y}
 C {lab_pin.sym} 440 -410 0 0 {name=l66 lab=X_R1}
