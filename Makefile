@@ -11,7 +11,7 @@ NETLIST    := build/netlist
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 JOBS       ?= 6
 
-.PHONY: all netlists test signoff main clean
+.PHONY: all netlists test signoff main curve clean
 
 all: netlists
 
@@ -38,3 +38,13 @@ signoff: netlists
 
 clean:
 	rm -rf build
+
+# ---- Nominal curve ---------------------------------------------------------
+
+# Regenerate only when the typical circuit changes; the result is committed.
+curve: netlists
+	/usr/bin/python3 model/make_curve.py
+
+main: netlists
+	signoff sim signoff/tempsense.toml whole --corner tt --samples 0
+	signoff sim signoff/tempsense.toml reading --corner tt

@@ -4,6 +4,7 @@
 * ----------------------------------------------------------------------------
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
@@ -52,10 +53,10 @@ set num_threads=1
 save v(osc) v(vcor)
 
 * ---- Trim point, 37 C and 1.2 V --------------------------------------------
-option temp=37
 alterparam vsup=1.2
 reset
-tran 200n 140u
+option temp=37
+tran 200n 160u
 meas tran trim1 when v(osc)=0.5 rise=2
 meas tran trim3 when v(osc)=0.5 rise=3
 let f_trim_hz = 2/(trim3 - trim1)
@@ -66,21 +67,21 @@ let vcorner = v(vcor)[0]
 alterparam vsup=$&vcorner
 reset
 option temp=30
-tran 200n 140u
+tran 200n 160u
 meas tran c30a when v(osc)=0.5 rise=2
 meas tran c30b when v(osc)=0.5 rise=3
 let f30_hz = 2/(c30b - c30a)
 print f30_hz
 
 option temp=37
-tran 200n 140u
+tran 200n 160u
 meas tran c37a when v(osc)=0.5 rise=2
 meas tran c37b when v(osc)=0.5 rise=3
 let f37_hz = 2/(c37b - c37a)
 print f37_hz
 
 option temp=45
-tran 200n 140u
+tran 200n 160u
 meas tran c45a when v(osc)=0.5 rise=2
 meas tran c45b when v(osc)=0.5 rise=3
 let f45_hz = 2/(c45b - c45a)

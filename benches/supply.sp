@@ -4,6 +4,7 @@
 * ----------------------------------------------------------------------------
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
@@ -26,6 +27,10 @@ Vref  refs 0 pwl(0 0 10u {vref})
 Rref  refs vref 10k
 Cref  vref 0    10p
 
+* Corner supply as a node, read back by the control script.
+Vcor  vcor 0 {vdd}
+Rcor  vcor 0 1meg
+
 * ---- Mid code, RANGE 1 and CODE 128 ---------------------------------------
 Rr1 r1 0   1k
 Rr0 r0 vdd 1k
@@ -43,12 +48,12 @@ Xload oscq osc vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(osc)
+save v(osc) v(vcor)
 
 * ---- Low supply ------------------------------------------------------------
 alterparam vsup=1.08
 reset
-tran 200n 140u
+tran 200n 160u
 meas tran lo1 when v(osc)=0.5 rise=2
 meas tran lo3 when v(osc)=0.5 rise=3
 let f_lo_hz = 2/(lo3 - lo1)
@@ -58,17 +63,19 @@ set low = "$&f_lo_hz"
 * ---- High supply -----------------------------------------------------------
 alterparam vsup=1.32
 reset
-tran 200n 140u
+tran 200n 160u
 meas tran hi1 when v(osc)=0.5 rise=2
 meas tran hi3 when v(osc)=0.5 rise=3
 let f_hi_hz = 2/(hi3 - hi1)
 print f_hi_hz
 
-* ---- Sensitivity against the mean of the two ------------------------------
+* ---- Sensitivity against the frequency at the corner supply ----------------
 * The first run's plot is gone by now, so its frequency comes back as text.
-let f_low = $low
-let signed_pct_per_v = 100*(f_hi_hz - f_low)/(0.5*(f_hi_hz + f_low))/0.24
+let f_low  = $low
+let vcorner = v(vcor)[0]
+let f_corner_hz = f_low + (f_hi_hz - f_low)*(vcorner - 1.08)/0.24
+let signed_pct_per_v = 100*(f_hi_hz - f_low)/f_corner_hz/0.24
 let sens_pct_per_v   = abs(signed_pct_per_v)
-print signed_pct_per_v sens_pct_per_v
+print f_corner_hz signed_pct_per_v sens_pct_per_v
 .endc
 .end

@@ -4,6 +4,7 @@
 * ----------------------------------------------------------------------------
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
@@ -45,7 +46,7 @@ Xload oscq osc vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(osc) v(vdd) i(Vsup)
-tran 200n 140u
+tran 200n 160u
 
 * Count whole OSC periods late in the run, after start-up has settled.
 meas tran t1 when v(osc)=0.6 rise=2

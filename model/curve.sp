@@ -4,6 +4,7 @@
 * ----------------------------------------------------------------------------
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
@@ -47,7 +48,7 @@ set num_threads=1
 save v(osc)
 foreach temp 25 27.5 30 32.5 35 37 37.5 40 42.5 45 47.5 50
   option temp=$temp
-  tran 200n 140u
+  tran 200n 160u
   meas tran first when v(osc)=0.5 rise=2
   meas tran third when v(osc)=0.5 rise=3
   let f_hz = 2/(third - first)
