@@ -20,10 +20,10 @@
 .options method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-15
 
 * ---- Platform --------------------------------------------------------------
-Vsup  sup  0 {vsup}
+Vsup  sup  0 pwl(0 0 10u {vsup})
 Rsup  sup  vdd 10
 Cdec  vdd  0 100p
-Vref  refs 0 {vref}
+Vref  refs 0 pwl(0 0 10u {vref})
 Rref  refs vref 10k
 Cref  vref 0    10p
 
@@ -48,11 +48,6 @@ Xdut vdd 0 vref r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 osc tempsense
 * ---- Next stage, the synchroniser input ------------------------------------
 Xload oscq osc vdd 0 sg13g2_buf_1
 
-* ---- Start at the operating point with RAMP empty --------------------------
-* The bias lines start settled, so the first OSC period is already steady.
-* Power-up itself is the start-up bench's.
-.ic v(xdut.ramp)=0
-
 .control
 set num_threads=1
 save v(osc) v(vcor)
@@ -61,10 +56,10 @@ save v(osc) v(vcor)
 alterparam vsup=1.2
 reset
 option temp=37
-tran 200n 100u
-meas tran trim1 when v(osc)=0.5 rise=1
-meas tran trim2 when v(osc)=0.5 rise=2
-let f_trim_hz = 2/(trim2 - trim1)
+tran 200n 160u
+meas tran trim1 when v(osc)=0.5 rise=2
+meas tran trim3 when v(osc)=0.5 rise=3
+let f_trim_hz = 2/(trim3 - trim1)
 print f_trim_hz
 
 * ---- Readings at the corner supply -----------------------------------------
@@ -72,23 +67,23 @@ let vcorner = v(vcor)[0]
 alterparam vsup=$&vcorner
 reset
 option temp=30
-tran 200n 100u
-meas tran c30a when v(osc)=0.5 rise=1
-meas tran c30b when v(osc)=0.5 rise=2
+tran 200n 160u
+meas tran c30a when v(osc)=0.5 rise=2
+meas tran c30b when v(osc)=0.5 rise=3
 let f30_hz = 2/(c30b - c30a)
 print f30_hz
 
 option temp=37
-tran 200n 100u
-meas tran c37a when v(osc)=0.5 rise=1
-meas tran c37b when v(osc)=0.5 rise=2
+tran 200n 160u
+meas tran c37a when v(osc)=0.5 rise=2
+meas tran c37b when v(osc)=0.5 rise=3
 let f37_hz = 2/(c37b - c37a)
 print f37_hz
 
 option temp=45
-tran 200n 100u
-meas tran c45a when v(osc)=0.5 rise=1
-meas tran c45b when v(osc)=0.5 rise=2
+tran 200n 160u
+meas tran c45a when v(osc)=0.5 rise=2
+meas tran c45b when v(osc)=0.5 rise=3
 let f45_hz = 2/(c45b - c45a)
 print f45_hz
 

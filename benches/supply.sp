@@ -20,10 +20,10 @@
 .options method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-15
 
 * ---- Platform --------------------------------------------------------------
-Vsup  sup  0 {vsup}
+Vsup  sup  0 pwl(0 0 10u {vsup})
 Rsup  sup  vdd 10
 Cdec  vdd  0 100p
-Vref  refs 0 {vref}
+Vref  refs 0 pwl(0 0 10u {vref})
 Rref  refs vref 10k
 Cref  vref 0    10p
 
@@ -46,11 +46,6 @@ Rc0 c0 0   1k
 Xdut vdd 0 vref r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 osc tempsense
 Xload oscq osc vdd 0 sg13g2_buf_1
 
-* ---- Start at the operating point with RAMP empty --------------------------
-* The bias lines start settled, so the first OSC period is already steady.
-* Power-up itself is the start-up bench's.
-.ic v(xdut.ramp)=0
-
 .control
 set num_threads=1
 save v(osc) v(vcor)
@@ -58,20 +53,20 @@ save v(osc) v(vcor)
 * ---- Low supply ------------------------------------------------------------
 alterparam vsup=1.08
 reset
-tran 200n 100u
-meas tran lo1 when v(osc)=0.5 rise=1
-meas tran lo2 when v(osc)=0.5 rise=2
-let f_lo_hz = 2/(lo2 - lo1)
+tran 200n 160u
+meas tran lo1 when v(osc)=0.5 rise=2
+meas tran lo3 when v(osc)=0.5 rise=3
+let f_lo_hz = 2/(lo3 - lo1)
 print f_lo_hz
 set low = "$&f_lo_hz"
 
 * ---- High supply -----------------------------------------------------------
 alterparam vsup=1.32
 reset
-tran 200n 100u
-meas tran hi1 when v(osc)=0.5 rise=1
-meas tran hi2 when v(osc)=0.5 rise=2
-let f_hi_hz = 2/(hi2 - hi1)
+tran 200n 160u
+meas tran hi1 when v(osc)=0.5 rise=2
+meas tran hi3 when v(osc)=0.5 rise=3
+let f_hi_hz = 2/(hi3 - hi1)
 print f_hi_hz
 
 * ---- Sensitivity against the frequency at the corner supply ----------------

@@ -19,10 +19,10 @@
 .options method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-15
 
 * ---- Platform --------------------------------------------------------------
-Vsup  sup  0 {vdd}
+Vsup  sup  0 pwl(0 0 10u {vdd})
 Rsup  sup  vdd 10
 Cdec  vdd  0 100p
-Vref  refs 0 {vref}
+Vref  refs 0 pwl(0 0 10u {vref})
 Rref  refs vref 10k
 Cref  vref 0    10p
 
@@ -43,19 +43,14 @@ Xdut vdd 0 vref r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 osc tempsense
 * ---- Next stage, the synchroniser input ------------------------------------
 Xload oscq osc vdd 0 sg13g2_buf_1
 
-* ---- Start at the operating point with RAMP empty --------------------------
-* The bias lines start settled, so the first OSC period is already steady.
-* Power-up itself is the start-up bench's.
-.ic v(xdut.ramp)=0
-
 .control
 set num_threads=1
 save v(osc)
 foreach temp 25 27.5 30 32.5 35 37 37.5 40 42.5 45 47.5 50
   option temp=$temp
-  tran 200n 100u
-  meas tran first when v(osc)=0.5 rise=1
-  meas tran third when v(osc)=0.5 rise=2
+  tran 200n 160u
+  meas tran first when v(osc)=0.5 rise=2
+  meas tran third when v(osc)=0.5 rise=3
   let f_hz = 2/(third - first)
   echo "curve $temp $&f_hz"
   destroy all
