@@ -1,0 +1,208 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    Review findings, design failures and attempts
+.. ----------------------------------------------------------------------------
+
+=====================================
+Temperature Sensor Macro: Design Review
+=====================================
+
+1. Findings on the plan
+=======================
+
+The plan was read against the specification by readers who had no part in
+it, each working concrete cases through it. The table below keeps every
+finding with its severity, the fix taken into the plan and the run that now
+covers it. A run named as a bench is a sign-off bench of
+``signoff/tempsense.toml``. Where the part is not built yet, the finding
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - R1 on the single dense unit gave V(A) above V(B) at every current,
+       so the core had no operating point.
+     - serious
+     - R1 moved under the eight-unit QA, QB carries 4 I1 with R2 = R1/4 in
+       its base.
+     - ``core`` bench rows ``core_balance`` and ``core_dvbe_on_r1`` at
+       every corner, ``loop``, and the planted fault
+       ``r1_on_dense_bipolar``.
+   * - R2
+     - Eight bits at 0.2 % reach 0.75 to 1.25 of nominal, but the kit's
+       resistor and capacitor corners move f by 1.48 and 0.73.
+     - serious
+     - Two RANGE bits under the 8-bit mirror, G = 480 + 160 RANGE + CODE.
+     - ``dac_span.sp`` (span 0.625 to 1.582 of mid code). The trimmed rows
+       wait for the model and the trim search.
+   * - R3
+     - A floor search and the 127 to 128 carry left a full step of residual
+       and steps over 0.2 %.
+     - serious
+     - Nearest of the final code and the code above. Unit sigma at most 2 %.
+     - ``dac_carry.sp`` (still open, see section 2, case 3). The search is
+       not built yet.
+   * - R4
+     - A stage slewing on a fixed bias moved t_o by about 83 %/V.
+     - serious
+     - Reset ended from the ramp, biased from VBN, t_o at most 0.2 us.
+     - ``relax_osc.sp`` (t_o 68 to 108 ns, slope within 16 %/V) and
+       ``supply`` at every corner.
+   * - R5
+     - Weak-inversion mismatch between P1 and P2, or between copy stages,
+       is an offset that the trim does not remove.
+     - serious
+     - 1:4 mirror in moderate inversion, copy ratios as counts of one unit.
+     - ``core`` at every corner. The per-sample drift of the copy path
+       waits for the model (section 2, case 1).
+   * - R6
+     - Reset pulses shorter than the 500 ns reference period are lost by
+       the synchroniser.
+     - serious
+     - relax_osc divides by two, OSC is a 50 % square wave.
+     - ``whole`` prints the duty (50.0 % at every corner).
+   * - R7
+     - The DAC gate line needed about 61 us to settle.
+     - serious
+     - 4 I1 reference branch and a start-up kick in ``trim_dac``.
+     - ``dac_span.sp`` settle time (50 us tt) and ``startup``.
+   * - R8
+     - About 60 whole-circuit transients at 60 s would take an hour.
+     - serious
+     - CODE bits as single kit devices, short windows.
+     - CI wall time in the README. Each transient still takes about 30 s
+       of CPU (section 3, failure 5).
+   * - R9
+     - RAMP carries 0.1 to 0.3 pF besides the capacitor, so a model's
+       absolute frequency is off by 2 to 5 C.
+     - serious
+     - Effective capacitance taken from the whole circuit.
+     - The model is not built yet.
+   * - m1
+     - A stuck OSC hangs the search and a wrapped count drives it the
+       wrong way.
+     - minor
+     - Time-out at twice the target, ERROR, saturating COUNT.
+     - The search is not built yet.
+   * - m2
+     - An edge-triggered reset locks with RAMP above VREF at power-up.
+     - minor
+     - Level-sensitive reset with a minimum width.
+     - ``startup`` with RAMP charged to the supply before power-up.
+   * - m3
+     - The first period after a code change mixes two currents.
+     - minor
+     - Two OSC periods discarded after each change.
+     - The search is not built yet.
+   * - m4
+     - Headroom used 0.65 V for VBE at the slow corner instead of 0.69 V.
+     - minor
+     - Tables redone.
+     - ``whole`` at slow runs at 1.08 V and 0 C.
+
+2. Findings of the second reading
+=================================
+
+A second reading of the plan raised four cases. Each was taken along with
+the first circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The model multiplies I1 by fixed unit ratios, so the temperature
+       drift of a mismatched copy path is trimmed away in the model only.
+     - serious
+     - The model will take, for each mismatch sample, the copy ratio from
+       P1 to IOUT at 30, 37 and 45 C with the same device draws.
+     - Not built yet, listed under ``model`` in ``signoff/pending``.
+   * - 2
+     - The only start-up bench ramped VDD in 10 us, which can start the core
+       through displacement current alone.
+     - serious
+     - The core is also started from a forced zero-current state with the
+       supply steady, and after a 10 ms ramp.
+     - ``core`` rows ``core_start_zero_state`` and ``core_start_slow_ramp``
+       at every corner.
+   * - 3
+     - With unit mismatch the 3-sigma step at the 127 to 128 carry exceeds
+       0.2 %.
+     - serious
+     - Open. Ten seeds of ``dac_carry.sp`` at tt give a carry DNL sigma of
+       0.29 LSB, so about 0.24 % at G = 768 and 0.31 % at G = 607. Halving
+       u with a ninth CODE bit, or holding 0.2 % to the residual after the
+       nearest-code search, are the candidates.
+     - ``dac_carry.sp``, listed as ``dac_carry_step`` in
+       ``signoff/pending``.
+   * - 4
+     - A passive tag loses RANGE and CODE at every power-down, and a new
+       search at another temperature trims the reading away.
+     - serious
+     - trim_search gets a load input for a stored RANGE and CODE, the
+       platform stores the result and loads it after each reset, and the
+       logic bench runs that sequence.
+     - Not built yet, listed under ``trim_search``.
+
+3. Design failures
+==================
+
+Each failure met while building the first circuits is kept below with its
+cause and fix.
+
+1. **Core supply sensitivity of 1.8 %/V.** The OTA loads (1u/10u at I1/2)
+   sat 40 mV off P1's source-drain voltage, so the OTA's systematic offset
+   followed its tail current and the supply. Loads of 1u/20u carry I1/2 at
+   P1's current density, which brought the whole circuit to 0.04 %/V at tt.
+   The longer loads cost phase margin (44 degrees at fast), so C1 grew from
+   20 um to 28 um square (59 degrees tt, 56 degrees fast).
+2. **RANGE1 drawn as 360 units.** The schematic carried 360 units for the
+   320 that G = 480 + 160 RANGE + CODE needs, which put the top of the span
+   at 1.634 of mid code. Fixed to 320.
+3. **npn13G2 stopping the solver.** Every whole-circuit transient stopped
+   with 'timestep too small' on a QA or QB unit at a reset edge, with or
+   without self-heating. Tight charge and current tolerances
+   (``chgtol=1e-16 abstol=1e-15``) let every corner and sample run, at the
+   cost of about 500 time points for each reset.
+4. **Forced zero state lost at slow.** An ``.ic`` on VBP was dropped when the
+   operating point needed gmin stepping at slow, and the core started from
+   its running state. The core bench now holds VBP at VDD with a bench clamp
+   until 1 us, then drives the clamp 0.3 V past off.
+5. **CPU time of a whole-circuit transient.** A ramped start needs 160 us of
+   simulation to reach two settled OSC edges at fast, about 30 s of CPU with
+   the tolerances of failure 3, over the 25 s planned. Starting from the
+   operating point with RAMP empty halved the window, but that operating
+   point failed to converge at fast, so the ramped start stays.
+6. **Reading bench trimmed at the wrong temperature.** ``reset`` in the
+   control script restores the deck's temperature, so the trim run at slow
+   and fast ran at 0 and 70 C. The temperature is now set after ``reset``.
+
+4. Attempts on rows out of reach
+================================
+
+The untrimmed frequency row asks for 37 C at mid code within 25 % of
+nominal at every corner. Before trim the frequency follows 1/(R1 C), and
+the kit's slow corner (rhigh bcs, cap_cmim bcs) and fast corner (wcs, wcs)
+move it by about 1.48 and 0.73, so no centring of mid code meets both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Attempt
+     - What was tried
+     - Figure (``whole``, schematic, 10 samples each)
+   * - 1
+     - Mid code centred on the typical part (f = 50.38 kHz at tt, 37 C).
+     - tt -3.5 to +4.1 %, slow +43 to +54 %, fast -24 to -30 %.
