@@ -56,7 +56,19 @@ save v(osc) v(vcor)
 alterparam vsup=1.2
 reset
 option temp=37
+* Stop just after the third rising OSC edge, since a fast part needs the
+* whole 160 us and a slow one half of it.
+stop when v(osc) gt 0.5
 tran 200n 160u
+repeat 2
+  delete all
+  stop when v(osc) lt 0.5
+  resume
+  delete all
+  stop when v(osc) gt 0.5
+  resume
+end
+delete all
 meas tran trim1 when v(osc)=0.5 rise=2
 meas tran trim3 when v(osc)=0.5 rise=3
 let f_trim_hz = 2/(trim3 - trim1)
@@ -67,21 +79,51 @@ let vcorner = v(vcor)[0]
 alterparam vsup=$&vcorner
 reset
 option temp=30
+stop when v(osc) gt 0.5
 tran 200n 160u
+repeat 2
+  delete all
+  stop when v(osc) lt 0.5
+  resume
+  delete all
+  stop when v(osc) gt 0.5
+  resume
+end
+delete all
 meas tran c30a when v(osc)=0.5 rise=2
 meas tran c30b when v(osc)=0.5 rise=3
 let f30_hz = 2/(c30b - c30a)
 print f30_hz
 
 option temp=37
+stop when v(osc) gt 0.5
 tran 200n 160u
+repeat 2
+  delete all
+  stop when v(osc) lt 0.5
+  resume
+  delete all
+  stop when v(osc) gt 0.5
+  resume
+end
+delete all
 meas tran c37a when v(osc)=0.5 rise=2
 meas tran c37b when v(osc)=0.5 rise=3
 let f37_hz = 2/(c37b - c37a)
 print f37_hz
 
 option temp=45
+stop when v(osc) gt 0.5
 tran 200n 160u
+repeat 2
+  delete all
+  stop when v(osc) lt 0.5
+  resume
+  delete all
+  stop when v(osc) gt 0.5
+  resume
+end
+delete all
 meas tran c45a when v(osc)=0.5 rise=2
 meas tran c45b when v(osc)=0.5 rise=3
 let f45_hz = 2/(c45b - c45a)

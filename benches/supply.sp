@@ -53,7 +53,19 @@ save v(osc) v(vcor)
 * ---- Low supply ------------------------------------------------------------
 alterparam vsup=1.08
 reset
+* Stop just after the third rising OSC edge, since a fast part needs the
+* whole 160 us and a slow one half of it.
+stop when v(osc) gt 0.5
 tran 200n 160u
+repeat 2
+  delete all
+  stop when v(osc) lt 0.5
+  resume
+  delete all
+  stop when v(osc) gt 0.5
+  resume
+end
+delete all
 meas tran lo1 when v(osc)=0.5 rise=2
 meas tran lo3 when v(osc)=0.5 rise=3
 let f_lo_hz = 2/(lo3 - lo1)
@@ -63,7 +75,17 @@ set low = "$&f_lo_hz"
 * ---- High supply -----------------------------------------------------------
 alterparam vsup=1.32
 reset
+stop when v(osc) gt 0.5
 tran 200n 160u
+repeat 2
+  delete all
+  stop when v(osc) lt 0.5
+  resume
+  delete all
+  stop when v(osc) gt 0.5
+  resume
+end
+delete all
 meas tran hi1 when v(osc)=0.5 rise=2
 meas tran hi3 when v(osc)=0.5 rise=3
 let f_hi_hz = 2/(hi3 - hi1)

@@ -46,7 +46,19 @@ Xload oscq osc vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(osc) v(vdd) i(Vsup)
+* Stop just after the third rising OSC edge, since a fast part needs the
+* whole 160 us and a slow one half of it.
+stop when v(osc) gt 0.6
 tran 200n 160u
+repeat 2
+  delete all
+  stop when v(osc) lt 0.6
+  resume
+  delete all
+  stop when v(osc) gt 0.6
+  resume
+end
+delete all
 
 * Count whole OSC periods late in the run, after start-up has settled.
 meas tran t1 when v(osc)=0.6 rise=2

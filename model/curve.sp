@@ -48,7 +48,17 @@ set num_threads=1
 save v(osc)
 foreach temp 25 27.5 30 32.5 35 37 37.5 40 42.5 45 47.5 50
   option temp=$temp
+  stop when v(osc) gt 0.5
   tran 200n 160u
+  repeat 2
+    delete all
+    stop when v(osc) lt 0.5
+    resume
+    delete all
+    stop when v(osc) gt 0.5
+    resume
+  end
+  delete all
   meas tran first when v(osc)=0.5 rise=2
   meas tran third when v(osc)=0.5 rise=3
   let f_hz = 2/(third - first)
