@@ -57,15 +57,16 @@ alterparam vsup=1.2
 reset
 option temp=37
 * Stop just after the third rising OSC edge, since a fast part needs the
-* whole 160 us and a slow one half of it.
-stop when v(osc) gt 0.5
+* whole 160 us and a slow one half of it. The two levels keep the count
+* clear of the spikes on OSC's edges.
+stop when v(osc) gt 0.9
 tran 200n 160u
 repeat 2
   delete all
-  stop when v(osc) lt 0.5
+  stop when v(osc) lt 0.3
   resume
   delete all
-  stop when v(osc) gt 0.5
+  stop when v(osc) gt 0.9
   resume
 end
 delete all
@@ -79,14 +80,14 @@ let vcorner = v(vcor)[0]
 alterparam vsup=$&vcorner
 reset
 option temp=30
-stop when v(osc) gt 0.5
+stop when v(osc) gt 0.9
 tran 200n 160u
 repeat 2
   delete all
-  stop when v(osc) lt 0.5
+  stop when v(osc) lt 0.3
   resume
   delete all
-  stop when v(osc) gt 0.5
+  stop when v(osc) gt 0.9
   resume
 end
 delete all
@@ -96,14 +97,14 @@ let f30_hz = 2/(c30b - c30a)
 print f30_hz
 
 option temp=37
-stop when v(osc) gt 0.5
+stop when v(osc) gt 0.9
 tran 200n 160u
 repeat 2
   delete all
-  stop when v(osc) lt 0.5
+  stop when v(osc) lt 0.3
   resume
   delete all
-  stop when v(osc) gt 0.5
+  stop when v(osc) gt 0.9
   resume
 end
 delete all
@@ -113,14 +114,14 @@ let f37_hz = 2/(c37b - c37a)
 print f37_hz
 
 option temp=45
-stop when v(osc) gt 0.5
+stop when v(osc) gt 0.9
 tran 200n 160u
 repeat 2
   delete all
-  stop when v(osc) lt 0.5
+  stop when v(osc) lt 0.3
   resume
   delete all
-  stop when v(osc) gt 0.5
+  stop when v(osc) gt 0.9
   resume
 end
 delete all

@@ -15,7 +15,6 @@ relax_osc block bench
 .param kdac=1 ramp0={vdd}
 * run lengths cover 0 C, where the ramp is slowest
 .csparam t_start={110u/kdac} t_supply={52u/kdac}
-.temp 37
 
 * ---- Supply and reference --------------------------------------------------
 
@@ -131,6 +130,7 @@ let period_1v32 = tx2-tx1
 print t_o_1v32_ns ramp_min_1v32_mv
 let to_slope_pct_per_v = (t_o_1v32_ns - $t_o_low)/(0.24*$t_o_nom)*100
 let period_slope_pct_per_v = (period_1v32 - $period_low)/(0.24*$period_nom*1e-6)*100
-print to_slope_pct_per_v period_slope_pct_per_v
+let to_slope_abs_pct_per_v = abs(to_slope_pct_per_v)
+print to_slope_pct_per_v to_slope_abs_pct_per_v period_slope_pct_per_v
 .endc
 .end

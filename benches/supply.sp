@@ -54,15 +54,16 @@ save v(osc) v(vcor)
 alterparam vsup=1.08
 reset
 * Stop just after the third rising OSC edge, since a fast part needs the
-* whole 160 us and a slow one half of it.
-stop when v(osc) gt 0.5
+* whole 160 us and a slow one half of it. The two levels keep the count
+* clear of the spikes on OSC's edges.
+stop when v(osc) gt 0.9
 tran 200n 160u
 repeat 2
   delete all
-  stop when v(osc) lt 0.5
+  stop when v(osc) lt 0.3
   resume
   delete all
-  stop when v(osc) gt 0.5
+  stop when v(osc) gt 0.9
   resume
 end
 delete all
@@ -75,14 +76,14 @@ set low = "$&f_lo_hz"
 * ---- High supply -----------------------------------------------------------
 alterparam vsup=1.32
 reset
-stop when v(osc) gt 0.5
+stop when v(osc) gt 0.9
 tran 200n 160u
 repeat 2
   delete all
-  stop when v(osc) lt 0.5
+  stop when v(osc) lt 0.3
   resume
   delete all
-  stop when v(osc) gt 0.5
+  stop when v(osc) gt 0.9
   resume
 end
 delete all

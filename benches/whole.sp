@@ -47,15 +47,16 @@ Xload oscq osc vdd 0 sg13g2_buf_1
 set num_threads=1
 save v(osc) v(vdd) i(Vsup)
 * Stop just after the third rising OSC edge, since a fast part needs the
-* whole 160 us and a slow one half of it.
-stop when v(osc) gt 0.6
+* whole 160 us and a slow one half of it. The two levels keep the count
+* clear of the spikes on OSC's edges.
+stop when v(osc) gt 0.9
 tran 200n 160u
 repeat 2
   delete all
-  stop when v(osc) lt 0.6
+  stop when v(osc) lt 0.3
   resume
   delete all
-  stop when v(osc) gt 0.6
+  stop when v(osc) gt 0.9
   resume
 end
 delete all

@@ -39,8 +39,8 @@ stands in ``signoff/pending``.
        resistor and capacitor corners move f by 1.48 and 0.73.
      - serious
      - Two RANGE bits under the 8-bit mirror, G = 480 + 160 RANGE + CODE.
-     - ``dac_span.sp`` (span 0.625 to 1.582 of mid code). The trimmed rows
-       wait for the model and the trim search.
+     - ``dac_span`` rows ``trim_span_low``, ``trim_span_high`` and
+       ``trim_step``. The trimmed rows wait for the model and the search.
    * - R3
      - A floor search and the 127 to 128 carry left a full step of residual
        and steps over 0.2 %.
@@ -52,7 +52,7 @@ stands in ``signoff/pending``.
      - A stage slewing on a fixed bias moved t_o by about 83 %/V.
      - serious
      - Reset ended from the ramp, biased from VBN, t_o at most 0.2 us.
-     - ``relax_osc.sp`` (t_o 68 to 108 ns, slope within 16 %/V) and
+     - ``relax_osc`` rows ``reset_delay`` and ``reset_delay_supply`` and
        ``supply`` at every corner.
    * - R5
      - Weak-inversion mismatch between P1 and P2, or between copy stages,
@@ -66,18 +66,20 @@ stands in ``signoff/pending``.
        the synchroniser.
      - serious
      - relax_osc divides by two, OSC is a 50 % square wave.
-     - ``whole`` prints the duty (50.0 % at every corner).
+     - ``relax_osc`` row ``osc_duty``, and ``whole`` prints the duty
+       (50.0 % at every corner).
    * - R7
      - The DAC gate line needed about 61 us to settle.
      - serious
      - 4 I1 reference branch and a start-up kick in ``trim_dac``.
-     - ``dac_span.sp`` settle time (50 us tt) and ``startup``.
+     - ``dac_span`` row ``trim_settle`` (49.6 us at tt, 28 us slow) and
+       ``startup``.
    * - R8
      - About 60 whole-circuit transients at 60 s would take an hour.
      - serious
      - CODE bits as single kit devices, short windows.
-     - CI wall time in the README. Each transient still takes about 30 s
-       of CPU (section 3, failure 5).
+     - CI wall time in the README. Frequency transients take 15 to 19 s of
+       CPU, start-up transients 25 to 44 s (section 3, failure 5).
    * - R9
      - RAMP carries 0.1 to 0.3 pF besides the capacitor, so a model's
        absolute frequency is off by 2 to 5 C.
@@ -180,10 +182,15 @@ cause and fix.
    its running state. The core bench now holds VBP at VDD with a bench clamp
    until 1 us, then drives the clamp 0.3 V past off.
 5. **CPU time of a whole-circuit transient.** A ramped start needs 160 us of
-   simulation to reach two settled OSC edges at fast, about 30 s of CPU with
-   the tolerances of failure 3, over the 25 s planned. Starting from the
-   operating point with RAMP empty halved the window, but that operating
-   point failed to converge at fast, so the ramped start stays.
+   simulation to reach two settled OSC edges at fast, and took up to 46 s of
+   CPU at slow with the tolerances of failure 3, over the 25 s planned.
+   Starting from the operating point with RAMP empty halved the window, but
+   that operating point failed to converge at fast, so the ramped start
+   stays. The frequency benches now stop just after the third rising OSC
+   edge, with two levels so that spikes on OSC's edges are not counted,
+   which brought them to 15 to 19 s. The start-up bench must run 200 us to
+   show two steady periods and still takes 25 to 44 s for each of its two
+   transients.
 6. **Reading bench trimmed at the wrong temperature.** ``reset`` in the
    control script restores the deck's temperature, so the trim run at slow
    and fast ran at 0 and 70 C. The temperature is now set after ``reset``.

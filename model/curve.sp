@@ -48,14 +48,14 @@ set num_threads=1
 save v(osc)
 foreach temp 25 27.5 30 32.5 35 37 37.5 40 42.5 45 47.5 50
   option temp=$temp
-  stop when v(osc) gt 0.5
+  stop when v(osc) gt 0.9
   tran 200n 160u
   repeat 2
     delete all
-    stop when v(osc) lt 0.5
+    stop when v(osc) lt 0.3
     resume
     delete all
-    stop when v(osc) gt 0.5
+    stop when v(osc) gt 0.9
     resume
   end
   delete all
