@@ -14,7 +14,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l4 sig_type=std_logic lab=A}
 C {lab_pin.sym} -20 0 0 0 {name=l5 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 -30 0 1 {name=l6 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l7 sig_type=std_logic lab=VDD}
-T {unit, I1; moderate inversion} -30 45 0 0 0.2 0.2 {}
+T {unit at I1, moderate inversion} -30 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MP2a w=1u l=10u model=sg13_lv_pmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 280 30 0 1 {name=l8 sig_type=std_logic lab=B}
 C {lab_pin.sym} 240 0 0 0 {name=l9 sig_type=std_logic lab=VBP}
@@ -98,7 +98,7 @@ T {QB, centre unit at 4 I1} 1790 265 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 440 0 0 {name=R1a model=rhigh spiceprefix=X body=VSS w=0.5e-6 l=72e-6 b=0 m=1 value=""}
 C {lab_pin.sym} 0 410 0 1 {name=l68 sig_type=std_logic lab=A}
 C {lab_pin.sym} 0 470 0 1 {name=l69 sig_type=std_logic lab=R1B}
-T {R1, 4 units of R1/4} -30 485 0 0 0.2 0.2 {}
+T {R1, 4 units of 0.23 MOhm} -30 485 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 260 440 0 0 {name=R1b model=rhigh spiceprefix=X body=VSS w=0.5e-6 l=72e-6 b=0 m=1 value=""}
 C {lab_pin.sym} 260 410 0 1 {name=l70 sig_type=std_logic lab=R1B}
 C {lab_pin.sym} 260 470 0 1 {name=l71 sig_type=std_logic lab=R1C}
@@ -145,7 +145,7 @@ T {VSD matches P1, no systematic offset} 230 705 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 660 0 0 {name=C1 model=cap_cmim spiceprefix=X w=28e-6 l=28e-6 m=1}
 C {lab_pin.sym} 520 630 0 1 {name=l98 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 690 0 1 {name=l99 sig_type=std_logic lab=VBP}
-T {dominant pole at VBP} 490 705 0 0 0.2 0.2 {}
+T {dominant pole at VBP, 1.2 pF} 490 705 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 660 0 0 {name=MS1 w=0.15u l=40u model=sg13_lv_pmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 800 690 0 1 {name=l100 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 760 660 0 0 {name=l101 sig_type=std_logic lab=A}

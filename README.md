@@ -65,6 +65,7 @@ The tests of the measurement scripts run with:
 
 `bash .ci/run` is the whole of CI. It installs what it uses, builds the
 netlists, runs the tests, runs `signoff run` and prints `signoff/pending`.
-Its sign-off step took about 5 minutes of wall time on 8 cores (6 jobs). A
-whole-circuit frequency transient takes 15 to 19 s of CPU, and each of the
-two start-up transients 25 to 44 s.
+In a clean clone on 8 cores its sign-off step (6 jobs) took 295 s of wall
+time and the whole script 300 s. A whole-circuit frequency transient takes
+15 to 19 s of CPU, and each of the two start-up transients 25 to 44 s,
+over the 25 s planned for one transient.
