@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# settle.py    Time to steady oscillation from OSC waveforms
+# settle.py    Time to steady oscillation from edge waveforms
 # ----------------------------------------------------------------------------
-"""Prints settle_us for each OSC waveform that a start-up deck wrote.
+"""Prints settle_us for each waveform that a start-up deck wrote.
 
 A waveform is steady from the rising edge after which every period lies
-within TOLERANCE of the last one, half a trim step. The time is counted from the start of the
-run, so it includes the supply ramp.
+within TOLERANCE of the last one, half a trim step. The time is counted
+from the start of the run, so it includes the supply ramp.
 """
 
 import os

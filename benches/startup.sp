@@ -59,18 +59,68 @@ Sfull ramp pre fullg 0 precharge
 
 .control
 set num_threads=1
-save v(osc)
+save v(trig) v(osc)
+
+* Each run stops once two ramp periods in a row agree within 0.05 %, which
+* leaves the post script two steady periods to judge. The two levels keep
+* the count clear of the spikes on TRIG's edges.
 
 * ---- RAMP starting empty ---------------------------------------------------
 alterparam full=0
 reset
+stop when v(trig) gt 0.9
 tran 200n 200u
-wrdata osc_low.txt v(osc)
+let k = 0
+let edge1 = 0
+let edge2 = 0
+let edge3 = 0
+while k < 14
+  let edge1 = edge2
+  let edge2 = edge3
+  let edge3 = time[length(time) - 1]
+  let k = k + 1
+  if k >= 4
+    if abs((edge2 - edge1)/(edge3 - edge2) - 1) < 5e-4
+      break
+    end
+  end
+  delete all
+  stop when v(trig) lt 0.3
+  resume
+  delete all
+  stop when v(trig) gt 0.9
+  resume
+end
+delete all
+wrdata ramp_low.txt v(trig) v(osc)
 
 * ---- RAMP starting full ----------------------------------------------------
 alterparam full=1
 reset
+stop when v(trig) gt 0.9
 tran 200n 200u
-wrdata osc_high.txt v(osc)
+let k = 0
+let edge1 = 0
+let edge2 = 0
+let edge3 = 0
+while k < 14
+  let edge1 = edge2
+  let edge2 = edge3
+  let edge3 = time[length(time) - 1]
+  let k = k + 1
+  if k >= 4
+    if abs((edge2 - edge1)/(edge3 - edge2) - 1) < 5e-4
+      break
+    end
+  end
+  delete all
+  stop when v(trig) lt 0.3
+  resume
+  delete all
+  stop when v(trig) gt 0.9
+  resume
+end
+delete all
+wrdata ramp_high.txt v(trig) v(osc)
 .endc
 .end

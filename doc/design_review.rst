@@ -79,7 +79,7 @@ stands in ``signoff/pending``.
      - serious
      - CODE bits as single kit devices, short windows.
      - CI wall time in the README. Frequency transients take 15 to 19 s of
-       CPU, start-up transients 25 to 44 s (section 3, failure 5).
+       CPU, start-up transients 15 to 27 s (section 3, failure 5).
    * - R9
      - RAMP carries 0.1 to 0.3 pF besides the capacitor, so a model's
        absolute frequency is off by 2 to 5 C.
@@ -188,9 +188,10 @@ cause and fix.
    that operating point failed to converge at fast, so the ramped start
    stays. The frequency benches now stop just after the third rising OSC
    edge, with two levels so that spikes on OSC's edges are not counted,
-   which brought them to 15 to 19 s. The start-up bench must run 200 us to
-   show two steady periods and still takes 25 to 44 s for each of its two
-   transients.
+   which brought them to 15 to 19 s. The start-up bench judged OSC over a
+   fixed 200 us (25 to 44 s). It now judges the ramp's own edges and stops
+   once two ramp periods in a row agree within 0.05 %, which takes 15 to
+   27 s, still just over the plan at slow.
 6. **Reading bench trimmed at the wrong temperature.** ``reset`` in the
    control script restores the deck's temperature, so the trim run at slow
    and fast ran at 0 and 70 C. The temperature is now set after ``reset``.

@@ -39,10 +39,11 @@ def curve():
 
 def startup():
     figure, axis = plt.subplots(figsize=(4.5, 3.0), dpi=110)
-    for name, label, shift in (("osc_low.txt", "RAMP empty", 0.0), ("osc_high.txt", "RAMP full", 1.5)):
+    for name, label, shift in (("ramp_low.txt", "RAMP empty", 0.0), ("ramp_high.txt", "RAMP full", 1.5)):
         data = numpy.loadtxt(RUN / name)
-        axis.plot(data[:, 0] * 1e6, data[:, 1] + shift, linewidth=0.8, label=label)
+        axis.plot(data[:, 2] * 1e6, data[:, 3] + shift, linewidth=0.8, label=label)
     axis.axvline(100, color="grey", linestyle=":", linewidth=0.8)
+    axis.set_xlim(0, 120)
     axis.set_xlabel("time from start of 10 us supply ramp (us)")
     axis.set_ylabel("OSC (V, offset)")
     axis.set_title("Start-up at tt, schematic", fontsize=9)
@@ -53,6 +54,6 @@ def startup():
 
 if __name__ == "__main__":
     curve()
-    if not (RUN / "osc_low.txt").exists():
+    if not (RUN / "ramp_low.txt").exists():
         sys.exit("plots: run signoff first for the start-up waveforms")
     startup()

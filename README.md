@@ -36,7 +36,7 @@ Every figure below comes from the schematic (no layout is drawn yet), run by
 | Untrimmed frequency at 37 C, mid code | within 25 % | +0.76 % (samples -3.5 to +4.1 %) | samples +43 to +54 %, open | samples -24 to -30 %, open | whole |
 | Supply current | 3.0 uA | 1.98 uA | | | whole |
 | Supply sensitivity at 37 C | 1 %/V | 0.04 %/V | 0.10 %/V | 0.63 %/V | supply |
-| Steady OSC (within 0.1 %) after a 10 us ramp | 100 us | 68.7 / 64.1 us | 79.0 / 77.6 us | 73.3 / 82.7 us | startup |
+| Steady ramp (periods within 0.1 %) after a 10 us ramp | 100 us | 48.8 / 64.1 us | 62.3 / 60.9 us | 73.3 / 60.0 us | startup |
 | PTAT loop phase margin | 45 deg | 59.2 deg | 64.4 deg | 55.9 deg | loop |
 | Reading at 30 to 45 C after a gain trim | 1.0 C | 0.002 C | 0.11 C | 0.22 C | reading |
 
@@ -67,5 +67,5 @@ The tests of the measurement scripts run with:
 netlists, runs the tests, runs `signoff run` and prints `signoff/pending`.
 In a clean clone on 8 cores its sign-off step (6 jobs) took 295 s of wall
 time and the whole script 300 s. A whole-circuit frequency transient takes
-15 to 19 s of CPU, and each of the two start-up transients 25 to 44 s,
-over the 25 s planned for one transient.
+15 to 19 s of CPU and a start-up transient 15 to 27 s, against the 25 s
+planned for one transient.
