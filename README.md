@@ -65,7 +65,7 @@ The tests of the measurement scripts run with:
 
 `bash .ci/run` is the whole of CI. It installs what it uses, builds the
 netlists, runs the tests, runs `signoff run` and prints `signoff/pending`.
-In a clean clone on 8 cores its sign-off step (6 jobs) took 295 s of wall
-time and the whole script 300 s. A whole-circuit frequency transient takes
+In a clean clone on 8 cores its sign-off step (6 jobs) took 284 s of wall
+time and the whole script 290 s. A whole-circuit frequency transient takes
 15 to 19 s of CPU and a start-up transient 15 to 27 s, against the 25 s
 planned for one transient.
