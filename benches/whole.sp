@@ -66,11 +66,11 @@ meas tran t1 when v(osc)=0.6 rise=2
 meas tran t2 when v(osc)=0.6 rise=3
 meas tran q integ i(Vsup) from=$&t1 to=$&t2
 meas tran vosc avg v(osc) from=$&t1 to=$&t2
-meas tran vtop avg v(vdd) from=$&t1 to=$&t2
+meas tran vdd_avg avg v(vdd) from=$&t1 to=$&t2
 let f_hz         = 2/(t2 - t1)
 let freq_dev_pct = 100*(f_hz/50e3 - 1)
 let idd_ua       = -1e6*q/(t2 - t1)
-let duty_pct     = 100*vosc/vtop
+let duty_pct     = 100*vosc/vdd_avg
 print f_hz freq_dev_pct idd_ua duty_pct
 .endc
 .end
