@@ -11,7 +11,7 @@ NETLIST    := build/netlist
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 JOBS       ?= 6
 
-.PHONY: all netlists test signoff main curve clean
+.PHONY: all netlists test signoff main curve clean layout layout-plot
 
 all: netlists
 
@@ -33,7 +33,7 @@ $(NETLIST)/%.spice: xschem/%.sch
 test: netlists
 	/usr/bin/python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/tempsense.toml -j $(JOBS)
 
 clean:
@@ -48,3 +48,22 @@ curve: netlists
 main: netlists
 	signoff sim signoff/tempsense.toml whole --corner tt --samples 0
 	signoff sim signoff/tempsense.toml reading --corner tt
+
+# ---- Drawn core ------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+LAYOUT     := build/layout
+
+# Magic exits 0 after a script error, so the GDS is removed first and looked for.
+layout:
+	@mkdir -p $(LAYOUT)
+	rm -f $(LAYOUT)/ptat_core.gds
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath layout/ptat_core.tcl) </dev/null >magic.log 2>&1
+	@test -s $(LAYOUT)/ptat_core.gds || { tail -20 $(LAYOUT)/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/mark_rhigh.py $(LAYOUT)/ptat_core.gds
+
+# The picture is committed; regenerate it when the layout changes.
+layout-plot: layout
+	$(PYTHON_EXE) doc/plot_layout.py $(LAYOUT)/ptat_core.gds doc/ptat_core_layout.png

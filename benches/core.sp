@@ -12,14 +12,13 @@
 .include "../build/netlist/trim_dac.spice"
 .include "../build/netlist/comparator.spice"
 
-.param vdd=1.2 vref=0.5
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-15 gmin=1e-15
 
 * ---- Core with its loads ---------------------------------------------------
 * The DAC at mid code loads VBP and the comparator loads VBN, as in the macro.
 .subckt loaded_core vdd vss vbp
 Xc   vdd vss vbp vbn ptat_core
-Xdac vdd vss vbp vss vdd vdd vss vss vss vss vss vss vss iout trim_dac
+Xdac vdd vss vbp vss vdd vdd vdd vss vss vss vss vss vss vss iout trim_dac
 Vout iout vss 0.3
 Xcmp vdd vss vbn inp inn out comparator
 Vinp inps vss 0.3
@@ -50,12 +49,13 @@ Xrr rr 0 0 rhigh w=0.5e-6 l=72e-6 b=0 m=1
 
 .control
 set num_threads=1
-save v(xf.xc.a) v(xf.xc.b) v(xf.xc.qa) v(xf.xc.qbb) i(Vfast) i(Vrr)
+save v(xf.xc.a) v(xf.xc.b) v(xf.xc.qa) v(xf.xc.qbb) v(xf.xc.d1) v(xf.xc.tail) i(Vfast) i(Vrr)
 save v(xz.xc.a) v(xz.xc.qa) v(xs.xc.a) v(xs.xc.qa)
 tran 10u 10.3m
 let vr1f  = v(xf.xc.a) - v(xf.xc.qa)
 let dvbef = v(xf.xc.qbb) - v(xf.xc.qa)
 let vabf  = v(xf.xc.a) - v(xf.xc.b)
+let vpairf = v(xf.xc.d1) - v(xf.xc.tail)
 let vr1z  = v(xz.xc.a) - v(xz.xc.qa)
 let vr1s  = v(xs.xc.a) - v(xs.xc.qa)
 
@@ -64,6 +64,7 @@ meas tran vr1  find vr1f at=10.2m
 meas tran dvbe find dvbef at=10.2m
 meas tran vab  find vabf at=10.2m
 meas tran idd  find i(Vfast) at=10.2m
+meas tran vpair find vpairf at=10.2m
 meas tran irr  find i(Vrr) at=10.2m
 let r1_mohm       = -4e-6/irr
 let i1_na         = 1e9*vr1*(-irr)/4
@@ -71,6 +72,7 @@ let va_vb_mv      = 1e3*vab
 let dvbe_mv       = 1e3*dvbe
 let r1_ratio      = vr1/dvbe
 let idd_loaded_ua = -1e6*idd
+let ota_pair_vds_mv = 1e3*vpair
 
 * ---- Start from the zero-current state -------------------------------------
 * Compare with the fast-ramp copy 100 us after the clamp lets go.
@@ -83,6 +85,6 @@ let zero_state_ratio = vr1_zero/vr1
 meas tran vr1_slow find vr1s at=10.2m
 let slow_ramp_ratio = vr1_slow/vr1
 
-print r1_mohm i1_na va_vb_mv dvbe_mv r1_ratio idd_loaded_ua held_pct zero_state_ratio slow_ramp_ratio
+print r1_mohm i1_na va_vb_mv dvbe_mv r1_ratio idd_loaded_ua ota_pair_vds_mv held_pct zero_state_ratio slow_ramp_ratio
 .endc
 .end

@@ -1,6 +1,6 @@
-dac_span trim_dac span, step and carry
+dac_span trim_dac span, step, settling and compliance
 * ----------------------------------------------------------------------------
-* dac_span.sp    Span, step and carry of the trim mirror
+* dac_span.sp    Span, step and settling of the trim mirror
 * ----------------------------------------------------------------------------
 
 .lib cornerMOSlv.lib mos_tt
@@ -10,8 +10,7 @@ dac_span trim_dac span, step and carry
 .lib cornerHBT.lib hbt_typ
 .include "../build/netlist/trim_dac.spice"
 
-.param vdd=1.2 vref=0.5
-.param dvdd=0 vramp=0.5 rng=1 code=128 start=0
+.param dvdd=0 vramp=0.5 start=0
 
 * ---- Supply and stand-in core bias -----------------------------------------
 
@@ -24,17 +23,22 @@ bi1   vbp 0 i = v(en)*100n*(1 + 5.625e-3*(temper-37) + 1.32e-5*(temper-37)**2)
 xpc   vbp vbp vdd vdd sg13_lv_pmos w=1u l=10u ng=1 m=1
 
 * ---- Code inputs through 1 kOhm --------------------------------------------
+* SEL is 256 RANGE + CODE, so one source steps every input. Nominal is
+* RANGE 3 and CODE 128.
 
-vr1   r1s 0 {(vdd+dvdd)*(floor(rng/2)-2*floor(rng/4))}
-vr0   r0s 0 {(vdd+dvdd)*(rng-2*floor(rng/2))}
-vc7   c7s 0 {(vdd+dvdd)*(floor(code/128)-2*floor(code/256))}
-vc6   c6s 0 {(vdd+dvdd)*(floor(code/64)-2*floor(code/128))}
-vc5   c5s 0 {(vdd+dvdd)*(floor(code/32)-2*floor(code/64))}
-vc4   c4s 0 {(vdd+dvdd)*(floor(code/16)-2*floor(code/32))}
-vc3   c3s 0 {(vdd+dvdd)*(floor(code/8)-2*floor(code/16))}
-vc2   c2s 0 {(vdd+dvdd)*(floor(code/4)-2*floor(code/8))}
-vc1   c1s 0 {(vdd+dvdd)*(floor(code/2)-2*floor(code/4))}
-vc0   c0s 0 {(vdd+dvdd)*(code-2*floor(code/2))}
+vsel  sel 0 896
+br2   r2s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5)/1024) - 2*floor((v(sel)+0.5)/2048))
+br1   r1s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5)/512)  - 2*floor((v(sel)+0.5)/1024))
+br0   r0s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5)/256)  - 2*floor((v(sel)+0.5)/512))
+bc7   c7s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5)/128)  - 2*floor((v(sel)+0.5)/256))
+bc6   c6s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5)/64)   - 2*floor((v(sel)+0.5)/128))
+bc5   c5s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5)/32)   - 2*floor((v(sel)+0.5)/64))
+bc4   c4s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5)/16)   - 2*floor((v(sel)+0.5)/32))
+bc3   c3s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5)/8)    - 2*floor((v(sel)+0.5)/16))
+bc2   c2s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5)/4)    - 2*floor((v(sel)+0.5)/8))
+bc1   c1s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5)/2)    - 2*floor((v(sel)+0.5)/4))
+bc0   c0s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5))      - 2*floor((v(sel)+0.5)/2))
+rr2   r2s r2 1k
 rr1   r1s r1 1k
 rr0   r0s r0 1k
 rc7   c7s c7 1k
@@ -50,7 +54,7 @@ rc0   c0s c0 1k
 
 vout  out 0 {vramp}
 
-xdac  vdd_dac 0 vbp r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 out trim_dac
+xdac  vdd_dac 0 vbp r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 out trim_dac
 
 .options method=gear reltol=1e-4
 
@@ -58,7 +62,7 @@ xdac  vdd_dac 0 vbp r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 out trim_dac
 set num_threads=1
 save i(vout) i(vidd)
 
-* ---- Start of the gate line, G = 768 ---------------------------------------
+* ---- Start of the gate line at nominal code --------------------------------
 
 tran 0.1u 120u
 let iout = i(vout)
@@ -73,114 +77,127 @@ else
   let settle_us = 999
 end
 let idd_na = (iddend - iend)*1e9
-print settle_us
-print idd_na
+print settle_us idd_na
 
 * ---- Static codes ----------------------------------------------------------
+* Steps are 1e-3 of IOUT, so operating points are solved to 1e-5, set again
+* after each reset. At 1e-6 they fail at ff and 70 C and fall back to a
+* transient operating point.
 
 alterparam start=1
-alterparam rng=1
-alterparam code=128
 reset
+option reltol=1e-5
 op
-set i768 = "$&i(vout)"
+set inom = "$&i(vout)"
 
 alterparam vramp=0.05
 reset
+option reltol=1e-5
 op
-set i768lo = "$&i(vout)"
+set inomlo = "$&i(vout)"
 alterparam vramp=0.55
 reset
+option reltol=1e-5
 op
-set i768hi = "$&i(vout)"
+set inomhi = "$&i(vout)"
 alterparam vramp=0.5
 
 alterparam dvdd=-0.06
 reset
+option reltol=1e-5
 op
-set i768vl = "$&i(vout)"
+set inomvl = "$&i(vout)"
 alterparam dvdd=0.06
 reset
+option reltol=1e-5
 op
-set i768vh = "$&i(vout)"
+set inomvh = "$&i(vout)"
 alterparam dvdd=0
-
-alterparam rng=0
-alterparam code=0
 reset
-op
-set i480 = "$&i(vout)"
+option reltol=1e-5
 
-alterparam rng=3
-alterparam code=255
-reset
+alter vsel dc=0
 op
-set i1215 = "$&i(vout)"
+set ilow = "$&i(vout)"
+
+alter vsel dc=2047
+op
+set ihigh = "$&i(vout)"
 alterparam vramp=0.05
 reset
+option reltol=1e-5
+alter vsel dc=2047
 op
-set i1215lo = "$&i(vout)"
+set ihighlo = "$&i(vout)"
 alterparam vramp=0.55
 reset
+option reltol=1e-5
+alter vsel dc=2047
 op
-set i1215hi = "$&i(vout)"
+set ihighhi = "$&i(vout)"
 alterparam vramp=0.5
+reset
+option reltol=1e-5
 
-let iout_768_na = $i768*1e9
-let span_lo_ratio = $i480/$i768
-let span_hi_ratio = $i1215/$i768
-let iout_compliance_pct = 100*abs($i768lo/$i768hi - 1)
-let iout_compliance_max_pct = 100*abs($i1215lo/$i1215hi - 1)
-let iout_supply_pct_per_v = 100*($i768vh - $i768vl)/$i768/0.12
-* departure of G = 480 from the per-unit current at G = 1215, in units
-let leak_off_units = 480*(($i480/480)/($i1215/1215) - 1)
-print iout_768_na span_lo_ratio span_hi_ratio
+let iout_nom_na = $inom*1e9
+let span_lo_ratio = $ilow/$inom
+let span_hi_ratio = $ihigh/$inom
+let iout_compliance_pct = 100*abs($inomlo/$inomhi - 1)
+let iout_compliance_max_pct = 100*abs($ihighlo/$ihighhi - 1)
+let iout_supply_pct_per_v = 100*($inomvh - $inomvl)/$inom/0.12
+* departure of G = 848 from the current per unit at G = 2335, in units
+let leak_off_units = 848*(($ilow/848)/($ihigh/2335) - 1)
+print iout_nom_na span_lo_ratio span_hi_ratio
 print iout_compliance_pct iout_compliance_max_pct iout_supply_pct_per_v leak_off_units
 
-* ---- Steps at every carry of every range -----------------------------------
+* ---- Steps at the carries --------------------------------------------------
+* Carries into bits 1 to 3 and into every multiple of 16, in every range.
+* Parts use G from 935 up. Running figures are kept in variables, because
+* vectors belong to the plot of the last operating point.
 
-* Control vectors live in the plot of the last run, so running figures are
-* kept in variables.
 set smax = -1
 set sused = -1
 set s0 = 0
 set s1 = 0
-foreach r 0 1 2 3
-  foreach lower 0 1 3 7 15 31 63 127
-    alterparam rng=$r
-    alterparam code=$lower
-    reset
+set s3 = 0
+foreach r 0 1 2 3 4 5 6 7
+  foreach upper 2 4 8 16 32 48 64 80 96 112 128 144 160 176 192 208 224 240
+    let sel = 256*$r + $upper - 1
+    alter vsel dc=$&sel
     op
     set ilow = "$&i(vout)"
-    let upper = $lower + 1
-    alterparam code=$&upper
-    reset
+    let sel = 256*$r + $upper
+    alter vsel dc=$&sel
     op
     let step = 100*(i(vout) - $ilow)/i(vout)
-    let gain = 480 + 160*$r + $lower + 1
+    let gain = 848 + 176*$r + $upper - 1
     if step > $smax
       set smax = "$&step"
     end
-    if gain >= 519
+    if gain >= 935
       if step > $sused
         set sused = "$&step"
       end
     end
-    if $lower = 127
+    if $upper = 128
       if $r = 0
         set s0 = "$&step"
       end
       if $r = 1
         set s1 = "$&step"
       end
+      if $r = 3
+        set s3 = "$&step"
+      end
     end
   end
 end
 let step_carry_r0_pct = $s0
 let step_carry_r1_pct = $s1
+let step_carry_r3_pct = $s3
 let step_max_pct = $smax
 let step_max_used_pct = $sused
-print step_carry_r0_pct step_carry_r1_pct step_max_pct step_max_used_pct
+print step_carry_r0_pct step_carry_r1_pct step_carry_r3_pct step_max_pct step_max_used_pct
 .endc
 
 .end

@@ -30,7 +30,7 @@ DECK = """* loop gain of the PTAT core
 Vsup vdd 0 {{vdd}}
 Xcore vdd 0 vbp vbn vbp_ota {cell}_open
 * mid-code DAC on VBP and a comparator on VBN, as in the macro
-Xdac vdd 0 vbp 0 vdd vdd 0 0 0 0 0 0 0 iout trim_dac
+Xdac vdd 0 vbp 0 vdd vdd vdd 0 0 0 0 0 0 0 iout trim_dac
 Vout iout 0 0.3
 Xcmp vdd 0 vbn inp inn out comparator
 Vinp inp 0 0.3
@@ -69,9 +69,10 @@ def open_loop(text, cell=CELL, node=NODE, new=OPEN):
         words = line.split()
         model = [word for word in words[1:] if "=" not in word][-1:] if words else []
         if words and words[0][0] in "XxMm" and model and MOS.match(model[0]) and len(words) > 5:
-            drain, gate = words[1], words[2]
-            if drain.lower() == node.lower() and gate.lower() != node.lower():
-                words[1] = new
+            # An extracted netlist may list VBP in the source's place.
+            ends = [k for k in (1, 3) if words[k].lower() == node.lower()]
+            if ends and words[2].lower() != node.lower():
+                words[ends[0]] = new
                 moved += 1
                 line = " ".join(words)
         body.append(line)

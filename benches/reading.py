@@ -6,19 +6,21 @@
 
 The part is trimmed by an exact gain so that its frequency at 37 C and 1.2 V
 lands on the nominal curve, then read at 30, 37 and 45 C at the corner's
-supply. Prints each reading's error and the largest of them as error_c.
+supply. Each frequency comes from settled periods of the waveform that the
+deck wrote. Prints each reading's error and the largest of them as error_c.
 """
 
 import os
-import re
 import sys
 
 import numpy
 
+from periods import read_columns, settled_frequency
+
 CURVE = "model/nominal_curve.csv"
 TRIM_C = 37.0
 POINTS = {"f30_hz": 30.0, "f37_hz": 37.0, "f45_hz": 45.0}
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FILES = {"f_trim_hz": "reading0.txt", "f30_hz": "reading30.txt", "f37_hz": "reading37.txt", "f45_hz": "reading45.txt"}
 
 
 def load_curve(path):
@@ -51,17 +53,12 @@ def inverse(temps, ratios):
     return lambda ratio: float(numpy.polyval(coefficients, ratio))
 
 
-def read_values(log_text):
-    """The frequencies that the deck printed, by name."""
+def read_values(folder):
+    """Settled OSC frequency of each run, by name."""
     found = {}
-    for name in ["f_trim_hz", *POINTS]:
-        match = re.findall(rf"(?m)^{name}\s*=\s*({NUMBER})\s*$", log_text)
-        if len(match) != 1:
-            raise ValueError(f"{name} printed {len(match)} times, not once")
-        value = float(match[0])
-        if not value > 0:
-            raise ValueError(f"{name} = {value} is no frequency")
-        found[name] = value
+    for name, path in FILES.items():
+        time, trig, osc = read_columns(os.path.join(folder, path), 2)
+        found[name], _ = settled_frequency(time, trig, osc)
     return found
 
 
@@ -74,12 +71,13 @@ def errors(values, temperature_of):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        with open(os.path.join(folder, "run.log")) as log:
-            values = read_values(log.read())
+        values = read_values(folder)
         temperature_of = inverse(*load_curve(CURVE))
     except (OSError, ValueError) as error:
         raise SystemExit(f"reading: {error}")
     found = errors(values, temperature_of)
+    for name, value in values.items():
+        print(f"{name} = {value:.7g}")
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
     print(f"error_c = {max(abs(value) for value in found.values()):.4f}")

@@ -15,7 +15,6 @@
 .include "../build/netlist/relax_osc.spice"
 .include "../spice/tempsense.spice"
 
-.param vdd=1.2 vref=0.5
 .param vsup=1.2
 .options method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-15
 
@@ -27,12 +26,13 @@ Vref  refs 0 pwl(0 0 10u {vref})
 Rref  refs vref 10k
 Cref  vref 0    10p
 
-* Corner supply as a node, read back by the control script.
+* Corner supply as a node, read back after the trim run.
 Vcor  vcor 0 {vdd}
 Rcor  vcor 0 1meg
 
-* ---- Mid code, RANGE 1 and CODE 128 ---------------------------------------
-Rr1 r1 0   1k
+* ---- Mid code, RANGE 3 and CODE 128 ---------------------------------------
+Rr2 r2 0   1k
+Rr1 r1 vdd 1k
 Rr0 r0 vdd 1k
 Rc7 c7 vdd 1k
 Rc6 c6 0   1k
@@ -43,92 +43,73 @@ Rc2 c2 0   1k
 Rc1 c1 0   1k
 Rc0 c0 0   1k
 
-Xdut vdd 0 vref r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 osc tempsense
+Xdut vdd 0 vref r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 osc tempsense
 
 * ---- Next stage, the synchroniser input ------------------------------------
 Xload oscq osc vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(osc) v(vcor)
+set wr_singlescale
+save v(xdut.trig) v(osc) v(vcor)
 
-* ---- Trim point, 37 C and 1.2 V --------------------------------------------
-alterparam vsup=1.2
-reset
-option temp=37
-* Stop just after the third rising OSC edge, since a fast part needs the
-* whole 160 us and a slow one half of it. The two levels keep the count
-* clear of the spikes on OSC's edges.
-stop when v(osc) gt 0.9
-tran 200n 160u
-repeat 2
+* Point 0 is the trim at 37 C and 1.2 V, the readings are at the corner
+* supply.
+* reset restores the deck's temperature, so it is set after each reset.
+* Each run goes on until two ramp periods in a row agree within 0.005 %,
+* then four more ramps (two OSC periods) are kept.
+foreach point 0 30 37 45
+  if $point = 0
+    alterparam vsup=1.2
+  else
+    alterparam vsup=$vcorner
+  end
+  reset
+  if $point = 0
+    option temp=37
+  else
+    option temp=$point
+  end
+  stop when v(xdut.trig) gt 0.9
+  tran 200n 900u
+  let count = 0
+  let left = -1
+  let edge1 = 0
+  let edge2 = 0
+  let edge3 = 0
+  while count < 40
+    let edge1 = edge2
+    let edge2 = edge3
+    meas tran edgenow when v(xdut.trig)=0.6 cross=last
+    let edge3 = edgenow
+    let count = count + 1
+    if left = 0
+      break
+    end
+    if left > 0
+      let left = left - 1
+    end
+    if left < 0
+      if count >= 4
+        if abs((edge2 - edge1)/(edge3 - edge2) - 1) < 5e-5
+          let left = 4
+        end
+      end
+    end
+    delete all
+    stop when v(xdut.trig) lt 0.3
+    resume
+    delete all
+    stop when v(xdut.trig) gt 0.9
+    resume
+  end
   delete all
-  stop when v(osc) lt 0.3
-  resume
-  delete all
-  stop when v(osc) gt 0.9
-  resume
+  wrdata reading{$point}.txt v(xdut.trig) v(osc)
+  if $point = 0
+    let corner = v(vcor)[0]
+    set vcorner = "$&corner"
+  end
+  destroy all
 end
-delete all
-meas tran trim1 when v(osc)=0.5 rise=2
-meas tran trim3 when v(osc)=0.5 rise=3
-let f_trim_hz = 2/(trim3 - trim1)
-print f_trim_hz
-
-* ---- Readings at the corner supply -----------------------------------------
-let vcorner = v(vcor)[0]
-alterparam vsup=$&vcorner
-reset
-option temp=30
-stop when v(osc) gt 0.9
-tran 200n 160u
-repeat 2
-  delete all
-  stop when v(osc) lt 0.3
-  resume
-  delete all
-  stop when v(osc) gt 0.9
-  resume
-end
-delete all
-meas tran c30a when v(osc)=0.5 rise=2
-meas tran c30b when v(osc)=0.5 rise=3
-let f30_hz = 2/(c30b - c30a)
-print f30_hz
-
-option temp=37
-stop when v(osc) gt 0.9
-tran 200n 160u
-repeat 2
-  delete all
-  stop when v(osc) lt 0.3
-  resume
-  delete all
-  stop when v(osc) gt 0.9
-  resume
-end
-delete all
-meas tran c37a when v(osc)=0.5 rise=2
-meas tran c37b when v(osc)=0.5 rise=3
-let f37_hz = 2/(c37b - c37a)
-print f37_hz
-
-option temp=45
-stop when v(osc) gt 0.9
-tran 200n 160u
-repeat 2
-  delete all
-  stop when v(osc) lt 0.3
-  resume
-  delete all
-  stop when v(osc) gt 0.9
-  resume
-end
-delete all
-meas tran c45a when v(osc)=0.5 rise=2
-meas tran c45b when v(osc)=0.5 rise=3
-let f45_hz = 2/(c45b - c45a)
-print f45_hz
-
 .endc
 .end

@@ -11,10 +11,9 @@ relax_osc block bench
 .include "../build/netlist/comparator.spice"
 .include "../build/netlist/relax_osc.spice"
 
-.param vdd=1.2 vref=0.5
 .param kdac=1 ramp0={vdd}
 * run lengths cover 0 C, where the ramp is slowest
-.csparam t_start={110u/kdac} t_supply={52u/kdac}
+.csparam t_start={130u/kdac} t_supply={52u/kdac}
 
 * ---- Supply and reference --------------------------------------------------
 
@@ -31,14 +30,14 @@ Cref  inn   0     10p
 Bi1   vdd   vbn   I = 1e-9*(81 + 0.4646*temper + 0.001322*temper*temper)
 XMU   vbn   vbn   0     0     sg13_lv_nmos w=1u l=10u ng=1
 
-* ---- Stand-in DAC: cascoded PMOS mirror, 1.92 I1 at mid code --------------
+* ---- Stand-in DAC: cascoded PMOS mirror, 3.76 I1 at mid code --------------
 
-Bir   vbpr  0     I = {kdac}*1.92e-9*(81 + 0.4646*temper + 0.001322*temper*temper)
-XMPR  vbpr  vbpr  vdd   vdd   sg13_lv_pmos w=2u l=10u ng=2
+Bir   vbpr  0     I = {kdac}*3.76e-9*(81 + 0.4646*temper + 0.001322*temper*temper)
+XMPR  vbpr  vbpr  vdd   vdd   sg13_lv_pmos w=4u l=10u ng=4
 Bic   vbpc  0     I = 100e-9
 XMPC  vbpc  vbpc  vdd   vdd   sg13_lv_pmos w=0.3u l=10u ng=1
-XMPO  ycas  vbpr  vdd   vdd   sg13_lv_pmos w=2u l=10u ng=2
-XMPOC iout  vbpc  ycas  vdd   sg13_lv_pmos w=2u l=1u ng=2
+XMPO  ycas  vbpr  vdd   vdd   sg13_lv_pmos w=4u l=10u ng=4
+XMPOC iout  vbpc  ycas  vdd   sg13_lv_pmos w=4u l=1u ng=4
 Vsi   iout  ramp  0
 
 * ---- Blocks ----------------------------------------------------------------

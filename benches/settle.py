@@ -14,31 +14,10 @@ import sys
 
 import numpy
 
+from periods import read_columns, rising_edges
+
 TOLERANCE = 0.001
 LAST_PERIODS = 2
-
-
-def read_waveform(path):
-    """Time and voltage from an ngspice wrdata file of one vector."""
-    try:
-        data = numpy.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise SystemExit(f"{path}: unreadable waveform ({error})")
-    if data.shape[0] < 2 or data.shape[1] < 2:
-        raise SystemExit(f"{path}: no waveform in it")
-    time, volts = data[:, 0], data[:, 1]
-    if numpy.any(numpy.diff(time) < 0) or not numpy.all(numpy.isfinite(data[:, :2])):
-        raise SystemExit(f"{path}: time runs backwards or holds non-numbers")
-    return time, volts
-
-
-def rising_edges(time, volts, threshold):
-    """Interpolated times at which volts rises through threshold."""
-    below = volts[:-1] < threshold
-    above = volts[1:] >= threshold
-    index = numpy.nonzero(below & above)[0]
-    fraction = (threshold - volts[index]) / (volts[index + 1] - volts[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def settle_time(edges, tolerance=TOLERANCE):
@@ -59,10 +38,10 @@ def main(names):
     if not names:
         raise SystemExit("usage: settle.py WAVEFORM.txt ...")
     for name in names:
-        time, volts = read_waveform(os.path.join(folder, name))
-        threshold = 0.5 * (volts.max() + volts.min())
         try:
-            start = settle_time(rising_edges(time, volts, threshold))
+            time, trig, _ = read_columns(os.path.join(folder, name), 2)
+            threshold = 0.5 * (trig.max() + trig.min())
+            start = settle_time(rising_edges(time, trig, threshold))
         except ValueError as error:
             raise SystemExit(f"{name}: {error}")
         print(f"settle_us = {start * 1e6:.4g}")

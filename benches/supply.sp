@@ -15,7 +15,6 @@
 .include "../build/netlist/relax_osc.spice"
 .include "../spice/tempsense.spice"
 
-.param vdd=1.2 vref=0.5
 .param vsup=1.08
 .options method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-15
 
@@ -27,12 +26,13 @@ Vref  refs 0 pwl(0 0 10u {vref})
 Rref  refs vref 10k
 Cref  vref 0    10p
 
-* Corner supply as a node, read back by the control script.
+* Corner supply as a node, read back by the post script.
 Vcor  vcor 0 {vdd}
 Rcor  vcor 0 1meg
 
-* ---- Mid code, RANGE 1 and CODE 128 ---------------------------------------
-Rr1 r1 0   1k
+* ---- Mid code, RANGE 3 and CODE 128 ---------------------------------------
+Rr2 r2 0   1k
+Rr1 r1 vdd 1k
 Rr0 r0 vdd 1k
 Rc7 c7 vdd 1k
 Rc6 c6 0   1k
@@ -43,62 +43,58 @@ Rc2 c2 0   1k
 Rc1 c1 0   1k
 Rc0 c0 0   1k
 
-Xdut vdd 0 vref r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 osc tempsense
+Xdut vdd 0 vref r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 osc tempsense
+
+* ---- Next stage, the synchroniser input ------------------------------------
 Xload oscq osc vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(osc) v(vcor)
+set wr_singlescale
+save v(xdut.trig) v(osc) v(vcor)
 
-* ---- Low supply ------------------------------------------------------------
-alterparam vsup=1.08
-reset
-* Stop just after the third rising OSC edge, since a fast part needs the
-* whole 160 us and a slow one half of it. The two levels keep the count
-* clear of the spikes on OSC's edges.
-stop when v(osc) gt 0.9
-tran 200n 160u
-repeat 2
+* Each supply runs until two ramp periods in a row agree within 0.005 %,
+* then four more ramps (two OSC periods) are kept. The two levels keep the
+* count clear of the spikes on TRIG's edges.
+foreach level 1.08 1.32
+  alterparam vsup=$level
+  reset
+  stop when v(xdut.trig) gt 0.9
+  tran 200n 900u
+  let count = 0
+  let left = -1
+  let edge1 = 0
+  let edge2 = 0
+  let edge3 = 0
+  while count < 40
+    let edge1 = edge2
+    let edge2 = edge3
+    meas tran edgenow when v(xdut.trig)=0.6 cross=last
+    let edge3 = edgenow
+    let count = count + 1
+    if left = 0
+      break
+    end
+    if left > 0
+      let left = left - 1
+    end
+    if left < 0
+      if count >= 4
+        if abs((edge2 - edge1)/(edge3 - edge2) - 1) < 5e-5
+          let left = 4
+        end
+      end
+    end
+    delete all
+    stop when v(xdut.trig) lt 0.3
+    resume
+    delete all
+    stop when v(xdut.trig) gt 0.9
+    resume
+  end
   delete all
-  stop when v(osc) lt 0.3
-  resume
-  delete all
-  stop when v(osc) gt 0.9
-  resume
+  wrdata supply{$level}.txt v(xdut.trig) v(osc) v(vcor)
+  destroy all
 end
-delete all
-meas tran lo1 when v(osc)=0.5 rise=2
-meas tran lo3 when v(osc)=0.5 rise=3
-let f_lo_hz = 2/(lo3 - lo1)
-print f_lo_hz
-set low = "$&f_lo_hz"
-
-* ---- High supply -----------------------------------------------------------
-alterparam vsup=1.32
-reset
-stop when v(osc) gt 0.9
-tran 200n 160u
-repeat 2
-  delete all
-  stop when v(osc) lt 0.3
-  resume
-  delete all
-  stop when v(osc) gt 0.9
-  resume
-end
-delete all
-meas tran hi1 when v(osc)=0.5 rise=2
-meas tran hi3 when v(osc)=0.5 rise=3
-let f_hi_hz = 2/(hi3 - hi1)
-print f_hi_hz
-
-* ---- Sensitivity against the frequency at the corner supply ----------------
-* The first run's plot is gone by now, so its frequency comes back as text.
-let f_low  = $low
-let vcorner = v(vcor)[0]
-let f_corner_hz = f_low + (f_hi_hz - f_low)*(vcorner - 1.08)/0.24
-let signed_pct_per_v = 100*(f_hi_hz - f_low)/f_corner_hz/0.24
-let sens_pct_per_v   = abs(signed_pct_per_v)
-print f_corner_hz signed_pct_per_v sens_pct_per_v
 .endc
 .end

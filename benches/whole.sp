@@ -1,6 +1,6 @@
 * whole circuit at mid code
 * ----------------------------------------------------------------------------
-* whole.sp    Untrimmed frequency and supply current at mid code
+* whole.sp    Untrimmed frequency, trim reach and supply current
 * ----------------------------------------------------------------------------
 
 .lib cornerMOSlv.lib mos_tt
@@ -15,7 +15,6 @@
 .include "../build/netlist/relax_osc.spice"
 .include "../spice/tempsense.spice"
 
-.param vdd=1.2 vref=0.5
 .options method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-15
 
 * ---- Platform --------------------------------------------------------------
@@ -26,51 +25,121 @@ Vref  refs 0 pwl(0 0 10u {vref})
 Rref  refs vref 10k
 Cref  vref 0    10p
 
-* ---- Mid code, RANGE 1 and CODE 128 ---------------------------------------
-Rr1 r1 0   1k
-Rr0 r0 vdd 1k
-Rc7 c7 vdd 1k
-Rc6 c6 0   1k
-Rc5 c5 0   1k
-Rc4 c4 0   1k
-Rc3 c3 0   1k
-Rc2 c2 0   1k
-Rc1 c1 0   1k
-Rc0 c0 0   1k
+* ---- Code inputs, mid code RANGE 3 and CODE 128 ----------------------------
+* Each bit is a bench source through 1 kOhm, altered between the phases.
+Vr2 r2s 0 0
+Vr1 r1s 0 {vdd}
+Vr0 r0s 0 {vdd}
+Vc7 c7s 0 {vdd}
+Vc6 c6s 0 0
+Vc5 c5s 0 0
+Vc4 c4s 0 0
+Vc3 c3s 0 0
+Vc2 c2s 0 0
+Vc1 c1s 0 0
+Vc0 c0s 0 0
+Rr2 r2s r2 1k
+Rr1 r1s r1 1k
+Rr0 r0s r0 1k
+Rc7 c7s c7 1k
+Rc6 c6s c6 1k
+Rc5 c5s c5 1k
+Rc4 c4s c4 1k
+Rc3 c3s c3 1k
+Rc2 c2s c2 1k
+Rc1 c1s c1 1k
+Rc0 c0s c0 1k
 
-Xdut vdd 0 vref r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 osc tempsense
+* Phase marker for the post script: 0 mid code, 1 top code, 2 bottom code.
+Vph phase 0 0
+Rph phase 0 1meg
+
+Xdut vdd 0 vref r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 osc tempsense
 
 * ---- Next stage, the synchroniser input ------------------------------------
 Xload oscq osc vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(osc) v(vdd) i(Vsup)
-* Stop just after the third rising OSC edge, since a fast part needs the
-* whole 160 us and a slow one half of it. The two levels keep the count
-* clear of the spikes on OSC's edges.
-stop when v(osc) gt 0.9
-tran 200n 160u
-repeat 2
+set wr_singlescale
+save v(xdut.trig) v(osc) v(vdd) i(Vsup) v(phase)
+
+* Mid code runs until two ramp periods in a row agree within 0.005 %, then
+* four more ramps (two OSC periods) are kept. Top and bottom codes keep four
+* ramps each, the first of which mixes two currents. The two levels keep the
+* count clear of the spikes on TRIG's edges.
+stop when v(xdut.trig) gt 0.9
+tran 200n 900u
+let count = 0
+let left = -1
+let edge1 = 0
+let edge2 = 0
+let edge3 = 0
+while count < 40
+  let edge1 = edge2
+  let edge2 = edge3
+  meas tran edgenow when v(xdut.trig)=0.6 cross=last
+  let edge3 = edgenow
+  let count = count + 1
+  if left = 0
+    break
+  end
+  if left > 0
+    let left = left - 1
+  end
+  if left < 0
+    if count >= 4
+      if abs((edge2 - edge1)/(edge3 - edge2) - 1) < 5e-5
+        let left = 4
+      end
+    end
+  end
   delete all
-  stop when v(osc) lt 0.3
+  stop when v(xdut.trig) lt 0.3
   resume
   delete all
-  stop when v(osc) gt 0.9
+  stop when v(xdut.trig) gt 0.9
   resume
 end
 delete all
 
-* Count whole OSC periods late in the run, after start-up has settled.
-meas tran t1 when v(osc)=0.6 rise=2
-meas tran t2 when v(osc)=0.6 rise=3
-meas tran q integ i(Vsup) from=$&t1 to=$&t2
-meas tran vosc avg v(osc) from=$&t1 to=$&t2
-meas tran vdd_avg avg v(vdd) from=$&t1 to=$&t2
-let f_hz         = 2/(t2 - t1)
-let freq_dev_pct = 100*(f_hz/50e3 - 1)
-let idd_ua       = -1e6*q/(t2 - t1)
-let duty_pct     = 100*vosc/vdd_avg
-print f_hz freq_dev_pct idd_ua duty_pct
+* ---- Top and bottom codes -------------------------------------------------
+foreach phase 1 2
+  let high = v(vdd)[length(v(vdd)) - 1]
+  alter Vph dc = $phase
+  if $phase = 1
+    alter Vr2 dc = $&high
+    alter Vr1 dc = $&high
+    alter Vr0 dc = $&high
+    alter Vc6 dc = $&high
+    alter Vc5 dc = $&high
+    alter Vc4 dc = $&high
+    alter Vc3 dc = $&high
+    alter Vc2 dc = $&high
+    alter Vc1 dc = $&high
+    alter Vc0 dc = $&high
+  else
+    alter Vr2 dc = 0
+    alter Vr1 dc = 0
+    alter Vr0 dc = 0
+    alter Vc7 dc = 0
+    alter Vc6 dc = 0
+    alter Vc5 dc = 0
+    alter Vc4 dc = 0
+    alter Vc3 dc = 0
+    alter Vc2 dc = 0
+    alter Vc1 dc = 0
+    alter Vc0 dc = 0
+  end
+  repeat 4
+    stop when v(xdut.trig) lt 0.3
+    resume
+    delete all
+    stop when v(xdut.trig) gt 0.9
+    resume
+    delete all
+  end
+end
+wrdata whole.txt v(xdut.trig) v(osc) v(vdd) vsup#branch v(phase)
 .endc
 .end

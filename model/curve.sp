@@ -26,8 +26,9 @@ Vref  refs 0 pwl(0 0 10u {vref})
 Rref  refs vref 10k
 Cref  vref 0    10p
 
-* ---- Mid code, RANGE 1 and CODE 128 ---------------------------------------
-Rr1 r1 0   1k
+* ---- Mid code, RANGE 3 and CODE 128 ---------------------------------------
+Rr2 r2 0   1k
+Rr1 r1 vdd 1k
 Rr0 r0 vdd 1k
 Rc7 c7 vdd 1k
 Rc6 c6 0   1k
@@ -38,31 +39,56 @@ Rc2 c2 0   1k
 Rc1 c1 0   1k
 Rc0 c0 0   1k
 
-Xdut vdd 0 vref r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 osc tempsense
+Xdut vdd 0 vref r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 osc tempsense
 
 * ---- Next stage, the synchroniser input ------------------------------------
 Xload oscq osc vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(osc)
+set wr_singlescale
+save v(xdut.trig) v(osc)
+
+* Each temperature runs until two ramp periods in a row agree within
+* 0.005 %, then four more ramps are kept for make_curve.py to measure.
 foreach temp 25 27.5 30 32.5 35 37 37.5 40 42.5 45 47.5 50
+  reset
   option temp=$temp
-  stop when v(osc) gt 0.9
-  tran 200n 160u
-  repeat 2
+  stop when v(xdut.trig) gt 0.9
+  tran 200n 900u
+  let count = 0
+  let left = -1
+  let edge1 = 0
+  let edge2 = 0
+  let edge3 = 0
+  while count < 40
+    let edge1 = edge2
+    let edge2 = edge3
+    meas tran edgenow when v(xdut.trig)=0.6 cross=last
+    let edge3 = edgenow
+    let count = count + 1
+    if left = 0
+      break
+    end
+    if left > 0
+      let left = left - 1
+    end
+    if left < 0
+      if count >= 4
+        if abs((edge2 - edge1)/(edge3 - edge2) - 1) < 5e-5
+          let left = 4
+        end
+      end
+    end
     delete all
-    stop when v(osc) lt 0.3
+    stop when v(xdut.trig) lt 0.3
     resume
     delete all
-    stop when v(osc) gt 0.9
+    stop when v(xdut.trig) gt 0.9
     resume
   end
   delete all
-  meas tran first when v(osc)=0.5 rise=2
-  meas tran third when v(osc)=0.5 rise=3
-  let f_hz = 2/(third - first)
-  echo "curve $temp $&f_hz"
+  wrdata curve{$temp}.txt v(xdut.trig) v(osc)
   destroy all
 end
 .endc

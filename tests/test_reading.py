@@ -6,6 +6,7 @@ import numpy
 import pytest
 
 import reading
+from waves import ramps, write
 
 
 def nominal(temp):
@@ -20,14 +21,18 @@ def curve(tmp_path):
     return path
 
 
-def log(f_trim, read30, read37, read45):
-    return (f"f_trim_hz = {f_trim}\nf30_hz = {f_trim * nominal(read30)}\n"
-            f"f37_hz = {f_trim * nominal(read37)}\nf45_hz = {f_trim * nominal(read45)}\n")
+def runs(folder, f_trim, read30, read37, read45):
+    """Waveform files of a part whose readings are the given temperatures."""
+    for name, frequency in (("reading0", f_trim), ("reading30", f_trim * nominal(read30)),
+                            ("reading37", f_trim * nominal(read37)), ("reading45", f_trim * nominal(read45))):
+        time, trig, osc, _ = ramps([15e-6] + [0.5 / frequency] * 6)
+        write(folder / f"{name}.txt", time, trig, osc)
+    return folder
 
 
-def test_each_reading_error_is_found(curve):
+def test_each_reading_error_is_found(curve, tmp_path):
     temperature_of = reading.inverse(*reading.load_curve(curve))
-    found = reading.errors(reading.read_values(log(49e3, 30.5, 37.0, 44.0)), temperature_of)
+    found = reading.errors(reading.read_values(runs(tmp_path, 25e3, 30.5, 37.0, 44.0)), temperature_of)
     assert found["err30_c"] == pytest.approx(0.5, abs=0.01)
     assert found["err37_c"] == pytest.approx(0.0, abs=0.01)
     assert found["err45_c"] == pytest.approx(-1.0, abs=0.01)
@@ -35,7 +40,7 @@ def test_each_reading_error_is_found(curve):
 
 @pytest.mark.parametrize("reads, worst", [((30.3, 37.0, 45.9), 0.9), ((29.1, 37.0, 45.2), 0.9)])
 def test_the_worst_reading_is_picked_in_either_order(curve, reads, worst, capsys, tmp_path, monkeypatch):
-    (tmp_path / "run.log").write_text(log(51e3, *reads))
+    runs(tmp_path, 25.5e3, *reads)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(reading, "CURVE", str(curve))
     reading.main()
@@ -49,15 +54,18 @@ def test_a_fast_part_reads_warm_and_a_slow_one_cold(curve):
     assert temperature_of(nominal(34.0)) == pytest.approx(34.0, abs=0.01)
 
 
-@pytest.mark.parametrize("text", [
-    "f_trim_hz = 50000\nf30_hz = 49000\nf37_hz = 50000\n",
-    "f_trim_hz = 50000\nf30_hz = 49000\nf37_hz = 50000\nf45_hz = failed\n",
-    "f_trim_hz = 50000\nf30_hz = 49000\nf30_hz = 49000\nf37_hz = 50000\nf45_hz = 51000\n",
-    "f_trim_hz = -5\nf30_hz = 49000\nf37_hz = 50000\nf45_hz = 51000\n",
-])
-def test_a_missing_or_garbled_log_is_refused(text):
+@pytest.mark.parametrize("damage", ["missing", "garbled", "unsettled"])
+def test_a_missing_garbled_or_unsettled_run_is_refused(tmp_path, damage):
+    runs(tmp_path, 25e3, 30.0, 37.0, 45.0)
+    if damage == "missing":
+        (tmp_path / "reading45.txt").unlink()
+    if damage == "garbled":
+        (tmp_path / "reading30.txt").write_text("0 0.0 0.0\n1e-6 x 1.2\n")
+    if damage == "unsettled":
+        time, trig, osc, _ = ramps([20e-6] * 5 + [20.01e-6])
+        write(tmp_path / "reading37.txt", time, trig, osc)
     with pytest.raises(ValueError):
-        reading.read_values(text)
+        reading.read_values(tmp_path)
 
 
 def test_a_garbled_curve_is_refused(tmp_path):

@@ -112,13 +112,13 @@ C {sg13g2_pr/rhigh.sym} 1040 440 0 0 {name=R2 model=rhigh spiceprefix=X body=VSS
 C {lab_pin.sym} 1040 410 0 1 {name=l76 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1040 470 0 1 {name=l77 sig_type=std_logic lab=QBB}
 T {R2 = R1/4, beta compensation} 1010 485 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 440 0 0 {name=MN1 w=4u l=4u model=sg13_lv_nmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 440 0 0 {name=MN1 w=1u l=16u model=sg13_lv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 1320 410 0 1 {name=l78 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1280 440 0 0 {name=l79 sig_type=std_logic lab=A}
 C {lab_pin.sym} 1320 470 0 1 {name=l80 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1320 440 0 1 {name=l81 sig_type=std_logic lab=VSS}
-T {pair, weak inversion for gm} 1270 485 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 440 0 0 {name=MN2 w=4u l=4u model=sg13_lv_nmos spiceprefix=X ng=1 m=1}
+T {pair, narrow for VGS, keeps MN1 out of triode at slow} 1270 485 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 440 0 0 {name=MN2 w=1u l=16u model=sg13_lv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 1580 410 0 1 {name=l82 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1540 440 0 0 {name=l83 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1580 470 0 1 {name=l84 sig_type=std_logic lab=TAIL}
@@ -169,34 +169,9 @@ C {lab_pin.sym} 1540 660 0 0 {name=l113 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1580 690 0 1 {name=l114 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 660 0 1 {name=l115 sig_type=std_logic lab=VSS}
 T {senses core current} 1530 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 660 0 0 {name=MS5 w=0.3u l=1u model=sg13_lv_nmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 660 0 0 {name=MS5 w=0.5u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 1840 630 0 1 {name=l116 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1800 660 0 0 {name=l117 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 1840 690 0 1 {name=l118 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 660 0 1 {name=l119 sig_type=std_logic lab=VSS}
-T {pulls VBP down at zero current} 1790 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 880 0 0 {name=CWA model=cparasitic spiceprefix=X C=3f}
-C {lab_pin.sym} 0 850 0 1 {name=l120 sig_type=std_logic lab=A}
-C {lab_pin.sym} 0 910 0 1 {name=l121 sig_type=std_logic lab=VSS}
-T {wire} -30 925 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 880 0 0 {name=CWB model=cparasitic spiceprefix=X C=3f}
-C {lab_pin.sym} 260 850 0 1 {name=l122 sig_type=std_logic lab=B}
-C {lab_pin.sym} 260 910 0 1 {name=l123 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 520 880 0 0 {name=CWQA model=cparasitic spiceprefix=X C=3f}
-C {lab_pin.sym} 520 850 0 1 {name=l124 sig_type=std_logic lab=QA}
-C {lab_pin.sym} 520 910 0 1 {name=l125 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 780 880 0 0 {name=CWVBP model=cparasitic spiceprefix=X C=5f}
-C {lab_pin.sym} 780 850 0 1 {name=l126 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 780 910 0 1 {name=l127 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1040 880 0 0 {name=CWVBN model=cparasitic spiceprefix=X C=5f}
-C {lab_pin.sym} 1040 850 0 1 {name=l128 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1040 910 0 1 {name=l129 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1300 880 0 0 {name=CWD1 model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 1300 850 0 1 {name=l130 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 1300 910 0 1 {name=l131 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1560 880 0 0 {name=CWTAIL model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 1560 850 0 1 {name=l132 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1560 910 0 1 {name=l133 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1820 880 0 0 {name=CWSU model=cparasitic spiceprefix=X C=2f}
-C {lab_pin.sym} 1820 850 0 1 {name=l134 sig_type=std_logic lab=SU}
-C {lab_pin.sym} 1820 910 0 1 {name=l135 sig_type=std_logic lab=VSS}
+T {pulls VBP down at zero current, thick oxide leaks pA at ff hot} 1790 705 0 0 0.2 0.2 {}

@@ -14,17 +14,20 @@ C {ipin.sym} -300 -220 0 0 {name=p3 lab=VBN}
 C {iopin.sym} -300 -180 0 0 {name=p4 lab=RAMP}
 C {ipin.sym} -300 -140 0 0 {name=p5 lab=TRIG}
 C {opin.sym} -300 -100 0 0 {name=p6 lab=OSC}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CR model=cap_cmim w=71.1e-6 l=71.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CRa model=cap_cmim w=71.1e-6 l=71.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=p7 sig_type=std_logic lab=RAMP}
 C {lab_pin.sym} 0 30 0 0 {name=p8 sig_type=std_logic lab=VSS}
-T {7.6 pF, 5055 um2} 60 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MSW l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two 7.6 pF halves, 15.2 pF for G 1504 at 50 kHz} 60 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CRb model=cap_cmim w=71.1e-6 l=71.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 170 0 0 {name=p7b sig_type=std_logic lab=RAMP}
+C {lab_pin.sym} 0 230 0 0 {name=p8b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MSW l=0.45u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=p9 sig_type=std_logic lab=RAMP}
 C {lab_pin.sym} 280 0 0 0 {name=p10 sig_type=std_logic lab=RSTD}
 C {lab_pin.sym} 320 30 0 0 {name=p11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 0 0 0 {name=p12 sig_type=std_logic lab=VSS}
-T {tau 0.7 ns, 7 tau in DET slew} 360 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=MDUM l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {thick oxide, 0.1 nA off at ff hot, tau 3 ns} 360 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -200 0 0 {name=MDUM l=0.45u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 0 {name=p13 sig_type=std_logic lab=RAMP}
 C {lab_pin.sym} 280 -200 0 0 {name=p14 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 320 -170 0 0 {name=p15 sig_type=std_logic lab=RAMP}
@@ -101,10 +104,10 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 1800 200 0 0 {name=xIA VDD=VDD VSS=VSS pref
 C {lab_pin.sym} 1760 200 0 0 {name=p63 sig_type=std_logic lab=ARM}
 C {lab_pin.sym} 1840 200 0 0 {name=p64 sig_type=std_logic lab=ARMB}
 T {load enable, kept off RST to avoid a stable midpoint} 1860 210 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 2100 0 0 0 {name=xBR VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_buf_4.sym} 2100 0 0 0 {name=xBR VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 2060 0 0 0 {name=p65 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 2140 0 0 0 {name=p66 sig_type=std_logic lab=RSTD}
-T {switch driver} 2160 10 0 0 0.2 0.2 {}
+T {switch driver, 100 fF of thick gate} 2160 10 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 2100 -200 0 0 {name=xIR VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 2060 -200 0 0 {name=p67 sig_type=std_logic lab=RSTD}
 C {lab_pin.sym} 2140 -200 0 0 {name=p68 sig_type=std_logic lab=RSTB}

@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# whole.py    Frequency, trim reach and current of the whole circuit
+# ----------------------------------------------------------------------------
+"""Post script of the whole bench.
+
+Reads whole.txt (time, TRIG, OSC, VDD, supply current, phase). Phase 0 is
+mid code, judged on settled periods. Phases 1 and 2 are the top and bottom
+codes, each with its first ramp discarded. Prints the untrimmed frequency
+against nominal, the supply current and duty over the measured periods, and
+how far the trim span reaches past the nominal frequency on either side.
+"""
+
+import os
+import sys
+
+import numpy
+
+from periods import mid_swing, read_columns, rising_edges, settled_frequency, window_mean
+
+NOMINAL_HZ = 25.0e3
+REACH_AGREE = 1e-3
+
+
+def phase_part(time, phase, number):
+    """Index range of the samples in one phase."""
+    inside = numpy.nonzero(numpy.abs(phase - number) < 0.5)[0]
+    if len(inside) < 3:
+        raise ValueError(f"phase {number} holds {len(inside)} samples")
+    return slice(inside[0], inside[-1] + 1)
+
+
+def reach_frequency(time, trig, threshold):
+    """OSC frequency of a code phase from its last two ramp periods."""
+    periods = numpy.diff(rising_edges(time, trig, threshold))[1:]
+    if len(periods) < 2:
+        raise ValueError(f"{len(periods)} whole ramps after the code change, 2 needed")
+    last = periods[-2:]
+    if abs(last[0] / last[1] - 1) > REACH_AGREE:
+        raise ValueError(f"the ramps after the code change differ by {100 * abs(last[0] / last[1] - 1):.3f} %")
+    return 1 / (2 * numpy.mean(last))
+
+
+def figures(time, trig, osc, vdd, current, phase):
+    """Every figure of the bench, by name."""
+    threshold = mid_swing(trig)
+    mid = phase_part(time, phase, 0)
+    frequency, window = settled_frequency(time[mid], trig[mid], osc[mid])
+    top, bottom = (phase_part(time, phase, number) for number in (1, 2))
+    highest = reach_frequency(time[top], trig[top], threshold)
+    lowest = reach_frequency(time[bottom], trig[bottom], threshold)
+    if not lowest < frequency < highest:
+        raise ValueError(f"the codes do not order the frequency: {lowest:.1f}, {frequency:.1f}, {highest:.1f} Hz")
+    return {
+        "f_hz": frequency,
+        "freq_dev_pct": 100 * (frequency / NOMINAL_HZ - 1),
+        "idd_ua": -1e6 * window_mean(time, current, window),
+        "duty_pct": 100 * window_mean(time, osc, window) / window_mean(time, vdd, window),
+        "f_top_hz": highest,
+        "f_bottom_hz": lowest,
+        "reach_margin_pct": 100 * min(highest / NOMINAL_HZ - 1, 1 - lowest / NOMINAL_HZ),
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        found = figures(*read_columns(os.path.join(folder, "whole.txt"), 5))
+    except ValueError as error:
+        sys.exit(f"whole: {error}")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
