@@ -18,6 +18,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CRa model=cap_cmim w=71.1e-6 l=71.1e-6 
 C {lab_pin.sym} 0 -30 0 0 {name=p7 sig_type=std_logic lab=RAMP}
 C {lab_pin.sym} 0 30 0 0 {name=p8 sig_type=std_logic lab=VSS}
 T {two 7.6 pF halves, 15.2 pF for G 1504 at 50 kHz} 60 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CDET model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 370 0 0 {name=p7c sig_type=std_logic lab=DET}
+C {lab_pin.sym} 0 430 0 0 {name=p8c sig_type=std_logic lab=VSS}
+T {30 fF, holds reset about 40 ns past DET trip so the thick switch empties RAMP} 60 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CRb model=cap_cmim w=71.1e-6 l=71.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=p7b sig_type=std_logic lab=RAMP}
 C {lab_pin.sym} 0 230 0 0 {name=p8b sig_type=std_logic lab=VSS}
@@ -26,13 +30,13 @@ C {lab_pin.sym} 320 -30 0 0 {name=p9 sig_type=std_logic lab=RAMP}
 C {lab_pin.sym} 280 0 0 0 {name=p10 sig_type=std_logic lab=RSTD}
 C {lab_pin.sym} 320 30 0 0 {name=p11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 0 0 0 {name=p12 sig_type=std_logic lab=VSS}
-T {thick oxide, 0.1 nA off at ff hot, tau 3 ns} 360 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -200 0 0 {name=MDUM l=0.45u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {thick oxide, 0.1 nA off at ff hot, tau 2 ns} 360 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -200 0 0 {name=MDUM l=0.45u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 0 {name=p13 sig_type=std_logic lab=RAMP}
 C {lab_pin.sym} 280 -200 0 0 {name=p14 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 320 -170 0 0 {name=p15 sig_type=std_logic lab=RAMP}
 C {lab_pin.sym} 320 -200 0 0 {name=p16 sig_type=std_logic lab=VSS}
-T {half-size dummy, cancels injection} 360 -190 0 0 0.2 0.2 {}
+T {full-size dummy, cancels injection best in simulation} 360 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MU1 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=p17 sig_type=std_logic lab=NX}
 C {lab_pin.sym} 580 200 0 0 {name=p18 sig_type=std_logic lab=VBN}
