@@ -9,7 +9,8 @@ export PDK := ihp-sg13g2
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST    := build/netlist
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
-JOBS       ?= 6
+JOBS       ?= $(shell nproc)
+CONFIGS    := tempsense ptat_core crossings
 
 .PHONY: all netlists test signoff main curve clean layout layout-plot
 
@@ -33,8 +34,11 @@ $(NETLIST)/%.spice: xschem/%.sch
 test: netlists
 	/usr/bin/python3 -m pytest -q tests
 
+# Every configuration runs even when one fails, and the target fails after.
 signoff: netlists layout
-	signoff run signoff/tempsense.toml -j $(JOBS)
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run signoff/$$config.toml -j $(JOBS) || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

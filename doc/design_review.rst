@@ -157,7 +157,152 @@ the first circuits.
        logic bench runs that sequence.
      - Not built yet, listed under ``trim_search``.
 
-3. Design failures
+3. Findings on the first cut
+============================
+
+The first cut's netlists and runs were read as a design review, with short
+runs. The table keeps each finding with its fix and the run that covers it.
+Two more faults, found while mending these, are added at the end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Frequency benches counted OSC edges from t = 0. The divider powers up
+       in either state and TRIG has a stray edge during the supply ramp, so
+       a window could land one ramp early while periods were still 2 %
+       short (fast, sample 6, read 3.65 C).
+     - serious
+     - Each run now goes on until two ramp periods in a row agree within
+       0.005 %, keeps two more OSC periods, and ``benches/periods.py``
+       refuses any run whose last two ramp periods differ by more than
+       0.01 %. Frequencies are the mean of the last two settled OSC
+       periods. OSC periods within the startup row's time after power-up
+       are not valid (datasheet, section 6).
+     - ``whole``, ``supply``, ``reading`` and ``model/make_curve.py``
+       through ``benches/periods.py``, and ``tests/test_periods.py``.
+   * - F2
+     - Start-up pull-down MS5 (0.3 um by 1 um, lv) leaked 3.7 nA out of VBP
+       at ff, 1.32 V, 70 C, so V(A) - V(B) was 2.76 mV.
+     - serious
+     - MS5 is a thick-oxide device (0.5 um by 1 um), which leaks under
+       1 pA there. The fast corner's V(A) - V(B) is now 0.05 mV and I1 R1
+       over dVBE 1.002.
+     - ``core`` rows ``core_balance`` and ``core_dvbe_on_r1`` at every
+       corner and in ``signoff/crossings.toml``.
+   * - F3
+     - Minimum-length reset switch MSW leaked 1.1 to 5.6 nA off RAMP at ff
+       from 30 to 70 C, about -0.65 C at 45 C after trim.
+     - serious
+     - MSW is a thick-oxide 64 um by 0.45 um switch (about 0.1 nA at ff,
+       70 C, against 0.5 uA of ramp current), with a full-size dummy and a
+       30 fF capacitor on DET that holds the reset until RAMP is empty
+       (section 5, failure 7).
+     - ``reading`` and ``function_corners_mismatch`` at fast, 45 C;
+       ``relax_osc`` rows at every corner; ``supply``.
+   * - F4
+     - OTA input pair MN1 had 0.103 V across it at ss, 1.08 V, 0 C against
+       about 0.10 V needed, so the OTA's gain fell to about 25.
+     - minor
+     - Pair narrowed from 4 um by 4 um to 1 um by 16 um (same area and
+       offset), which raises its VGS and lowers the tail. An operating
+       point at slow gives 0.182 V across MN1.
+     - ``core`` row ``core_ota_headroom`` (at least 130 mV) at every
+       corner and crossing.
+   * - F5
+     - R2 corrects QA's collector current while the mirror copies emitter
+       currents, so it may add a 1/beta term.
+     - minor
+     - Open. The beta-compensation study with the core at each corner
+       comes with the model.
+     - Listed under ``model`` in ``signoff/pending``.
+   * - F6
+     - Every bench set ``.param vdd=1.2`` after the corner's own supply, and
+       the later ``.param`` wins, so every slow and fast figure of the
+       first cut ran at 1.2 V.
+     - serious
+     - The decks take vdd from the corner only. All figures in the
+       datasheet are from runs after the fix.
+     - Every bench. ``supply`` prints the corner supply it refers to.
+   * - F7
+     - With the cparasitic wire loads removed from the drawn core's
+       schematic, the core bench stopped with 'timestep too small' at slow
+       and fast.
+     - minor
+     - ``gmin=1e-15`` with the tight charge and current tolerances in the
+       core bench. The extracted core carries its own wiring capacitance.
+     - ``core`` at every corner and crossing.
+
+4. Review of the second trim mapping
+====================================
+
+The mapping G = 480 + 160 RANGE + CODE could not hold 0.2 % steps under
+mismatch, because the step at the trimmed code is (1 + DNL)/G and the
+smallest G that a slow part trims to was about 500. The second plan kept
+the unit (I1/400, 1 um by 13 um), raised the nominal G to 1,504 with three
+RANGE bits and doubled the ramp capacitor to 15.2 pF. It was read against
+the specification by one reader who had no part in it. The findings and
+their disposition are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The plan did not say which CODE the RANGE trials use. At CODE 128,
+       targets from G = 1152 + 160 R to 1183 + 160 R fall above the chosen
+       range's reach (a tt part needing G = 1490 ends at 1471, 2.3 C off).
+     - serious
+     - The search holds CODE near the bottom of the overlap (48 with the
+       first plan's step, 40 with the step of 176) during the RANGE
+       trials, and the code above 255 saturates.
+     - The logic bench (targets across every range boundary), not built
+       yet, listed under ``trim_search``.
+   * - T2
+     - A 1,600-unit diode at 4 I1 would drive about 4,000 units of gate and
+       settle in about 67 us, over the 50 us row.
+     - serious
+     - Reference branch of 8 I1 (see datasheet, section 5).
+     - ``dac_span`` row ``trim_settle`` and ``startup`` at every corner.
+   * - T3
+     - A longer lv reset switch leaks more, not less (halo implants).
+     - serious
+     - Thick-oxide switch, F3 above.
+     - As F3.
+   * - T4
+     - 64 OSC periods give 0.0195 % a count, more than a quarter of a
+       step above G = 1280.
+     - serious
+     - The search counts 128 OSC periods (10,240 counts, 0.0098 % a
+       count), about 68 ms in all.
+     - The logic bench, not built yet, listed under ``trim_search``.
+   * - T5
+     - At the slow corner's 0 C weak-inversion mismatch is 14 % larger than
+       at the 37 C trim, so the step row could fail on a condition the trim
+       never uses.
+     - minor
+     - The carry row runs at 37 C with each corner's process and supply.
+     - ``dac_carry`` row ``trim_step_mismatch`` at every corner.
+   * - T6
+     - The top of the span (2,271) left half a sigma of margin for fast
+       parts.
+     - minor
+     - RANGE step 176 instead of 160: G = 848 + 176 RANGE + CODE, span 848
+       to 2,335, nominal 1,504 at RANGE 3 and CODE 128, overlap 80 codes.
+     - ``whole`` row ``trim_reach`` at every corner with ten samples.
+
+5. Design failures
 ==================
 
 Each failure met while building the first circuits is kept below with its
@@ -196,7 +341,24 @@ cause and fix.
    control script restores the deck's temperature, so the trim run at slow
    and fast ran at 0 and 70 C. The temperature is now set after ``reset``.
 
-4. Attempts on rows out of reach
+7. **Ramp reset with a thick-oxide switch.** The 8 um thick-oxide switch
+   that replaced the leaky one has about 800 ohm, and the reset ended
+   before RAMP was empty. RAMP started 27 mV up at 1.08 V and 1.6 mV up at
+   1.32 V, which moved the period by 21 %/V in the ``relax_osc`` bench.
+   A 64 um switch on a four-fold buffer still left 1.4 mV at 1.08 V
+   (1.3 to 1.9 %/V), and a later dummy turn-on changed nothing. A 30 fF
+   cap_cmim on DET now holds the reset about 40 ns past the detector's
+   trip, and a dummy of the switch's full size balances the injection
+   best. The bench gives -0.03, +0.22 and -0.30 %/V at tt, slow and fast,
+   with t_o of 115, 140 and 94 ns. A 128 um switch was worse (0.7 to
+   1.0 %/V) through its larger injection.
+8. **Start-up bench with its own top level.** ``benches/startup.sp`` joined
+   the four blocks itself so that a bench switch could reach RAMP. It now
+   instantiates ``tempsense`` like every other bench and charges RAMP with
+   an initial condition, running from that state (``uic``) rather than
+   from an operating point.
+
+6. Attempts on rows out of reach
 ================================
 
 The untrimmed frequency row asks for 37 C at mid code within 25 % of

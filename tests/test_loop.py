@@ -32,6 +32,15 @@ def test_open_loop_moves_only_the_drivers():
     assert "XM1 VBP A 0 0" in text.split(".subckt ptat_core_open")[0]
 
 
+def test_open_loop_moves_a_driver_listed_with_vbp_as_its_source():
+    extracted = CORE.replace("XMN2 VBP B TAIL VSS", "XMN2 TAIL B VBP VSS")
+    text, moved = loop.open_loop(extracted)
+    opened = text.split(".subckt ptat_core_open")[1]
+    assert moved == 2
+    assert "XMN2 TAIL B VBP_OTA VSS" in opened
+    assert "XMP1 A VBP VDD" in opened
+
+
 @pytest.mark.parametrize("text, says", [
     ("* nothing\n", "0 definitions"),
     (CORE.replace(".ends\n.subckt other", ".end\n.subckt other").replace(".ends\n", ""), "no .ends"),
