@@ -13,7 +13,7 @@ relax_osc block bench
 
 .param kdac=1 ramp0={vdd}
 * run lengths cover 0 C, where the ramp is slowest
-.csparam t_start={130u/kdac} t_supply={52u/kdac}
+.csparam t_start={130u/kdac} t_supply={62u/kdac}
 
 * ---- Supply and reference --------------------------------------------------
 

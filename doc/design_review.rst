@@ -361,10 +361,23 @@ cause and fix.
 6. Attempts on rows out of reach
 ================================
 
-The untrimmed frequency row asks for 37 C at mid code within 25 % of
-nominal at every corner. Before trim the frequency follows 1/(R1 C), and
-the kit's slow corner (rhigh bcs, cap_cmim bcs) and fast corner (wcs, wcs)
-move it by about 1.48 and 0.73, so no centring of mid code meets both.
+The untrimmed frequency row asks for the frequency at 37 C and mid code
+within 25 % of nominal at every corner. Before trim the frequency follows
+1/(R1 C). At 37 C one rhigh unit of R1 is 171.2, 228.1 and 285.1 kOhm at
+bcs, typical and wcs, a ratio of 1.665, and cap_cmim adds 1.1/0.9 = 1.222,
+so f_slow/f_fast is 2.035 (2.029 measured). The 25 % window allows
+1.25/0.75 = 1.667, which rhigh's spread alone already uses up. Centring
+moves both ends together and at best leaves sqrt(2.029) = 1.424, that is
++42 % and -30 %. Splitting R1 between rhigh and rppd (0.9 to 1.1) narrows
+the spread to 0.900 - 0.150 x to 1.100 + 0.150 x for a share x in rhigh.
+With perfect centring and no mismatch this fits only for x up to 0.36, and
+with the 4 % spread of the tt samples only for x up to about 0.12, an R1
+almost wholly in rppd. R1 stays rhigh in the product, so the row stays
+open with its best figure.
+
+The attempts are listed below. The first was measured with the first cut's
+ten samples, the other two with the second trim mapping and the drawn core,
+at 37 C and each corner's process and supply, without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -372,7 +385,27 @@ move it by about 1.48 and 0.73, so no centring of mid code meets both.
 
    * - Attempt
      - What was tried
-     - Figure (``whole``, schematic, 10 samples each)
+     - Figure (``whole`` at 37 C)
    * - 1
-     - Mid code centred on the typical part (f = 50.38 kHz at tt, 37 C).
-     - tt -3.5 to +4.1 %, slow +43 to +54 %, fast -24 to -30 %.
+     - Mid code centred on the typical part. Repeated on the present design
+       as the reference for attempts 2 and 3.
+     - First cut, 10 samples each: tt -3.5 to +4.1 %, slow +43 to +54 %,
+       fast -24 to -30 %. Present design: tt +0.06 %, slow +47.8 %, fast
+       -27.2 % (slow over fast 2.029).
+   * - 2
+     - Mid code centred on the geometric middle of the corner spread. Both
+       ramp capacitor halves grew from 71.1 um to 72.42 um square
+       (15.8 pF), 1/sqrt(1.4778 x 0.7282) of the frequency.
+     - tt -3.4 %, slow +42.6 %, fast -29.7 % (slow over fast 2.029).
+   * - 3
+     - Half of R1 in rppd. R1c and R1d became rppd of 0.5 um by 448.2 um,
+       equal to one rhigh unit at 37 C, and R2 took the same mix, so
+       R2 = R1/4 held. The frequency's slope from 30 to 45 C fell from
+       0.57 to 0.45 %/C, since rppd's coefficient is about +170 ppm/K
+       against -2150 ppm/K for rhigh.
+     - tt +0.07 %, slow +34.5 %, fast -22.5 % (slow over fast 1.736).
+       Centred, this is still +32 % and -24 %.
+
+The ``trim_reach`` row holds instead what the trim needs: 25 kHz lies
+inside the frequencies of the lowest and highest code at every corner,
+with ten mismatch samples each.

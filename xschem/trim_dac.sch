@@ -53,30 +53,30 @@ C {lab_pin.sym} 420 -970 0 0 {name=l18 lab=Y1}
 C {lab_pin.sym} 380 -1000 0 0 {name=l19 lab=NC}
 C {lab_pin.sym} 420 -1000 0 0 {name=l20 lab=VSS}
 T {8 units, holds Y1 at NB} 460 -1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 -880 0 0 {name=MN2 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -880 0 0 {name=MN2 l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -910 0 0 {name=l21 lab=Y2}
 C {lab_pin.sym} 780 -850 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 740 -880 0 0 {name=l23 lab=NB}
 C {lab_pin.sym} 780 -880 0 0 {name=l24 lab=VSS}
-T {1 unit, I1 for the cascode bias} 820 -900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 -1000 0 0 {name=MNC2 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {four times as long, about I1/3 for the cascode bias} 820 -900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -1000 0 0 {name=MNC2 l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -1030 0 0 {name=l25 lab=VCAS}
 C {lab_pin.sym} 780 -970 0 0 {name=l26 lab=Y2}
 C {lab_pin.sym} 740 -1000 0 0 {name=l27 lab=NC}
 C {lab_pin.sym} 780 -1000 0 0 {name=l28 lab=VSS}
-T {1 unit, as MNC0} 820 -1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 -1270 0 0 {name=MB1 l=13u w=100u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as MN2} 820 -1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -1270 0 0 {name=MB1 l=13u w=25u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -1240 0 0 {name=l29 lab=A}
 C {lab_pin.sym} 780 -1300 0 0 {name=l30 lab=VDD}
 C {lab_pin.sym} 740 -1270 0 0 {name=l31 lab=A}
 C {lab_pin.sym} 780 -1270 0 0 {name=l32 lab=VDD}
-T {100 units at 4 u, VSG of a unit + 45 mV} 820 -1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 -1150 0 0 {name=MB2 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {25 units at about 6 u, unit VSD = VSG + 60 mV} 820 -1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -1150 0 0 {name=MB2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -1120 0 0 {name=l33 lab=VCAS}
 C {lab_pin.sym} 780 -1180 0 0 {name=l34 lab=A}
 C {lab_pin.sym} 740 -1150 0 0 {name=l35 lab=VCAS}
 C {lab_pin.sym} 780 -1150 0 0 {name=l36 lab=VDD}
-T {current density of MC at G = 1600} 820 -1170 0 0 0.2 0.2 {}
+T {near the current density of MC, so Y sits near A} 820 -1170 0 0 0.2 0.2 {}
 T {Gate line reference, 3200 units at u} 1120 -1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -1150 0 0 {name=MD l=13u w=3200u ng=3200 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 -1120 0 0 {name=l37 lab=GL}
