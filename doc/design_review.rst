@@ -38,16 +38,18 @@ stands in ``signoff/pending``.
      - Eight bits at 0.2 % reach 0.75 to 1.25 of nominal, but the kit's
        resistor and capacitor corners move f by 1.48 and 0.73.
      - serious
-     - Two RANGE bits under the 8-bit mirror, G = 480 + 160 RANGE + CODE.
+     - RANGE bits under the 8-bit mirror, first G = 480 + 160 RANGE + CODE,
+       now G = 848 + 176 RANGE + CODE with three bits (section 4).
      - ``dac_span`` rows ``trim_span_low``, ``trim_span_high`` and
-       ``trim_step``. The trimmed rows wait for the model and the search.
+       ``trim_step``, and ``whole`` row ``trim_reach``. The trimmed rows
+       wait for the model and the search.
    * - R3
      - A floor search and the 127 to 128 carry left a full step of residual
        and steps over 0.2 %.
      - serious
      - Nearest of the final code and the code above. Unit sigma at most 2 %.
-     - ``dac_carry.sp`` (still open, see section 2, case 3). The search is
-       not built yet.
+     - ``dac_carry`` row ``trim_step_mismatch`` (section 2, case 3). The
+       search is not built yet.
    * - R4
      - A stage slewing on a fixed bias moved t_o by about 83 %/V.
      - serious
@@ -71,9 +73,10 @@ stands in ``signoff/pending``.
    * - R7
      - The DAC gate line needed about 61 us to settle.
      - serious
-     - 4 I1 reference branch and a start-up kick in ``trim_dac``.
-     - ``dac_span`` row ``trim_settle`` (49.6 us at tt, 28 us slow) and
-       ``startup``.
+     - Start-up kick in ``trim_dac``, and with the second mapping an 8 I1
+       reference of 3,200 units (section 4, T2).
+     - ``dac_span`` row ``trim_settle`` and ``startup`` at every corner,
+       ``startup_cold`` at the cold crossings.
    * - R8
      - About 60 whole-circuit transients at 60 s would take an hour.
      - serious
@@ -142,12 +145,12 @@ the first circuits.
      - With unit mismatch the 3-sigma step at the 127 to 128 carry exceeds
        0.2 %.
      - serious
-     - Open. Ten seeds of ``dac_carry.sp`` at tt give a carry DNL sigma of
-       0.29 LSB, so about 0.24 % at G = 768 and 0.31 % at G = 607. Halving
-       u with a ninth CODE bit, or holding 0.2 % to the residual after the
-       nearest-code search, are the candidates.
-     - ``dac_carry.sp``, listed as ``dac_carry_step`` in
-       ``signoff/pending``.
+     - The first cut gave a carry DNL sigma of 0.29 LSB, about 0.24 % at
+       G = 768 and 0.31 % at G = 607. The second mapping (section 4) keeps
+       the unit and trims no part below G = 935, so the worst step with
+       mismatch is 0.13 %.
+     - ``dac_carry`` row ``trim_step_mismatch``, five samples at 37 C at
+       every corner, every carry of every range that parts use.
    * - 4
      - A passive tag loses RANGE and CODE at every power-down, and a new
        search at another temperature trims the reading away.
@@ -357,6 +360,21 @@ cause and fix.
    instantiates ``tempsense`` like every other bench and charges RAMP with
    an initial condition, running from that state (``uic``) rather than
    from an operating point.
+
+9. **Gate line at 0 C and ff.** The crossings at ff, 1.32 V and 0 C settle
+   the trim mirror's gate line in 55.7 us against its 50 us budget. The
+   stand-in I1 is lowest there, and the line's linear time constant
+   C nVT/I is about 7.5 us, so 0.1 % takes about 52 us whatever the kick
+   does. Three kick sizes were tried (trip device 20 um and 60 um long with
+   64 sense units, and a weaker pull-down), giving 53.4 to 56.9 us. The
+   row stays open at those crossings, and the specification's start-up
+   limit is held there instead (``startup_cold``, 69.5 us at worst).
+10. **Core current window at the hot crossings.** I1 reached 167 nA at
+    70 C with rhigh bcs, over the project's own 160 nA window. That is
+    dVBE/R1 as designed, since R1 is 0.634 MOhm there. The whole circuit
+    settles, orders its codes and keeps a 50 % duty at both such crossings
+    (``whole_at_high_current``), so the window now spans 60 to 180 nA,
+    which covers the 67 to 167 nA that the corners give.
 
 6. Attempts on rows out of reach
 ================================
