@@ -11,21 +11,24 @@ cumcount_tempsense: Temperature-to-Frequency Sensor
 
 The macro turns temperature into a frequency. A PTAT current is made by
 forcing the base-emitter voltage difference of two npn13G2 groups across an
-rhigh resistor, copied through a binary-weighted trim mirror onto a 7.6 pF
+rhigh resistor, copied through a binary-weighted trim mirror onto a 15.2 pF
 cap_cmim capacitor, and the capacitor is reset each time its voltage reaches
 the platform's reference VREF. The ramp frequency is
 
     f = 1 / (C VREF / I_osc + t_o),    I_osc = G u,    u = I1 / 400,
-    G = 480 + 160 RANGE + CODE,        I1 = dVBE / R1 (collector current)
+    G = 848 + 176 RANGE + CODE,        I1 = dVBE / R1 (collector current)
 
 where t_o is the comparator delay plus the reset time. OSC is the ramp
-divided by two, a square wave at about 25 kHz at 37 C. After a one-point
-gain trim at 37 C and 1.2 V every part is read through one fixed nominal
+divided by two, a square wave of about 25.0 kHz at 37 C and mid code
+(RANGE 3, CODE 128, G = 1504), rising by about 0.57 %/C. After a one-point
+trim at 37 C and 1.2 V every part is read through one fixed nominal
 frequency-to-temperature curve (``model/nominal_curve.csv``).
 
-Every figure in this datasheet comes from the schematic netlists, with the
-kit's junction areas and estimated wire loads, simulated in ngspice by the
-bench that is named beside it. No layout is drawn yet.
+The PTAT core is drawn, and every whole-circuit figure below simulates its
+C-only extraction with the trim mirror, comparator and oscillator as
+schematics carrying estimated wire loads. Block figures say which they
+use. Each figure names the bench that made it, run by ``signoff run`` on
+``signoff/tempsense.toml`` unless another configuration is named.
 
 .. image:: nominal_curve.png
 
@@ -46,9 +49,9 @@ The top level, ``spice/tempsense.spice``, has the ports below.
    * - VREF
      - input
      - threshold reference from the platform, 0.50 V, gate load only
-   * - RANGE1, RANGE0
+   * - RANGE2 to RANGE0
      - input
-     - coarse trim, static while the sensor runs
+     - coarse trim, 176 units a step, static while the sensor runs
    * - CODE7 to CODE0
      - input
      - fine trim, binary weighted, static while the sensor runs
@@ -59,10 +62,11 @@ The top level, ``spice/tempsense.spice``, has the ports below.
 3. Characteristics
 ==================
 
-The table gives the specification's rows on transistors. Corners are tt
-(tt, 1.20 V, 37 C), slow (ss, 1.08 V, 0 C, hbt wcs, res bcs, cap bcs) and
-fast (ff, 1.32 V, 70 C, hbt bcs, res wcs, cap wcs). Rows at 37 C run at
-37 C with each corner's process and supply.
+The table gives the specification's rows and the project's whole-circuit
+rows on transistors. Corners are tt (tt, 1.20 V, 37 C), slow (ss, 1.08 V,
+0 C, hbt wcs, res bcs, cap bcs) and fast (ff, 1.32 V, 70 C, hbt bcs, res
+wcs, cap wcs). Rows at 37 C run at 37 C with each corner's process and
+supply. A range is the spread of the mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -73,60 +77,69 @@ fast (ff, 1.32 V, 70 C, hbt bcs, res wcs, cap wcs). Rows at 37 C run at
      - slow
      - fast
      - Bench
-   * - Frequency at 37 C, mid code, against 50 kHz
+   * - Frequency at 37 C, mid code, against 25 kHz, ten samples
      - within 25 %
-     - +0.76 %
-     - +43 to +54 %
-     - -24 to -30 %
+     - -8.6 to +8.4 %
+     - +35.0 to +59.7 %
+     - -33.5 to -20.9 %
      - whole
-   * - Same, ten mismatch samples at tt
-     - within 25 %
-     - -3.5 to +4.1 %
-     -
-     -
+   * - Margin of 25 kHz inside the lowest and highest code at 37 C, ten
+       samples, least
+     - at least 0 %
+     - 38.7 %
+     - 9.8 %
+     - 3.0 %
      - whole
    * - Supply current, 1.2 V, 37 C
      - 3.0 uA
-     - 1.98 uA
-     - 2.50 to 2.75 uA
-     - 1.63 to 1.78 uA
+     - 2.53 uA
+     -
+     -
      - whole
    * - Frequency change with supply, 1.08 to 1.32 V, 37 C
      - 1 %/V
-     - 0.04 %/V
-     - 0.10 %/V
-     - 0.63 %/V
+     - 0.12 %/V
+     - 0.34 %/V
+     - 0.50 %/V
      - supply
-   * - Steady ramp, every later period within 0.1 % of the last, after a
-       10 us supply ramp, RAMP empty
+   * - Steady ramp after a 10 us supply ramp, RAMP empty and charged
      - 100 us
-     - 48.8 us
-     - 62.3 us
-     - 73.3 us
-     - startup
-   * - Same, RAMP charged to the supply before power-up
-     - 100 us
-     - 64.1 us
-     - 60.9 us
-     - 60.0 us
+     - 55.1, 55.2 us
+     - 42.6, 59.3 us
+     - 52.6, 52.7 us
      - startup
    * - PTAT loop phase margin
      - 45 deg
-     - 59.2 deg
-     - 64.4 deg
-     - 55.9 deg
+     - 54.4 deg
+     - 58.2 deg
+     - 52.9 deg
      - loop
    * - Largest reading error at 30, 37 and 45 C after an exact gain trim
        at 37 C and 1.2 V, read at the corner supply
      - 1.0 C
-     - 0.002 C
-     - 0.11 C
-     - 0.22 C
+     - 0.004 C
+     - 0.099 C
+     - 0.111 C
+     - reading
+   * - Same, five mismatch samples, largest
+     - 1.0 C
+     - 0.27 C
+     - 0.39 C
+     - 0.28 C
      - reading
 
-The slow and fast supply currents are those of the mismatch samples at
-37 C. The tt reading error is near zero by construction, because the
-nominal curve was generated from the same typical schematic.
+The untrimmed frequency cannot stay within 25 % at slow and fast, where the
+kit's rhigh and cap_cmim corners move it by about 1.48 and 0.73. The row
+stays open after three recorded attempts (``doc/design_review.rst``,
+section 6), and the trim reach row shows that every sample can still be
+trimmed to 25 kHz. The tt reading error is near zero by construction,
+because the nominal curve comes from the typical schematic.
+
+OSC periods that begin within 100 us of the supply reaching its level are
+not valid. The divider flop and the trim mirror's gate line start in no
+defined state, so the first periods run up to 2 % short, and the start-up
+row bounds the time until every period is steady. A trim search or a
+reading must discard them.
 
 4. PTAT core
 ============
@@ -138,9 +151,12 @@ V(A) = V(B), which holds the collector current of QA at dVBE/R1. R1 is four
 series rhigh units of 0.5 um by 72 um and R2 is one more, so R2 = R1/4 by
 count. P1 is one PMOS unit (1 um by 10 um) and P2 four, in moderate
 inversion. A third unit feeds the NMOS diode that makes VBN, which biases
-the OTA tail, the comparator and the reset detector.
+the OTA tail, the comparator and the reset detector. The OTA pair is
+1 um by 16 um, narrow so that its VGS is large and its tail low, which
+keeps the pair saturated at 1.08 V and 0 C.
 
-The operating point from the ``core`` bench is given below.
+The operating point of the extracted core with its loads, from the ``core``
+bench, is given below.
 
 .. list-table::
    :header-rows: 1
@@ -150,33 +166,30 @@ The operating point from the ``core`` bench is given below.
      - slow
      - fast
    * - I1
-     - 104.5 nA
-     - 112.0 nA
-     - 102.7 nA
-   * - dVBE
-     - 95.0 mV
-     - 83.1 mV
-     - 105.6 mV
+     - 104.3 nA
+     - 111.8 nA
+     - 100.1 nA
    * - V(A) - V(B)
-     - 0.27 mV
-     - 0.16 mV
-     - 2.76 mV
+     - 0.046 mV
+     - 0.025 mV
+     - 0.046 mV
    * - Voltage across R1 over dVBE
-     - 1.005
-     - 1.004
-     - 1.027
-   * - R1
-     - 0.913 MOhm
-     - 0.745 MOhm
-     - 1.056 MOhm
+     - 1.002
+     - 1.003
+     - 1.002
+   * - OTA pair drain-source voltage
+     - 367 mV
+     - 186 mV
+     - 551 mV
 
 The OTA loads are PMOS devices of half a unit (1 um by 20 um) at I1/2, so
 their source-drain voltage equals that of P1 and the OTA has no systematic
 offset that follows the supply. C1, a 28 um square cap_cmim from VBP to
-VDD, sets the dominant pole. The loop is broken at VBP by the ``loop``
-bench, which moves the OTA's output devices onto a new node and measures
-the return ratio by voltage and current injection, so both the OTA's output
-resistance and the gate load stay in place.
+VDD, sets the dominant pole. The ``loop`` bench breaks the loop at VBP,
+moves the OTA's output devices onto a new node and measures the return
+ratio by voltage and current injection, so both the OTA's output resistance
+and the gate load stay in place. Its figures on the extracted core, loaded
+by the trim mirror and the comparator, are below.
 
 .. list-table::
    :header-rows: 1
@@ -186,88 +199,141 @@ resistance and the gate load stay in place.
      - slow
      - fast
    * - Low-frequency loop gain
-     - 30.3 dB
-     - 27.8 dB
-     - 32.4 dB
+     - 35.9 dB
+     - 33.7 dB
+     - 37.4 dB
    * - Unity-gain frequency
-     - 140 kHz
-     - 162 kHz
-     - 135 kHz
+     - 88 kHz
+     - 99 kHz
+     - 81 kHz
    * - Phase margin
-     - 59.2 deg
-     - 64.4 deg
-     - 55.9 deg
+     - 54.4 deg
+     - 58.2 deg
+     - 52.9 deg
 
 The zero-current state is stable, so a start-up circuit pulls VBP down while
 VBN is low. Its pull-up is a stack of three 0.15 um by 40 um PMOS devices
 whose gates sit on node A, so it weakens as the core comes up, and a VBN
-copy then holds the pull-down off. The ``core`` bench starts the core after
-a 10 us ramp, from a state with VBP clamped at VDD and the supply steady,
-and after a 10 ms ramp. It reaches its running current in every case at
-every corner (``core_start_zero_state``, ``core_start_slow_ramp``).
+copy then holds the pull-down off. The pull-down is a thick-oxide NMOS
+(0.5 um by 1 um), because a thin one leaked 3.7 nA out of VBP at ff and
+70 C. The ``core`` bench starts the core after a 10 us ramp, from a state
+with VBP clamped at VDD and the supply steady, and after a 10 ms ramp. It
+reaches its running current in every case at every corner and crossing.
 
 npn13G2 has a current gain of about 600 at 417 nA and 37 C (tt), far above
 that of the substrate devices that the published beta compensation was made
-for. With R2 shorted, I1 falls by 0.17 % and its change from 30 to 45 C by
-0.014 %, about 0.003 C on the reading. R2 therefore only shifts a gain that
-the trim removes, and is kept because it costs one resistor unit and keeps
-the collector-current law exact. This comes from an operating-point sweep
-of the core schematic at 30, 37 and 45 C, with and without R2, outside the
-sign-off benches.
+for. With R2 shorted, I1 of the first cut's core fell by 0.17 % and its
+change from 30 to 45 C by 0.014 %, about 0.003 C on the reading. R2
+therefore only shifts a gain that the trim removes, and is kept because it
+costs one resistor unit. This comes from an operating-point sweep of the
+first cut's core schematic at 30, 37 and 45 C, outside the sign-off
+benches. Whether R2 corrects the emitter currents that the mirror copies or
+adds a 1/beta term is still to be settled at each corner with the model.
 
-5. Trim mirror
+5. Drawn core
+=============
+
+``layout/ptat_core.tcl`` draws the core in Magic, and ``make layout``
+writes ``build/layout/ptat_core.gds``. The nine npn13G2 are the kit's own
+cell in a 3 x 3 array with QB in the centre, inside a grounded substrate
+ring. The 1:4 mirror is two rows, P2 P1 P2 and P2 P3 P2, each with a dummy
+at both ends. The OTA pair is a cross-quad of half devices with dummies,
+and its loads sit between two dummies. The five rhigh segments lie in one
+ringed block in the order R1a R1b R2 R1c R1d with a dummy at each end. C1
+sits beside the bipolar array, and the bias devices and the start-up stack
+fill two rows. Each terminal drops on metal2 to a metal3 bus, and the
+buses meet metal4 trunks labelled VDD, VSS, VBP and VBN.
+
+``signoff run signoff/ptat_core.toml`` gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - Kit KLayout DRC
+     - 0 errors
+   * - LVS against ``xschem/ptat_core.sch``
+     - match
+   * - Area
+     - 10,055 um2
+   * - Wiring capacitance in the C-only extraction
+     - 467 fF
+   * - Loop phase margin, tt, slow and fast
+     - 54.4, 58.2 and 52.9 deg
+
+.. image:: ptat_core_layout.png
+
+6. Trim mirror
 ==============
 
-One core PMOS unit on VBP feeds a cascoded NMOS diode, and a four-unit NMOS
-copy sinks 4 I1 from a diode of 1,600 DAC units on the gate line, so each
-unit carries I1/400. The output has 480 base units, 160 and 320 units for
-RANGE and 2^k units for CODE bit k. Each bit is one kit device drawn with
-2^k fingers, because the kit's mismatch model scales the width error with
-fingers and not with m. Every bit is switched in series by a thick-oxide
-PMOS, whose gate leakage is negligible, and all share one output cascode.
-A start-up kick pulls the gate line down until a sense copy carries about a
-third of a unit. The figures below come from ``dac_span.sp`` with typical
-models and a stand-in bias of 100 nA scaled to the bench's 27 C.
+One core PMOS unit on VBP feeds a cascoded NMOS diode, and an eight-unit
+NMOS copy sinks 8 I1 from a diode of 3,200 DAC units on the gate line, so
+each unit carries I1/400. The output has 848 base units, 176, 352 and 704
+units for the RANGE bits and 2^k units for CODE bit k. Each bit is one kit
+device drawn with its units as fingers, because the kit's mismatch model
+scales with fingers and not with m. Every bit is switched in series by a
+thick-oxide PMOS, and all share one output cascode. A start-up kick pulls
+the gate line down until a 128-unit sense copy carries more than a small
+NMOS trip current. The ranges overlap by 80 codes, and the span of 848 to
+2,335 units covers the slow and fast parts with mismatch.
+
+The figures below come from ``dac_span`` and ``dac_carry`` with a stand-in
+PTAT bias of 81, 100 and 120 nA at 0, 37 and 70 C.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
-     - Value
-   * - IOUT at G = 768
-     - 182.3 nA
-   * - Span, G = 480 and 1215 against 768
-     - 0.6250, 1.5820
-   * - Largest step, G = 480 to 1215
-     - 0.208 % (at G = 480)
-   * - Step at the 127 to 128 carry, RANGE 0 and RANGE 1
-     - 0.164 %, 0.130 %
-   * - IOUT change, RAMP from 0.05 to 0.55 V
-     - 0.002 %
-   * - Off units' leakage at G = 480
-     - 0.04 units
+     - tt
+     - slow
+     - fast
+   * - IOUT at G = 1504
+     - 377.9 nA
+     - 304.2 nA
+     - 456.6 nA
+   * - Span, G = 848 and 2335 against 1504
+     - 0.564, 1.553
+     - 0.564, 1.553
+     - 0.564, 1.552
+   * - Largest step from G = 935 up, no mismatch
+     - 0.107 %
+     - 0.106 %
+     - 0.108 %
+   * - Largest step from G = 935 to 2260, five samples at 37 C
+     - 0.134 %
+     -
+     -
    * - Settling to 0.1 % of IOUT after the bias appears
-     - 49.7 us
-   * - Supply current of the block
-     - 581 nA
+     - 48.7 us
+     - 45.7 us
+     - 44.7 us
+   * - Current without IOUT
+     - 953 nA
+     - 769 nA
+     - 1,180 nA
 
-With mismatch (``dac_carry.sp``, ten seeds at tt) the unit's sigma is
-2.0 % and the carry DNL sigma at 127 to 128 is 0.29 LSB, so the 3-sigma
-step there is about 0.24 % at G = 768 and 0.31 % at G = 607, over the
-0.2 % of the specification. This case stays open (``dac_carry_step``).
+No part trims below G = 935, which keeps (1 + 3 sigma_DNL)/G under 0.2 %
+with the carry DNL sigma of about 0.3 LSB. At ff and 0 C the gate line
+settles in 55.7 us, over its 50 us budget (``signoff/crossings.toml``),
+because its linear time constant is about 7.5 us where I1 is lowest. The
+start-up limit holds there with 69.5 us.
 
-6. Oscillator
+7. Oscillator
 =============
 
 The comparator has a PMOS input pair biased from two NMOS units through its
 own PMOS diode, a second stage with an NMOS cascode whose gate sits on the
 tail node so that its delay does not follow the supply, and an inverter.
-relax_osc holds the 7.6 pF cap_cmim, an 8 um reset switch with a half-size
-dummy that cancels its charge injection, a detector that ends the reset when
-RAMP is near zero, a NOR latch and a flip-flop that divides by two. The
-reset is level-sensitive, so the oscillator also starts with RAMP charged.
-The figures below come from ``relax_osc.sp`` with a stand-in bias and ramp
-current.
+relax_osc holds two 7.6 pF cap_cmim halves, a thick-oxide reset switch of
+64 um by 0.45 um with a dummy of the same size, a detector that ends the
+reset once RAMP is near zero, a NOR latch and a flip-flop that divides by
+two. A 30 fF cap_cmim on the detector holds the reset about 40 ns past its
+trip, so that the thick switch empties RAMP at 1.08 V. The switch leaks
+about 0.1 nA at ff and 70 C against 0.5 uA of ramp current. The reset is
+level-sensitive, so the oscillator also starts with RAMP charged. The
+figures below come from the ``relax_osc`` bench, with a stand-in bias and
+ramp current.
 
 .. list-table::
    :header-rows: 1
@@ -277,34 +343,59 @@ current.
      - slow
      - fast
    * - t_o, comparator delay plus reset
-     - 88 ns
-     - 108 ns
-     - 68 ns
+     - 115 ns
+     - 140 ns
+     - 94 ns
    * - Change of t_o with supply
-     - -1.4 %/V
-     - -15.4 %/V
-     - +13.1 %/V
-   * - Comparator offset
-     - -0.41 mV
-     - -0.17 mV
-     - -0.75 mV
+     - 5.0 %/V
+     - 6.7 %/V
+     - 17.4 %/V
    * - OSC duty
      - 50.0 %
      - 50.0 %
      - 50.0 %
-   * - Comparator current, average
-     - 361 nA
-     - 285 nA
-     - 451 nA
 
 .. image:: startup.png
 
-7. Verification
+8. Crossings
+============
+
+``signoff/crossings.toml`` runs the block benches at seven corners beyond
+the three of the specification: ff and ss at 70 C and 1.08 V, ff at 0 C and
+1.32 V, and ss at 1.08 V and ff at 1.32 V with the passives at the other
+extreme, each at 0 and 70 C. The bipolar corner follows the MOS corner.
+Every core, oscillator and trim mirror row holds there, with these
+exceptions and additions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Figure
+     - Status
+   * - I1 at 70 C with rhigh bcs
+     - 167.2 nA
+     - within the 60 to 180 nA window, which spans dVBE/R1 over the corners
+   * - Whole circuit at those two crossings
+     - settled, codes ordered, 50 % duty
+     - held (``whole_at_high_current``)
+   * - Gate line settling at ff, 0 C
+     - 55.7 us
+     - over the 50 us budget, open in ``signoff/pending``
+   * - Start-up at the three 0 C crossings
+     - 69.5 us at worst
+     - held (``startup_cold``)
+   * - Change of t_o with supply, ff, 1.08 V, 70 C
+     - 18.2 %/V
+     - held, near its 20 %/V limit
+
+9. Verification
 ===============
 
-``signoff run signoff/tempsense.toml`` runs every bench at tt, slow and
-fast, with ten fixed-seed mismatch samples where a row asks for them, and
-holds each figure to the locked limits. The benches are listed below.
+``.ci/run`` builds the netlists and the drawn core, runs the tests of the
+measurement scripts, and runs ``signoff run`` on ``tempsense.toml``,
+``ptat_core.toml`` and ``crossings.toml``. Mismatch rows use fixed-seed
+samples. The benches are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -313,55 +404,68 @@ holds each figure to the locked limits. The benches are listed below.
      - Kind
      - Rows
    * - whole
-     - deck, whole circuit at mid code, 10 us ramp
-     - untrimmed_frequency, supply_current
+     - deck, whole circuit at mid code until settled, then the top and
+       bottom codes, with the post script ``benches/whole.py``
+     - untrimmed_frequency, supply_current, trim_reach
    * - supply
-     - deck, 1.08 and 1.32 V at 37 C
+     - deck, 1.08 and 1.32 V at 37 C, post ``benches/supply.py``
      - supply_sensitivity
    * - startup
-     - deck, 10 us ramp, RAMP empty and charged, with the post script
-       ``benches/settle.py`` on the ramp's edges
-     - startup
+     - deck, 10 us ramp, RAMP empty and charged, post
+       ``benches/settle.py``
+     - startup, startup_cold
    * - loop
      - command ``benches/loop.py``, loop broken at VBP
      - loop_phase_margin
    * - reading
-     - deck, trim at 37 C and 1.2 V, read at 30, 37 and 45 C, with the
-       post script ``benches/reading.py``
-     - function_corners
+     - deck, trim at 37 C and 1.2 V, read at 30, 37 and 45 C, post
+       ``benches/reading.py``
+     - function_corners, function_corners_mismatch
    * - core
      - deck, core with its loads, three start conditions
-     - core_current, core_balance, core_dvbe_on_r1,
-       core_start_zero_state, core_start_slow_ramp
+     - core rows
    * - relax_osc
      - deck, comparator and relax_osc with a stand-in bias
      - reset_delay, reset_delay_supply, osc_duty
-   * - dac_span
-     - deck, trim_dac with a stand-in bias
-     - trim_span_low, trim_span_high, trim_step, trim_settle
+   * - dac_span, dac_carry
+     - decks, trim_dac with a stand-in bias, the second with mismatch
+     - trim_span_low, trim_span_high, trim_step, trim_settle,
+       trim_step_mismatch
 
-One circuit fault is planted: ``tests/faults/r1_on_dense_bipolar.patch``
-moves R1 onto the single dense unit, and ``core_current`` catches it. The
-measurement scripts (``benches/loop.py``, ``benches/settle.py``,
-``benches/reading.py``) have pytest tests in ``tests/``. The error and noise
-model, the trim search, the drawn core, the trimmed rows and the remaining
-faults are not built yet and are listed in ``signoff/pending``.
+Every frequency comes from ``benches/periods.py``. A run goes on until two
+ramp periods in a row agree within 0.005 %, and the script refuses it when
+its last two ramp periods differ by more than 0.01 %. The frequency is the
+mean of the last two settled OSC periods.
 
-8. Notes
-========
+Three faults are planted. ``code7_extra_fingers`` draws the CODE7 unit with
+136 fingers and is caught by ``trim_step``. ``mirror_unit_on_vbn`` wires a
+P2 unit of the drawn core to VBN and is caught by LVS. ``r1_on_dense_bipolar``
+moves R1 in the core's schematic only, which the extracted core no longer
+sees, so it is a listed miss in ``signoff/pending``. The error and noise
+model, the trim search, the trimmed rows and the model's and logic's
+faults are not built yet and are listed there too.
+
+10. Notes
+=========
 
 1. Whole-circuit transients use ``chgtol=1e-16 abstol=1e-15``, because the
    npn13G2 units stop the solver with 'timestep too small' at reset edges
-   under looser tolerances, with or without self-heating. A frequency
-   transient stops after the third rising OSC edge and takes 15 to 19 s of
-   CPU. A start-up transient stops once two ramp periods in a row agree
-   within 0.05 % and takes 15 to 27 s.
-2. The nominal curve is generated by ``model/make_curve.py`` from the
-   typical schematic at mid code and 1.2 V, from 25 to 50 C. It will be
-   regenerated from the model once the model exists.
+   under looser tolerances. The core bench keeps abstol at its default and
+   sets ``gmin=1e-15``, because its unpowered copies stop the solver at ss
+   otherwise.
+2. The nominal curve is generated by ``make curve`` (``model/make_curve.py``)
+   from the typical schematic at mid code and 1.2 V, from 25 to 50 C, on
+   settled periods. It gives 25,018 Hz at 37 C.
 3. MOS junction areas are left at zero in the schematics, because the kit's
    sg13_lv and sg13_hv subcircuits then compute as, ad, ps and pd from w and
    ng (read in ``sg13g2_moslv_mod.lib``). Wire loads are cparasitic
-   estimates on the inner nets of each cell and between the blocks.
-4. Design failures met so far, with cause and fix, are in
-   ``doc/design_review.rst``.
+   estimates on the inner nets of the schematic cells and between the
+   blocks. The drawn core carries none in its schematic, since its
+   extraction replaces them.
+4. The operating points of the ``core`` and ``dac_span`` benches converge
+   only by ngspice's transient fallback. Both start from states with no
+   current (the core held at zero current, the mirror with its stand-in
+   bias off), where the npn13G2 units and the weak-inversion devices carry
+   femtoamperes. The transient that follows sets the figures. The
+   ``startup`` bench starts from initial conditions with ``uic``.
+5. Design failures, with cause and fix, are in ``doc/design_review.rst``.

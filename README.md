@@ -2,49 +2,57 @@
 
 A temperature-to-frequency sensor macro on IHP SG13G2 for passive
 body-temperature tags. An op-amp-forced dVBE core makes a PTAT current from
-two npn13G2 groups and an rhigh resistor, a trim mirror copies it onto a
-7.6 pF cap_cmim ramp, and a comparator resets the ramp at the platform's
-0.50 V reference. OSC is a square wave at half the ramp frequency, about
-25 kHz at 37 C, rising by 0.57 %/C. The macro runs from 1.08 to 1.32 V over
-0 to 70 C and draws about 2 uA.
+two npn13G2 groups and an rhigh resistor, a trim mirror copies
+848 + 176 RANGE + CODE units of it onto a 15.2 pF cap_cmim ramp, and a
+comparator resets the ramp at the platform's 0.50 V reference. OSC is a
+square wave at half the ramp frequency, about 25.0 kHz at 37 C and mid code,
+rising by 0.57 %/C. The macro runs from 1.08 to 1.32 V over 0 to 70 C and
+draws about 2.5 uA.
 
 ```
  VDD ─┬──────────────────────┬─────────────────────────────┐
       │ ptat_core            │ trim_dac                    │
-      │  QA x8 + R1 at I1    │  480 + 160 RANGE + CODE     │
+      │  QA x8 + R1 at I1    │  848 + 176 RANGE + CODE     │
       │  QB x1 + R2 at 4 I1  │  units of I1/400            │
       │  OTA forces A = B    ├── IOUT = RAMP ──┐           │
       │  start-up      VBP ──┘                 v           │
       │                VBN ───────> comparator ──> relax_osc ──> OSC
-      └─────────────────────────────    ^   TRIG    cap_cmim, reset, /2
+      └─────────────────────────────    ^   TRIG  15.2 pF, reset, /2
  VREF (platform, 0.50 V) ───────────────┘
 ```
 
 The datasheet is `doc/datasheet.rst` and the review record is
-`doc/design_review.rst`. Leaf cells are xschem schematics in `xschem/`,
-the top level is `spice/tempsense.spice`, and the benches are in `benches/`.
+`doc/design_review.rst`. Leaf cells are xschem schematics in `xschem/`, the
+top level is `spice/tempsense.spice`, the benches are in `benches/`, and
+the drawn PTAT core is `layout/ptat_core.tcl`.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), run by
-`signoff run signoff/tempsense.toml` on the bench named. Corners are tt
-(1.20 V, 37 C), slow (ss, 1.08 V, 0 C, hbt wcs, res bcs, cap bcs) and fast
-(ff, 1.32 V, 70 C, hbt bcs, res wcs, cap wcs).
+Every figure below comes from one `.ci/run` on a clean clone, with the PTAT
+core simulated from its C-only extraction and the other blocks from their
+schematics. Corners are tt (1.20 V, 37 C), slow (ss, 1.08 V, 0 C, hbt wcs,
+res bcs, cap bcs) and fast (ff, 1.32 V, 70 C, hbt bcs, res wcs, cap wcs).
+A range is the spread of the mismatch samples.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Untrimmed frequency at 37 C, mid code | within 25 % | +0.76 % (samples -3.5 to +4.1 %) | samples +43 to +54 %, open | samples -24 to -30 %, open | whole |
-| Supply current | 3.0 uA | 1.98 uA | | | whole |
-| Supply sensitivity at 37 C | 1 %/V | 0.04 %/V | 0.10 %/V | 0.63 %/V | supply |
-| Steady ramp (periods within 0.1 %) after a 10 us ramp | 100 us | 48.8 / 64.1 us | 62.3 / 60.9 us | 73.3 / 60.0 us | startup |
-| PTAT loop phase margin | 45 deg | 59.2 deg | 64.4 deg | 55.9 deg | loop |
-| Reading at 30 to 45 C after a gain trim | 1.0 C | 0.002 C | 0.11 C | 0.22 C | reading |
+| Untrimmed frequency at 37 C, mid code, 10 samples | within 25 % | -8.6 to +8.4 % | +35 to +60 %, open | -33 to -21 %, open | whole |
+| Trim reach around 25 kHz at 37 C, 10 samples, least | at least 0 % | 38.7 % | 9.8 % | 3.0 % | whole |
+| Supply current | 3.0 uA | 2.53 uA | | | whole |
+| Supply sensitivity at 37 C | 1 %/V | 0.12 %/V | 0.34 %/V | 0.50 %/V | supply |
+| Steady ramp after a 10 us ramp, RAMP empty / full | 100 us | 55.1 / 55.2 us | 42.6 / 59.3 us | 52.6 / 52.7 us | startup |
+| PTAT loop phase margin | 45 deg | 54.4 deg | 58.2 deg | 52.9 deg | loop |
+| Reading at 30 to 45 C after a gain trim | 1.0 C | 0.004 C | 0.099 C | 0.111 C | reading |
+| Same, 5 samples, largest | 1.0 C | 0.27 C | 0.39 C | 0.28 C | reading |
 
-The two start-up figures are for RAMP starting empty and charged to the
-supply. The untrimmed row cannot hold at slow and fast, where the kit's
-resistor and capacitor corners move the frequency by about 1.48 and 0.73,
-and stands open in `signoff/pending`. The model, the trim search, the drawn
-core and their rows are not built yet and are listed there too.
+The untrimmed row cannot hold at slow and fast, where the kit's resistor
+and capacitor corners move the frequency by about 1.48 and 0.73, and stands
+open in `signoff/pending` after three recorded attempts. The drawn core
+passes the kit's DRC and LVS and holds its loop row at all three corners
+(`signoff/ptat_core.toml`). `signoff/crossings.toml` runs the block benches
+at seven crossed corners, where only the trim mirror's gate-line settling
+at ff and 0 C stays open. The model, the trim search and their rows are not
+built yet and are listed in `signoff/pending` too.
 
 ## Tools and set-up
 
