@@ -49,7 +49,7 @@ clean:
 curve: netlists
 	/usr/bin/python3 model/make_curve.py
 
-main: netlists
+main: netlists layout
 	signoff sim signoff/tempsense.toml whole --corner tt --samples 0
 	signoff sim signoff/tempsense.toml reading --corner tt
 

@@ -302,8 +302,8 @@ PTAT bias of 81, 100 and 120 nA at 0, 37 and 70 C.
      - 0.108 %
    * - Largest step from G = 935 to 2260, five samples at 37 C
      - 0.134 %
-     -
-     -
+     - 0.132 %
+     - 0.133 %
    * - Settling to 0.1 % of IOUT after the bias appears
      - 48.7 us
      - 45.7 us

@@ -376,6 +376,16 @@ cause and fix.
     (``whole_at_high_current``), so the window now spans 60 to 180 nA,
     which covers the 67 to 167 nA that the corners give.
 
+11. **Planted R1 fault lost with the drawn core.** The first cut's fault
+    moved R1 onto the dense bipolar in the core's schematic. Once the core
+    is simulated from its extraction, that patch reaches no simulation,
+    and its run crashes on lost probes instead of failing
+    ``core_current``. It stays in as a listed miss in ``signoff/pending``.
+    A schematic that no longer matches the drawn core fails LVS in
+    ``signoff/ptat_core.toml``, and the drawn core has its own planted
+    fault there. The circuit fault that the whole configuration catches
+    is now ``code7_extra_fingers`` in the trim mirror.
+
 6. Attempts on rows out of reach
 ================================
 

@@ -56,8 +56,8 @@ built yet and are listed in `signoff/pending` too.
 
 ## Tools and set-up
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice and
-`signoff`, the sign-off command that judges every row of
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice,
+Magic, Netgen, KLayout and `signoff`, the sign-off command that judges every row of
 `signoff/tempsense.toml` against the specification's limits. Only a run
 whose last line is `SIGNOFF PASS` is signed off. A last line of
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
@@ -72,8 +72,9 @@ The tests of the measurement scripts run with:
     make test
 
 `bash .ci/run` is the whole of CI. It installs what it uses, builds the
-netlists, runs the tests, runs `signoff run` and prints `signoff/pending`.
-In a clean clone on 8 cores its sign-off step (6 jobs) took 284 s of wall
-time and the whole script 290 s. A whole-circuit frequency transient takes
-15 to 19 s of CPU and a start-up transient 15 to 27 s, against the 25 s
-planned for one transient.
+netlists and the drawn core, runs the tests, runs `signoff run` on
+`signoff/tempsense.toml`, `signoff/ptat_core.toml` and
+`signoff/crossings.toml`, and prints `signoff/pending`. In a clean clone on
+8 cores the sign-off step took 748 s of wall time and the whole script
+753 s, with 92 minutes of CPU in all. Magic, Netgen and KLayout's Python
+module (`$PYTHON_EXE`) are needed for the drawn core.
