@@ -386,12 +386,13 @@ cause and fix.
     fault there. The circuit fault that the whole configuration catches
     is now ``code7_extra_fingers`` in the trim mirror.
 
-12. **Silent transient operating points in the trim mirror bench.** With
-    reltol 1e-6 and abstol 1e-15 the ``dac_span`` operating points at ff
-    and 70 C fell back to a transient solution, which gave IOUT 9 % high,
-    a 31 % step and 7.6 % of compliance error. The bench now uses reltol
-    1e-5 with the default abstol, and steps the code source with one
-    operating point a code instead of one long sweep.
+12. **Silent transient operating points in the trim mirror benches.** With
+    reltol 1e-6 and abstol 1e-15 the mirror's operating points at ff and
+    70 C fell back to a transient solution, which gave IOUT 9 % high, a
+    31 % step and 7.6 % of compliance error. ``dac_span`` now uses reltol
+    1e-4 and ``dac_carry`` 1e-5, both with the default abstol, and the
+    codes are stepped with one operating point each instead of one long
+    sweep.
 
 6. Attempts on rows out of reach
 ================================
