@@ -14,7 +14,7 @@ import sys
 
 import numpy
 
-from periods import read_columns, rising_edges
+from periods import mid_swing, read_columns, rising_edges
 
 TOLERANCE = 0.001
 LAST_PERIODS = 2
@@ -40,8 +40,7 @@ def main(names):
     for name in names:
         try:
             time, trig, _ = read_columns(os.path.join(folder, name), 2)
-            threshold = 0.5 * (trig.max() + trig.min())
-            start = settle_time(rising_edges(time, trig, threshold))
+            start = settle_time(rising_edges(time, trig, mid_swing(trig)))
         except ValueError as error:
             raise SystemExit(f"{name}: {error}")
         print(f"settle_us = {start * 1e6:.4g}")

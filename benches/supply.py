@@ -4,8 +4,9 @@
 # ----------------------------------------------------------------------------
 """Post script of the supply bench.
 
-Reads supply1.08.txt and supply1.32.txt (time, TRIG, OSC, corner supply), and prints the change of settled frequency per volt
-against the frequency at the corner's own supply.
+Reads supply1.08.txt and supply1.32.txt (time, TRIG, OSC, corner supply)
+and prints the change of settled frequency per volt against the frequency
+at the corner's own supply.
 """
 
 import os

@@ -49,9 +49,10 @@ set num_threads=1
 set wr_singlescale
 save v(xdut.trig) v(osc)
 
-* Each temperature runs until two ramp periods in a row agree within
-* 0.005 %, then four more ramps are kept for make_curve.py to measure.
-foreach temp 25 27.5 30 32.5 35 37 37.5 40 42.5 45 47.5 50
+* make_curve.py fills in $TEMPS and $ROOT. Each temperature runs until two
+* ramp periods in a row agree within 0.005 %, then four more ramps are kept
+* for make_curve.py to measure.
+foreach temp $TEMPS
   reset
   option temp=$temp
   stop when v(xdut.trig) gt 0.9

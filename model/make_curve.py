@@ -29,6 +29,7 @@ def run():
     with tempfile.TemporaryDirectory() as folder:
         shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder)
         deck = (ROOT / "model/curve.sp").read_text().replace("$ROOT", str(ROOT))
+        deck = deck.replace("$TEMPS", " ".join(f"{temp:g}" for temp in TEMPS))
         (pathlib.Path(folder) / "curve.sp").write_text(deck)
         env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
         done = subprocess.run(["ngspice", "-b", "curve.sp"], cwd=folder, env=env, capture_output=True, text=True)
