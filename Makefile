@@ -71,3 +71,34 @@ layout:
 # The picture is committed; regenerate it when the layout changes.
 layout-plot: layout
 	$(PYTHON_EXE) doc/plot_layout.py $(LAYOUT)/ptat_core.gds doc/ptat_core_layout.png
+
+# ---- Studies over temperature ----------------------------------------------
+
+SWEEP_JOBS ?= 2
+.PHONY: beta sweep
+
+# Both write committed tables and plots. Rerun them when the core changes.
+beta: netlists
+	/usr/bin/python3 benches/beta.py
+	/usr/bin/python3 doc/plot_beta.py
+
+# The whole bench needs the drawn core, so the layout comes first.
+sweep: netlists layout
+	/usr/bin/python3 benches/sweep.py run --jobs $(SWEEP_JOBS)
+	/usr/bin/python3 doc/plot_sweep.py
+
+# ---- Model population ------------------------------------------------------
+
+POP_CORNER  ?= tt
+POP_SAMPLES ?= 200
+.PHONY: population model-plots
+
+# Too long for CI: about 95 s of CPU a sample. The table is committed.
+population: netlists layout
+	/usr/bin/python3 model/population.py run --corner $(POP_CORNER) --samples $(POP_SAMPLES) --jobs $(JOBS)
+	/usr/bin/python3 doc/plot_model.py population doc/model_population.csv doc/model_population.png
+
+# From the last sign-off run of tempsense.toml; the pictures are committed.
+model-plots:
+	/usr/bin/python3 doc/plot_model.py errors build/signoff/tempsense/spec/model doc/model_error.png
+	/usr/bin/python3 doc/plot_model.py transfer build/signoff/tempsense/spec/model/tt/table.csv doc/trim_transfer.png

@@ -11,46 +11,18 @@ deck wrote. Prints each reading's error and the largest of them as error_c.
 """
 
 import os
+import pathlib
 import sys
 
-import numpy
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
 
-from periods import read_columns, settled_frequency
+from equations import inverse, load_curve  # noqa: E402
+from periods import read_columns, settled_frequency  # noqa: E402
 
 CURVE = "model/nominal_curve.csv"
 TRIM_C = 37.0
 POINTS = {"f30_hz": 30.0, "f37_hz": 37.0, "f45_hz": 45.0}
 FILES = {"f_trim_hz": "reading0.txt", "f30_hz": "reading30.txt", "f37_hz": "reading37.txt", "f45_hz": "reading45.txt"}
-
-
-def load_curve(path):
-    """Temperature and frequency ratio f(T)/f(37 C) of the nominal part."""
-    rows = []
-    with open(path) as text:
-        for line in text:
-            line = line.strip()
-            if not line or line.startswith("#") or line.startswith("temp_c"):
-                continue
-            try:
-                temp, ratio = (float(word) for word in line.split(","))
-            except ValueError:
-                raise ValueError(f"{path}: unreadable row {line!r}")
-            rows.append((temp, ratio))
-    if len(rows) < 4:
-        raise ValueError(f"{path}: {len(rows)} rows, too few for a curve")
-    temps, ratios = numpy.array(rows).T
-    if numpy.any(numpy.diff(ratios) <= 0) or numpy.any(numpy.diff(temps) <= 0):
-        raise ValueError(f"{path}: the curve must rise with temperature")
-    return temps, ratios
-
-
-def inverse(temps, ratios):
-    """Temperature as a quadratic of the ratio, fitted to the curve."""
-    coefficients = numpy.polyfit(ratios, temps, 2)
-    residual = numpy.max(numpy.abs(numpy.polyval(coefficients, ratios) - temps))
-    if residual > 0.01:
-        raise ValueError(f"the quadratic misses the curve by {residual:.3f} C")
-    return lambda ratio: float(numpy.polyval(coefficients, ratio))
 
 
 def read_values(folder):

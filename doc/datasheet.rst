@@ -141,6 +141,84 @@ defined state, so the first periods run up to 2 % short, and the start-up
 row bounds the time until every period is steady. A trim search or a
 reading must discard them.
 
+``make sweep`` (``benches/sweep.py``) runs the ``whole`` bench at each
+corner from 0 to 70 C at mid code, without mismatch, and writes
+``doc/sweep_temperature.csv``. Its frequency and supply current (extracted
+core, other blocks schematic) are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - f, tt
+     - f, slow
+     - f, fast
+     - IDD, tt
+     - IDD, slow
+     - IDD, fast
+   * - 0 C
+     - 20.13 kHz
+     - 29.71 kHz
+     - 14.64 kHz
+     - 2.04 uA
+     - 2.66 uA
+     - 1.69 uA
+   * - 10 C
+     - 21.38 kHz
+     - 31.56 kHz
+     - 15.55 kHz
+     - 2.16 uA
+     - 2.82 uA
+     - 1.80 uA
+   * - 20 C
+     - 22.68 kHz
+     - 33.49 kHz
+     - 16.50 kHz
+     - 2.29 uA
+     - 2.99 uA
+     - 1.91 uA
+   * - 30 C
+     - 24.03 kHz
+     - 35.49 kHz
+     - 17.49 kHz
+     - 2.43 uA
+     - 3.17 uA
+     - 2.02 uA
+   * - 40 C
+     - 25.44 kHz
+     - 37.58 kHz
+     - 18.52 kHz
+     - 2.57 uA
+     - 3.36 uA
+     - 2.15 uA
+   * - 50 C
+     - 26.92 kHz
+     - 39.75 kHz
+     - 19.60 kHz
+     - 2.72 uA
+     - 3.55 uA
+     - 2.28 uA
+   * - 60 C
+     - 28.45 kHz
+     - 42.02 kHz
+     - 20.75 kHz
+     - 2.88 uA
+     - 3.75 uA
+     - 2.42 uA
+   * - 70 C
+     - 30.06 kHz
+     - 44.38 kHz
+     - 21.98 kHz
+     - 3.04 uA
+     - 3.96 uA
+     - 2.58 uA
+
+The frequency rises by 0.59 %/C from 30 to 40 C at every corner. The supply
+current passes 3 uA at 70 C at tt and from 30 C up at slow, where the
+specification sets no limit.
+
+.. image:: sweep_temperature.png
+
 4. PTAT core
 ============
 
@@ -220,15 +298,81 @@ copy then holds the pull-down off. The pull-down is a thick-oxide NMOS
 with VBP clamped at VDD and the supply steady, and after a 10 ms ramp. It
 reaches its running current in every case at every corner and crossing.
 
-npn13G2 has a current gain of about 600 at 417 nA and 37 C (tt), far above
-that of the substrate devices that the published beta compensation was made
-for. With R2 shorted, I1 of the first cut's core fell by 0.17 % and its
-change from 30 to 45 C by 0.014 %, about 0.003 C on the reading. R2
-therefore only shifts a gain that the trim removes, and is kept because it
-costs one resistor unit. This comes from an operating-point sweep of the
-first cut's core schematic at 30, 37 and 45 C, outside the sign-off
-benches. Whether R2 corrects the emitter currents that the mirror copies or
-adds a 1/beta term is still to be settled at each corner with the model.
+QA is diode-connected and P1 feeds its emitter, so the loop sets
+I1 R1 = dVBE + IB_B R2 + V(A) - V(B). R2 = R1/4 makes the collector current
+of QA equal dVBE/R1, as in the published beta compensation, and raises I1,
+the current that the trim mirror copies, by 1/beta of QB. ``make beta``
+(``benches/beta.py``) solves the core's schematic with its loads at the
+three corners and at 0, 30, 37, 45 and 70 C, with R2 as drawn, shorted,
+R1/8 and R1/2, and writes ``doc/beta_study.csv``. Self-heating is off in
+that study, since with it on the ff operating points fell back to a
+transient solution. It moved I1 by less than 0.01 % where it converged.
+The figures at 37 C are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity at 37 C (``make beta``, schematic)
+     - tt
+     - slow
+     - fast
+   * - Current gain of QB
+     - 608
+     - 352
+     - 1089
+   * - I1 R1/dVBE - 1, R2 = R1/4
+     - 0.195 %
+     - 0.300 %
+     - 0.001 %
+   * - I1 R1/dVBE - 1, R2 shorted
+     - 0.031 %
+     - 0.015 %
+     - -0.090 %
+   * - Collector current of QA times R1/dVBE - 1, R2 = R1/4
+     - 0.005 %
+     - -0.052 %
+     - 0.027 %
+
+The reading error that each variant leaves after the 37 C trim is the
+change of I1 from 37 C against that of the typical part of the same
+design, divided by the sensitivity of 0.5706 %/C. Its worst value at 30
+and 45 C is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - R2 (``make beta``, schematic)
+     - slow
+     - fast
+   * - R1/4, as drawn
+     - +0.013 C
+     - -0.025 C
+   * - Shorted
+     - +0.003 C
+     - -0.020 C
+   * - R1/8
+     - +0.008 C
+     - -0.022 C
+   * - R1/2
+     - +0.022 C
+     - -0.031 C
+
+.. image:: beta_study.png
+
+R2 compensates nothing in this core. The published scheme corrects the
+collector current of QA, but the mirror copies its emitter current, which
+the loop already sets to dVBE/R1 with R2 shorted. R2 instead adds 1/beta
+of QB to the copied current, 0.164 % at tt, 0.284 % at slow and 0.092 % at
+fast, in step with 1/beta within 0.0002 %. The trim removes this gain, but
+the current gain falls from 774 to 517 between 0 and 70 C at tt, and at a
+different rate at each corner, so R2 leaves up to 0.010 C at 30 and 45 C.
+With R2 shorted the worst error is 0.020 C, most of it from the gate
+leakage of the start-up stack into node A at ff (131 pA at 37 C). Every
+variant stays below 0.04 C, under a tenth of the 0.5 C stretch goal, so
+the drawn R2 stays. Shorting it would save one rhigh unit, but the loop
+bench has not been run without it. The model carries the 1/beta term as
+it is, because it takes I1 from the extracted core at each corner and
+sample.
 
 5. Drawn core
 =============

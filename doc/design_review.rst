@@ -13,8 +13,7 @@ The plan was read against the specification by readers who had no part in
 it, each working concrete cases through it. The table below keeps every
 finding with its severity, the fix taken into the plan and the run that now
 covers it. A run named as a bench is a sign-off bench of
-``signoff/tempsense.toml``. Where the part is not built yet, the finding
-stands in ``signoff/pending``.
+``signoff/tempsense.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -41,15 +40,16 @@ stands in ``signoff/pending``.
      - RANGE bits under the 8-bit mirror, first G = 480 + 160 RANGE + CODE,
        now G = 848 + 176 RANGE + CODE with three bits (section 4).
      - ``dac_span`` rows ``trim_span_low``, ``trim_span_high`` and
-       ``trim_step``, and ``whole`` row ``trim_reach``. The trimmed rows
-       wait for the model and the search.
+       ``trim_step``, ``whole`` row ``trim_reach``, ``model`` row
+       ``trimmed_error`` and ``trimmed`` row ``function_typical``.
    * - R3
      - A floor search and the 127 to 128 carry left a full step of residual
        and steps over 0.2 %.
      - serious
      - Nearest of the final code and the code above. Unit sigma at most 2 %.
-     - ``dac_carry`` row ``trim_step_mismatch`` (section 2, case 3). The
-       search is not built yet.
+     - ``dac_carry`` row ``trim_step_mismatch`` (section 2, case 3), and
+       ``logic`` row ``logic_bench``, which checks that the found code is
+       at least as near the target as its neighbours.
    * - R4
      - A stage slewing on a fixed bias moved t_o by about 83 %/V.
      - serious
@@ -61,8 +61,8 @@ stands in ``signoff/pending``.
        is an offset that the trim does not remove.
      - serious
      - 1:4 mirror in moderate inversion, copy ratios as counts of one unit.
-     - ``core`` at every corner. The per-sample drift of the copy path
-       waits for the model (section 2, case 1).
+     - ``core`` at every corner, and the per-sample drift of the copy path
+       in ``model`` (section 2, case 1).
    * - R6
      - Reset pulses shorter than the 500 ns reference period are lost by
        the synchroniser.
@@ -88,13 +88,16 @@ stands in ``signoff/pending``.
        absolute frequency is off by 2 to 5 C.
      - serious
      - Effective capacitance taken from the whole circuit.
-     - The model is not built yet.
+     - ``model`` takes C_eff at each supply from whole-circuit ramps
+       (15.6 pF at tt for 15.2 pF of cap_cmim), and ``trimmed`` reads the
+       transistors with the code found against it.
    * - m1
      - A stuck OSC hangs the search and a wrapped count drives it the
        wrong way.
      - minor
      - Time-out at twice the target, ERROR, saturating COUNT.
-     - The search is not built yet.
+     - ``logic`` row ``logic_bench``: OSC held low, held high, undriven,
+       stopping and as 100 ns pulses, and START while busy.
    * - m2
      - An edge-triggered reset locks with RAMP above VREF at power-up.
      - minor
@@ -104,7 +107,8 @@ stands in ``signoff/pending``.
      - The first period after a code change mixes two currents.
      - minor
      - Two OSC periods discarded after each change.
-     - The search is not built yet.
+     - ``logic`` row ``logic_bench``, with the gate line's 56 us glide
+       played after each code change.
    * - m4
      - Headroom used 0.65 V for VBE at the slow corner instead of 0.69 V.
      - minor
@@ -130,9 +134,13 @@ the first circuits.
      - The model multiplies I1 by fixed unit ratios, so the temperature
        drift of a mismatched copy path is trimmed away in the model only.
      - serious
-     - The model will take, for each mismatch sample, the copy ratio from
-       P1 to IOUT at 30, 37 and 45 C with the same device draws.
-     - Not built yet, listed under ``model`` in ``signoff/pending``.
+     - The model takes, for each mismatch sample, the current into RAMP
+       and I1 at 30, 37 and 45 C and at 1.08, 1.2 and 1.32 V from one
+       ngspice process, so every temperature sees the same draws. The copy
+       path's drift is its own share of the error.
+     - ``model`` rows ``trimmed_error`` (ten samples at every corner, the
+       copy drift share reaching 0.33 C at fast) and ``copy_drift``
+       (nominal part), and the planted fault ``dac_sink_one_finger``.
    * - 2
      - The only start-up bench ramped VDD in 10 us, which can start the core
        through displacement current alone.
@@ -155,10 +163,12 @@ the first circuits.
      - A passive tag loses RANGE and CODE at every power-down, and a new
        search at another temperature trims the reading away.
      - serious
-     - trim_search gets a load input for a stored RANGE and CODE, the
+     - trim_search has a LOAD input for a stored RANGE and CODE, the
        platform stores the result and loads it after each reset, and the
        logic bench runs that sequence.
-     - Not built yet, listed under ``trim_search``.
+     - ``logic`` row ``logic_bench``, case ``power_cycle``: a reset during
+       a search returns every output to its reset value, and LOAD then
+       gives exactly the stored code with DONE and no search.
 
 3. Findings on the first cut
 ============================
@@ -222,9 +232,12 @@ Two more faults, found while mending these, are added at the end.
      - R2 corrects QA's collector current while the mirror copies emitter
        currents, so it may add a 1/beta term.
      - minor
-     - Open. The beta-compensation study with the core at each corner
-       comes with the model.
-     - Listed under ``model`` in ``signoff/pending``.
+     - Confirmed. R2 = R1/4 adds 1/beta of QB (0.164 % at tt, 0.284 % at
+       slow, 0.092 % at fast) to the copied current, in step with 1/beta
+       within 0.0002 %. It leaves at most 0.010 C more than a shorted R2
+       after the trim, so the drawn R2 stays (datasheet, section 4).
+     - ``make beta`` (``benches/beta.py``, ``doc/beta_study.csv``), run
+       outside CI on the core's schematic.
    * - F6
      - Every bench set ``.param vdd=1.2`` after the corner's own supply, and
        the later ``.param`` wins, so every slow and fast figure of the
@@ -270,8 +283,8 @@ their disposition are below.
      - The search holds CODE near the bottom of the overlap (48 with the
        first plan's step, 40 with the step of 176) during the RANGE
        trials, and the code above 255 saturates.
-     - The logic bench (targets across every range boundary), not built
-       yet, listed under ``trim_search``.
+     - ``logic`` row ``logic_bench``: parts 2 codes either side of each
+       RANGE trial point and 2.5 codes inside each end of every range.
    * - T2
      - A 1,600-unit diode at 4 I1 would drive about 4,000 units of gate and
        settle in about 67 us, over the 50 us row.
@@ -289,7 +302,8 @@ their disposition are below.
      - serious
      - The search counts 128 OSC periods (10,240 counts, 0.0098 % a
        count), about 68 ms in all.
-     - The logic bench, not built yet, listed under ``trim_search``.
+     - ``logic`` row ``logic_bench`` (worst miss 4.6 counts), and every
+       ``model`` run, which trims through the RTL.
    * - T5
      - At the slow corner's 0 C weak-inversion mismatch is 14 % larger than
        at the 37 C trim, so the step row could fail on a condition the trim
@@ -393,6 +407,49 @@ cause and fix.
     1e-4 and ``dac_carry`` 1e-5, both with the default abstol, and the
     codes are stepped with one operating point each instead of one long
     sweep.
+
+13. **Whole circuit stuck at its operating point.** The model's
+    whole-circuit runs start from the operating point, not a supply ramp.
+    Left free, RAMP settled at 0.31 V in a DC balance of the reset loop
+    with the divider flop at mid-rail, and the transient never left it.
+    RAMP is now held at 0 V for the operating point (``.ic``), and the
+    first ramp starts from there.
+14. **Two DC states of the reset latch.** The copy path's operating points
+    hold RAMP with a bench source. Above about 0.35 V the reset detector
+    turns on and the NOR latch has two states, and some operating points
+    picked the one with the switch on, which read -1.3 mA into RAMP. The
+    copy path is now sampled from -0.02 to 0.2 V and extended to the trip
+    level by the line through its last two points (the cascoded output
+    moves by under 0.005 % across the swing), relax_osc's TRIG input is
+    grounded in those decks, and a spread over 2 % fails the run.
+15. **Model's supply term twice the transistors'.** The first model gave
+    0.69 %/V at slow from 1.08 to 1.32 V against 0.35 %/V in the whole
+    circuit. The ramp's slope in the transient rose by 0.09 % from 1.2 to
+    1.08 V while the DC current fell by 0.10 %, because the dummy switch's
+    channel (gate at VDD) empties near the top of the ramp at low supply,
+    and the capacitance on RAMP falls with it. C_eff, t_o and the floor
+    are now taken at each supply from its own whole-circuit run, and the
+    model gives 0.35 %/V at slow.
+16. **Comparator offset in the samples.** Ten of thirty samples stopped
+    with RAMP never reaching VREF, because the comparator's offset reached
+    -12 mV and it tripped below VREF. The charge time now runs to the
+    comparator's DC trip level, found by bisection on its input with the
+    core's bias in the same ngspice process as the copy path (-11.7 to
+    +11.5 mV over the samples).
+17. **Supply steps inside one transient.** Stepping the supply from 1.2 to
+    1.08 V inside one run left the settle loop without edges at ff in four
+    samples, where TRIG is a runt pulse of about 0.7 V. Each supply is now
+    its own run, and the loop watches RAMP instead of TRIG.
+18. **npn13G2 at the slow corner's operating points.** About one operating
+    point in forty failed at slow with 'timestep too small' on QB, and a
+    DC sweep's first point failed at 45 C. The DC decks go straight to
+    gmin stepping (``noopiter``), which gives the same currents to five
+    digits, and the ramp is sampled by operating points rather than a
+    sweep.
+19. **Noise analysis with no AC input.** ``.noise`` stopped with 'Too many
+    iterations without convergence' when its input source had no AC value.
+    The copy path's noise is now referred to a dummy source with an AC
+    value of one.
 
 6. Attempts on rows out of reach
 ================================

@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
-# conftest.py    Puts the measurement scripts on the import path
+# conftest.py    Puts the benches and the model on the import path
 # ----------------------------------------------------------------------------
 
 import pathlib
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]

@@ -1,0 +1,387 @@
+# ----------------------------------------------------------------------------
+# blocks.py    Block simulations that parametrise the model
+# ----------------------------------------------------------------------------
+"""ngspice runs of one part, at the corner and sample that signoff sets.
+
+Every deck includes signoff's header and netlist, so the part's process,
+passives and mismatch draws are the ones of the run. One ngspice process
+keeps its draws across temperature, supply and code changes, so the copy
+path at 30, 37 and 45 C sees the same devices.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy
+
+from periods import rising_edges, settled_start
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+TEMPS = (30.0, 37.0, 45.0)
+SUPPLIES = (1.08, 1.20, 1.32)
+TRIM_TEMP, TRIM_VDD = 37.0, 1.20
+MID = (3, 128)
+RAMP_POINTS = (-0.02, 0.09, 0.20)
+BIT_NODES = {"range2": "r2", "range1": "r1", "range0": "r0", **{f"code{k}": f"c{k}" for k in range(7, -1, -1)}}
+R1_UNITS = 4
+R1_REPLICA_V = 0.025
+
+FIGURE = re.compile(r"^@\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+class Bench:
+    """Header, netlist and run folder of one signoff run."""
+
+    def __init__(self, folder, header, netlist, vref):
+        self.folder = pathlib.Path(folder)
+        self.header = header
+        self.netlist = netlist
+        self.vref = float(vref)
+        for path in (header, netlist, STDCELLS):
+            if not pathlib.Path(path).is_file():
+                raise ValueError(f"{path} is missing")
+
+    @classmethod
+    def from_environment(cls):
+        return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                   os.environ["SIGNOFF_VREF"])
+
+    def preamble(self, title, options):
+        return (f"* {title}\n.include \"{self.header}\"\n.include \"{self.netlist}\"\n"
+                f".include \"{STDCELLS}\"\n.options {options}\n")
+
+    def run(self, name, text):
+        """Runs one deck; returns the figures it echoed as '@ name = value'."""
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(text)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        if done.returncode or re.search(r"(?im)^\s*error|simulation\(s\) aborted|no convergence", log):
+            raise RuntimeError(f"{name}: ngspice failed, see {deck.with_suffix('.log')}")
+        return parse_figures(log, name)
+
+
+def parse_figures(log, name):
+    """Figures echoed by a deck, refusing any that is not a number."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise RuntimeError(f"{name}: {match[1]} = {match[2]} is not a number")
+            if not numpy.isfinite(found[match[1]]):
+                raise RuntimeError(f"{name}: {match[1]} is not finite")
+    return found
+
+
+def code_levels(range_, code, vdd):
+    """Voltage of each bit's source for one RANGE and CODE."""
+    levels = {}
+    for k in range(3):
+        levels[f"range{k}"] = vdd if range_ >> k & 1 else 0.0
+    for k in range(8):
+        levels[f"code{k}"] = vdd if code >> k & 1 else 0.0
+    return levels
+
+
+def bit_sources(levels):
+    return "".join(f"V{bit} {node} 0 {levels[bit]:g}\n" for bit, node in BIT_NODES.items())
+
+
+def bit_alters(levels):
+    return "".join(f"alter V{bit} dc = {levels[bit]:g}\n" for bit in BIT_NODES)
+
+
+# ---- Copy path, DC ---------------------------------------------------------
+
+# RAMP is held by Vramp, so its current is the trim mirror's output less the
+# reset switch's and the comparator's leakage. The comparator's input has
+# its own source for the trip search, and relax_osc's TRIG is grounded, so
+# that the reset logic never sits at mid-rail in an operating point. RAMP is
+# sampled up to 0.2 V only and extended to the trip level in the model,
+# because once the reset detector turns on the reset latch has two DC
+# states and an operating point may pick the one with the switch on.
+COPY_CIRCUIT = """
+Vsup vdd 0 {vdd}
+Vref vref 0 {vref}
+Xcore vdd 0 vbp vbn ptat_core
+Xdac vdd 0 vbp r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 ramp trim_dac
+Xcmp vdd 0 vbn cin vref trig comparator
+Vcin cin 0 {low}
+Xosc vdd 0 vbn ramp 0 osc relax_osc
+Vramp ramp 0 {low}
+Vrr rr 0 {replica}
+Xrr rr 0 0 rhigh w=0.5e-6 l=72e-6 b=0 m=1
+"""
+
+
+def copy_bits(bench):
+    """Current of the base and of each bit alone, at 37 C and 1.2 V.
+
+    The base is RANGE 0 and CODE 0, and each bit is the change in RAMP's
+    current when that bit alone is set, at half of VREF. Also takes the
+    current against RAMP's voltage at mid code and each supply, for the
+    whole circuit's C_eff.
+    """
+    low = bench.vref / 2
+    zero = code_levels(0, 0, TRIM_VDD)
+    lines = [bench.preamble("trim mirror bit currents", "method=gear reltol=1e-5 gmin=1e-15 noopiter"),
+             COPY_CIRCUIT.format(vdd=TRIM_VDD, vref=bench.vref, low=low, replica=R1_REPLICA_V),
+             bit_sources(zero), ".control\nset num_threads=1\n", f"option temp={TRIM_TEMP:g}\n",
+             "op\nlet base = i(Vramp)\necho \"@ base = $&base\"\n"]
+    for bit in BIT_NODES:
+        lines.append(f"alter V{bit} dc = {TRIM_VDD:g}\nop\nlet w = i(Vramp)\n"
+                     f"echo \"@ {bit} = $&w\"\nalter V{bit} dc = 0\n")
+    lines.append(bit_alters(code_levels(*MID, TRIM_VDD)))
+    lines.append("op\nlet mid = i(Vramp)\necho \"@ mid = $&mid\"\n")
+    for vdd in SUPPLIES:
+        lines.append(f"alter Vsup dc = {vdd:g}\n" + bit_alters(code_levels(*MID, vdd)))
+        lines.append(ramp_points(supply_tag(vdd)))
+        lines.append(trip_search(f"trip_{supply_tag(vdd)}", bench.vref, vdd))
+    lines.append(".endc\n.end\n")
+    figures = bench.run("copy_bits", "".join(lines))
+    weights = {name: figures[name] - (0 if name == "base" else figures["base"]) for name in ["base", *BIT_NODES]}
+    weights["mid"] = figures["mid"]
+    if any(value <= 0 for value in weights.values()):
+        raise RuntimeError(f"copy_bits: a bit's current is not positive: {weights}")
+    shapes = {vdd: read_points(figures, supply_tag(vdd)) for vdd in SUPPLIES}
+    trips = {vdd: figures[f"trip_{supply_tag(vdd)}"] for vdd in SUPPLIES}
+    for vdd, trip in trips.items():
+        if abs(trip - bench.vref) > 0.9 * TRIP_SPAN:
+            raise RuntimeError(f"copy_bits: the comparator trips at {trip:.4f} V at {vdd} V, at the search's edge")
+    return weights, shapes, trips
+
+
+def supply_tag(vdd):
+    return f"v{vdd:g}".replace(".", "p")
+
+
+# The comparator's DC trip level, by bisection on its input with the core's
+# bias, since a DC sweep's first point can lose npn13G2. Shell variables
+# carry the bounds, because every operating point starts a new plot.
+TRIP_SPAN = 0.03
+TRIP_STEPS = 12
+
+
+def trip_search(tag, vref, vdd):
+    lines = [f"set lo = {vref - TRIP_SPAN:g}\nset hi = {vref + TRIP_SPAN:g}\n", f"repeat {TRIP_STEPS}\n",
+             "  let middle = ($lo + $hi) / 2\n  set mid = \"$&middle\"\n  alter Vcin dc = $mid\n  op\n",
+             f"  if v(trig) gt {vdd / 2:g}\n    set hi = $mid\n  else\n    set lo = $mid\n  end\nend\n",
+             "let middle = ($lo + $hi) / 2\n", f"echo \"@ {tag} = $&middle\"\n",
+             f"alter Vcin dc = {vref / 2:g}\n"]
+    return "".join(lines)
+
+
+def copy_grid(bench, range_, code):
+    """RAMP's current against its voltage and I1, at every temperature and supply."""
+    low = bench.vref / 2
+    levels = code_levels(range_, code, TRIM_VDD)
+    lines = [bench.preamble("copy path at one code", "method=gear reltol=1e-5 gmin=1e-15 noopiter"),
+             COPY_CIRCUIT.format(vdd=TRIM_VDD, vref=bench.vref, low=low, replica=R1_REPLICA_V),
+             bit_sources(levels), ".control\nset num_threads=1\n"]
+    for temp in TEMPS:
+        lines.append(f"option temp={temp:g}\n")
+        for vdd in SUPPLIES:
+            tag = f"t{temp:g}_v{vdd:g}".replace(".", "p")
+            lines.append(f"alter Vsup dc = {vdd:g}\n")
+            lines.append(bit_alters(code_levels(range_, code, vdd)))
+            lines.append(f"op\nlet i1 = (v(xcore.a) - v(xcore.qa)) * (-i(Vrr)) / ({R1_UNITS} * {R1_REPLICA_V})\n"
+                         f"echo \"@ i1_{tag} = $&i1\"\n")
+            lines.append(ramp_points(tag))
+    lines.append(".endc\n.end\n")
+    figures = bench.run("copy_grid", "".join(lines))
+    grid = {}
+    for temp in TEMPS:
+        for vdd in SUPPLIES:
+            tag = f"t{temp:g}_v{vdd:g}".replace(".", "p")
+            grid[temp, vdd] = read_points(figures, tag), figures[f"i1_{tag}"]
+    return grid
+
+
+# Operating points rather than a DC sweep, because a sweep's first point
+# starts without the dynamic gmin stepping and loses npn13G2 at 45 C. Every
+# DC deck goes straight to gmin stepping (noopiter), because plain Newton
+# steps strand npn13G2 at the slow corner now and then.
+def ramp_points(tag):
+    """Operating points at each RAMP voltage, echoed under the tag."""
+    return "".join(f"alter Vramp dc = {volts:g}\nop\nlet iramp = i(Vramp)\necho \"@ {tag}_p{n} = $&iramp\"\n"
+                   for n, volts in enumerate(RAMP_POINTS))
+
+
+def read_points(figures, tag):
+    """RAMP voltages and the currents into RAMP at them."""
+    try:
+        amperes = numpy.array([figures[f"{tag}_p{n}"] for n in range(len(RAMP_POINTS))])
+    except KeyError as missing:
+        raise RuntimeError(f"no current at RAMP point {missing}")
+    spread = numpy.ptp(amperes) / abs(numpy.median(amperes))
+    if spread > 0.02:
+        raise RuntimeError(f"{tag}: RAMP's current moves by {100 * spread:.1f} % over its swing, so the reset is on")
+    return numpy.array(RAMP_POINTS), amperes
+
+
+# ---- Whole circuit, transient ----------------------------------------------
+
+# Starts from the operating point rather than a supply ramp: the model needs
+# settled ramps, not the start-up. RAMP is held at 0 V for the operating
+# point, because left free it finds a DC balance of the reset loop and stays
+# there. Each supply is its own run, since stepping the supply inside one
+# run left the settle loop without TRIG edges at ff and 1.08 V.
+WHOLE_CIRCUIT = """.include "{tempsense}"
+.options method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-15
+Vsup  sup  0 {vdd}
+Rsup  sup  vdd 10
+Cdec  vdd  0 100p
+Vrefs refs 0 {vref}
+Rref  refs vref 10k
+Cref  vref 0 10p
+{sources}{resistors}
+Xdut vdd 0 vref r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 osc tempsense
+Xload oscq osc vdd 0 sg13g2_buf_1
+.ic v(xdut.ramp)=0
+"""
+
+# The loop watches RAMP, not TRIG, because TRIG is a runt pulse of about
+# 0.7 V at ff and 1.08 V in some mismatch samples.
+SETTLE = """stop when v(xdut.ramp) gt {high}
+tran 200n 1.5m
+let count = 0
+let left = -1
+let edge1 = 0
+let edge2 = 0
+let edge3 = 0
+while count < 40
+  let edge1 = edge2
+  let edge2 = edge3
+  meas tran edgenow when v(xdut.ramp)={mark} rise=last
+  let edge3 = edgenow
+  let count = count + 1
+  if left = 0
+    break
+  end
+  if left > 0
+    let left = left - 1
+  end
+  if left < 0
+    if count >= 4
+      if abs((edge2 - edge1)/(edge3 - edge2) - 1) < 5e-5
+        let left = 2
+      end
+    end
+  end
+  delete all
+  stop when v(xdut.ramp) lt {low}
+  resume
+  delete all
+  stop when v(xdut.ramp) gt {high}
+  resume
+end
+echo "@ settle_count = $&count"
+"""
+
+
+def whole_ramps(bench, vdd=TRIM_VDD, code=MID, temp=TRIM_TEMP, name="whole"):
+    """Settled ramps of the whole circuit at one supply, code and temperature."""
+    levels = code_levels(*code, vdd)
+    sources = "".join(f"V{bit} {node}s 0 {levels[bit]:g}\n" for bit, node in BIT_NODES.items())
+    resistors = "".join(f"R{bit} {node}s {node} 1k\n" for bit, node in BIT_NODES.items())
+    text = "".join([bench.preamble("whole circuit ramps", "method=gear"),
+                    WHOLE_CIRCUIT.format(tempsense=ROOT / "spice/tempsense.spice", vdd=vdd, vref=bench.vref,
+                                         sources=sources, resistors=resistors),
+                    ".control\nset num_threads=1\nset wr_singlescale\n", f"option temp={temp:g}\n",
+                    "save v(xdut.trig) v(xdut.ramp) v(vref)\n",
+                    SETTLE.format(high=0.7 * bench.vref, mark=bench.vref / 2, low=0.2 * bench.vref),
+                    f"wrdata {name}.txt v(xdut.trig) v(xdut.ramp) v(vref)\n.endc\n.end\n"])
+    figures = bench.run(name, text)
+    if figures["settle_count"] >= 40:
+        raise RuntimeError(f"{name}: the ramp did not settle at {vdd} V")
+    return bench.folder / f"{name}.txt"
+
+
+def ramp_edges(time, ramp):
+    """Times at which RAMP rises through half its swing."""
+    return rising_edges(time, ramp, 0.5 * (numpy.min(ramp) + numpy.max(ramp)))
+
+
+def ramp_timing(time, ramp, trip, lift=0.002):
+    """Last settled ramp: period, charge time and t_o.
+
+    The period runs between RAMP's last two rising mid-swing crossings. The
+    charge runs from the time RAMP left its reset floor (floor plus lift)
+    before the second-last crossing to its crossing of the comparator's DC
+    trip level after it; t_o is the rest of the period, that is the
+    comparator's delay, the reset and the first lift of the ramp.
+    """
+    edges = ramp_edges(time, ramp)
+    settled_start(edges)
+    before, first, last = edges[-3], edges[-2], edges[-1]
+    reset = (time >= before) & (time <= first)
+    rising = (time >= first) & (time <= last)
+    floor = float(numpy.min(ramp[reset]))
+    leaving = rising_edges(time[reset], ramp[reset], floor + lift)
+    crossings = rising_edges(time[rising], ramp[rising], trip)
+    if len(crossings) == 0 or len(leaving) == 0:
+        raise RuntimeError(f"the last ramp does not rise from its floor through the trip level {trip:.4f} V")
+    period = last - first
+    charge = crossings[0] - leaving[-1]
+    return {"period": period, "charge": charge, "t_o": period - charge, "low": floor + lift, "trip": trip}
+
+
+# ---- Noise -----------------------------------------------------------------
+
+# The copy path's output current is read as a voltage through a unit CCVS,
+# against a dummy input, since ngspice wants an AC source as noise input.
+# The comparator's DC operating point is held at its trip point by a servo
+# from OUT back to INN through an inductor that opens above a millihertz.
+NOISE_CIRCUIT = """
+Vsup vdd 0 {vdd}
+Xcore vdd 0 vbp vbn ptat_core
+Xdac vdd 0 vbp r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 ramp trim_dac
+Vramp ramp 0 {low}
+Hcopy icopy 0 Vramp 1
+Vnin nin 0 dc 0 ac 1
+Rnin nin 0 1k
+Vinp inp 0 dc {vref} ac 1
+Xcmp vdd 0 vbn inp inn out comparator
+Lservo out inn 1e6
+Cservo inn 0 1
+"""
+
+
+def noise(bench, range_, code):
+    """Spectra of the copy path's current (A2/Hz) and of the comparator's
+    output (V2/Hz) with its squared low-frequency gain, at 37 C and 1.2 V."""
+    lines = [bench.preamble("noise of the copy path and comparator", "method=gear reltol=1e-5 gmin=1e-15 noopiter"),
+             NOISE_CIRCUIT.format(vdd=TRIM_VDD, vref=bench.vref, low=bench.vref / 2),
+             bit_sources(code_levels(range_, code, TRIM_VDD)), ".control\nset num_threads=1\nset wr_singlescale\n",
+             f"option temp={TRIM_TEMP:g}\n",
+             "op\nlet icopy = i(Vramp)\necho \"@ icopy = $&icopy\"\n",
+             "noise v(icopy) Vnin dec 20 1 10meg\nsetplot noise1\nwrdata copy_noise.txt onoise_spectrum\n",
+             "noise v(out) Vinp dec 20 1 1g\nsetplot noise3\nwrdata comparator_noise.txt onoise_spectrum inoise_spectrum\n",
+             ".endc\n.end\n"]
+    figures = bench.run("noise", "".join(lines))
+    copy = read_spectrum(bench.folder / "copy_noise.txt", 1)
+    output, referred = read_spectrum(bench.folder / "comparator_noise.txt", 2)
+    return {"current": figures["icopy"], "copy": copy, "comparator": output, "gain2": output[1][0] / referred[1][0]}
+
+
+def read_spectrum(path, columns):
+    """Frequency and noise density columns (V/sqrt(Hz)) from wrdata, squared."""
+    try:
+        data = numpy.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise RuntimeError(f"{path}: unreadable spectrum ({error})")
+    if data.shape[1] != 1 + columns or data.shape[0] < 20 or not numpy.all(numpy.isfinite(data)):
+        raise RuntimeError(f"{path}: {data.shape} is not a spectrum of {columns} columns")
+    if numpy.any(data[:, 1:] <= 0):
+        raise RuntimeError(f"{path}: a noise density is not positive")
+    spectra = [(data[:, 0], data[:, 1 + n] ** 2) for n in range(columns)]
+    return spectra[0] if columns == 1 else spectra

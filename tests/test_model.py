@@ -1,0 +1,251 @@
+# ----------------------------------------------------------------------------
+# test_model.py    Equations, ramp timing and budget of the model
+# ----------------------------------------------------------------------------
+
+import numpy
+import pytest
+
+import blocks
+import equations
+import sensor
+from agreement import slope_error
+
+
+# ---- Equations -------------------------------------------------------------
+
+def test_trim_gain_follows_the_mapping():
+    assert equations.trim_gain(3, 128) == 1504
+    assert equations.trim_gain(0, 0) == 848
+    assert equations.trim_gain(7, 255) == 2335
+    assert equations.trim_gain(4, 1) == 848 + 704 + 1
+
+
+def test_trim_gain_uses_each_bit_weight():
+    weights = equations.nominal_weights()
+    weights["code7"] = 130.0
+    weights["range2"] = 700.0
+    assert equations.trim_gain(4, 128, weights) == 848 + 700 + 130
+    with pytest.raises(ValueError):
+        equations.trim_gain(8, 0)
+    with pytest.raises(ValueError):
+        equations.trim_gain(0, 256)
+
+
+def test_ramp_integral_of_a_flat_and_a_sloped_current():
+    volts = numpy.linspace(0, 0.6, 61)
+    assert equations.ramp_integral(volts, numpy.full(61, 2e-7), 0.0, 0.5) == pytest.approx(0.5 / 2e-7, rel=1e-6)
+    rising = 1e-7 * (1 + volts)
+    assert equations.ramp_integral(volts, rising, 0.0, 0.5) == pytest.approx(numpy.log(1.5) / 1e-7, rel=1e-4)
+
+
+def test_ramp_integral_refuses_bad_samples():
+    volts = numpy.linspace(0, 0.6, 61)
+    with pytest.raises(ValueError):
+        equations.ramp_integral(volts, numpy.full(61, -1e-7), 0.0, 0.5)
+    with pytest.raises(ValueError):
+        equations.ramp_integral(volts[::-1], numpy.full(61, 1e-7), 0.0, 0.5)
+    with pytest.raises(ValueError):
+        equations.ramp_integral(volts, numpy.full(61, 1e-7), 0.0, 1.0)
+
+
+def test_ramp_integral_extends_the_last_two_samples():
+    # I = 1e-7 (1 + V) sampled to 0.2 V only, integrated to 0.5 V
+    volts = numpy.array([-0.02, 0.09, 0.2])
+    found = equations.ramp_integral(volts, 1e-7 * (1 + volts), 0.0, 0.5)
+    assert found == pytest.approx(numpy.log(1.5) / 1e-7, rel=1e-4)
+
+
+def test_osc_is_half_the_ramp_frequency():
+    # 15 pF over 0.5 V at 375 nA is 20 us, plus 0.1 us
+    frequency = equations.osc_frequency(1500, 0.25e-9, 15e-12, 0.5, 0.1e-6)
+    assert frequency == pytest.approx(0.5 / 20.1e-6, rel=1e-9)
+    assert equations.window_count(25e3) == pytest.approx(10240)
+
+
+def test_curve_reads_back_its_own_points(tmp_path):
+    path = tmp_path / "curve.csv"
+    rows = "\n".join(f"{temp},{1 + 0.0057 * (temp - 37):.7f}" for temp in range(25, 51, 5))
+    path.write_text("# test curve\ntemp_c,ratio\n" + rows + "\n")
+    temperature_of = equations.inverse(*equations.load_curve(path))
+    assert temperature_of(1 + 0.0057 * 8) == pytest.approx(45, abs=0.01)
+    assert temperature_of(1 - 0.0057 * 7) == pytest.approx(30, abs=0.01)
+
+
+def test_curve_refuses_a_garbled_row(tmp_path):
+    path = tmp_path / "curve.csv"
+    path.write_text("temp_c,ratio\n30,0.96\n37,one\n45,1.04\n50,1.07\n")
+    with pytest.raises(ValueError):
+        equations.load_curve(path)
+
+
+# ---- Ramp timing -----------------------------------------------------------
+
+def ramp_wave(period, t_o, count=8, vref=0.5, floor=-0.002):
+    """RAMP and TRIG of a relaxation oscillator with a known charge time."""
+    charge = period - t_o
+    points_t, points_v, trig_t, trig_v = [], [], [], []
+    for n in range(count):
+        start = n * period
+        points_t += [start, start + 0.5 * t_o, start + t_o, start + period]
+        points_v += [vref + 0.02, floor, floor, vref + 0.02 * t_o / charge]
+        edge = start + period
+        trig_t += [edge - 1e-9, edge, edge + 50e-9, edge + 51e-9]
+        trig_v += [0.0, 1.2, 1.2, 0.0]
+    time = numpy.union1d(numpy.linspace(0, count * period, 20001), numpy.array(points_t + trig_t))
+    ramp = numpy.interp(time, points_t, points_v)
+    trig = numpy.interp(time, trig_t, trig_v, left=0.0, right=0.0)
+    return time, trig, ramp, numpy.full_like(time, vref)
+
+
+def test_ramp_timing_splits_the_period():
+    time, trig, ramp, _ = ramp_wave(20e-6, 0.15e-6)
+    found = blocks.ramp_timing(time, ramp, 0.497)
+    assert found["period"] == pytest.approx(20e-6, rel=1e-6)
+    # the charge runs from 2 mV above the floor to the trip level
+    slope = (0.5 + 0.002) / (20e-6 - 0.15e-6)
+    assert found["charge"] == pytest.approx(0.497 / slope, rel=1e-3)
+    assert found["t_o"] == pytest.approx(20e-6 - found["charge"], rel=1e-9)
+    assert found["low"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_a_higher_trip_level_takes_longer():
+    time, trig, ramp, _ = ramp_wave(20e-6, 0.15e-6)
+    low = blocks.ramp_timing(time, ramp, 0.49)
+    high = blocks.ramp_timing(time, ramp, 0.50)
+    assert high["charge"] - low["charge"] == pytest.approx(0.01 * (20e-6 - 0.15e-6) / 0.502, rel=1e-3)
+
+
+def test_ramp_timing_refuses_a_ramp_that_never_trips():
+    time, trig, ramp, _ = ramp_wave(20e-6, 0.15e-6)
+    with pytest.raises(RuntimeError):
+        blocks.ramp_timing(time, ramp, 0.53)
+
+
+def test_ramp_timing_refuses_an_unsettled_ramp():
+    time, trig, ramp, _ = ramp_wave(20e-6, 0.15e-6)
+    stretch = numpy.where(time > 100e-6, 1.0 + 0.01 * (time - 100e-6) / 60e-6, 1.0)
+    with pytest.raises(ValueError):
+        blocks.ramp_timing(time * stretch, ramp, 0.497)
+
+
+def test_figures_must_be_numbers():
+    assert blocks.parse_figures("@ base = 2.5E-07\nother\n", "x") == {"base": 2.5e-7}
+    with pytest.raises(RuntimeError):
+        blocks.parse_figures("@ base = nan\n", "x")
+    with pytest.raises(RuntimeError):
+        blocks.parse_figures("@ base = 2.5E-0x7\n", "x")
+
+
+def test_ramp_points_in_order_and_none_missing():
+    figures = blocks.parse_figures("@ t_p0 = 1e-7\n@ t_p1 = 1.005e-7\n@ t_p2 = 1.01e-7\n", "x")
+    volts, amperes = blocks.read_points(figures, "t")
+    assert list(volts) == sorted(volts)
+    assert list(amperes) == [1e-7, 1.005e-7, 1.01e-7]
+    del figures["t_p1"]
+    with pytest.raises(RuntimeError):
+        blocks.read_points(figures, "t")
+
+
+# ---- Part, budget and resolution -------------------------------------------
+
+VOLTS = numpy.linspace(-0.04, 0.56, 61)
+
+
+def flat_part(drift=0.0, supply=0.0, temps=(30.0, 37.0, 45.0)):
+    """A part whose current is PTAT-like and flat in RAMP's voltage."""
+    weights = {key: value * 0.25e-9 for key, value in equations.nominal_weights().items()}
+    shapes = {vdd: (VOLTS, numpy.full(61, 376e-9)) for vdd in (1.08, 1.2, 1.32)}
+    timing = {1.2: {"charge": 20e-6, "t_o": 0.1e-6, "low": 0.0, "trip": 0.5}}
+    for vdd in (1.08, 1.32):
+        timing[vdd] = dict(timing[1.2])
+    part = sensor.Part(weights, shapes, timing)
+    grid = {}
+    for temp in temps:
+        for vdd in (1.08, 1.2, 1.32):
+            i1 = 100e-9 * (1 + 0.0057 * (temp - 37))
+            copy = 3.76 * (1 + drift * (temp - 37)) * (1 + supply * (vdd - 1.2))
+            grid[temp, vdd] = (VOLTS, numpy.full(61, i1 * copy)), i1
+    part.set_grid(grid)
+    return part
+
+
+def linear_curve(ratio):
+    return 37 + (ratio - 1) / 0.0057
+
+
+def test_part_reproduces_its_own_ramp():
+    part = flat_part()
+    assert part.c_eff[1.2] == pytest.approx(20e-6 * 376e-9 / 0.5, rel=1e-6)
+    table = part.table()
+    assert table[3, 128] == pytest.approx(0.5 / 20.1e-6, rel=1e-6)
+    assert table[3, 129] > table[3, 128] > table[3, 127]
+
+
+def test_copy_drift_shows_in_its_own_share():
+    # a drift of +0.01 %/C reads about 0.0001 / 0.0057 C high per C away from 37 C
+    error, full, shares = sensor.budget(flat_part(drift=1e-4), linear_curve)
+    assert shares["copy_drift"] == pytest.approx(8 * 1e-4 / 0.0057, rel=0.05)
+    assert abs(shares["supply"]) < 1e-3
+    assert error == pytest.approx(max(full.values(), key=abs))
+
+
+def test_supply_error_has_its_sign():
+    # 1 %/V reads about 0.21 C high at 1.32 V and as much low at 1.08 V
+    _, up, shares = sensor.budget(flat_part(supply=0.01), linear_curve)
+    _, down, _ = sensor.budget(flat_part(supply=-0.01), linear_curve)
+    size = 0.12 * 0.01 / 0.0057 * (20 / 20.1)
+    assert up[37.0, 1.32] - up[37.0, 1.2] == pytest.approx(size, rel=0.05)
+    assert down[37.0, 1.32] - down[37.0, 1.2] == pytest.approx(-size, rel=0.05)
+    assert abs(shares["supply"]) == pytest.approx(size, rel=0.05)
+
+
+def test_worst_keeps_the_sign_in_either_order():
+    assert sensor.worst([0.2, -0.5, 0.4]) == -0.5
+    assert sensor.worst([-0.5, 0.2, 0.4][::-1]) == -0.5
+    assert sensor.worst([0.6, -0.5]) == 0.6
+    with pytest.raises(ValueError):
+        sensor.worst([])
+
+
+def test_white_noise_averages_over_the_window():
+    frequency = numpy.logspace(0, 7, 2000)
+    variance = sensor.averaged(frequency, numpy.full(2000, 1e-30))
+    assert variance == pytest.approx(1e-30 / (2 * sensor.READING), rel=0.05)
+
+
+def test_resolution_of_count_quantisation_alone():
+    part = flat_part()
+    frequency = numpy.logspace(0, 7, 200)
+    quiet = {"current": 376e-9, "copy": (frequency, numpy.full(200, 1e-50)),
+             "comparator": (frequency, numpy.full(200, 1e-50)), "gain2": 1e8}
+    total, shares = sensor.resolution(part, quiet, linear_curve, 2e6)
+    assert total == pytest.approx(1 / (numpy.sqrt(6) * 2e6 * 10e-3) / 0.0057, rel=1e-3)
+    noisy = dict(quiet, copy=(frequency, numpy.full(200, (376e-9 * 1e-5) ** 2)))
+    louder, shares = sensor.resolution(part, noisy, linear_curve, 2e6)
+    assert shares["copy"] == pytest.approx(1e-5 / numpy.sqrt(2 * 10e-3) / 0.0057, rel=0.05)
+    assert louder > total
+
+
+# ---- Agreement -------------------------------------------------------------
+
+def test_slope_error_sign_and_size():
+    model, transistors = (24000.0, 26100.0), (24000.0, 26000.0)
+    assert slope_error(model, transistors)[2] == pytest.approx(5.0)
+    assert slope_error(transistors, model)[2] == pytest.approx(100 * (2000 / 2100 - 1))
+    with pytest.raises(ValueError):
+        slope_error(model, (26000.0, 24000.0))
+
+
+def test_ramp_points_refuse_a_reset_left_on():
+    figures = {"t_p0": 3.4e-7, "t_p1": 3.4e-7, "t_p2": -1.3e-3}
+    with pytest.raises(RuntimeError):
+        blocks.read_points(figures, "t")
+
+
+def test_each_supply_keeps_its_own_ramp():
+    # a ramp 0.1 % shorter at 1.08 V reads as 0.1 % faster there at 37 C
+    part = flat_part()
+    part.c_eff[1.08] *= 0.999
+    ratio = part.frequency(37.0, 1.08) / part.frequency(37.0, 1.2)
+    assert ratio == pytest.approx(1 + 0.001 * 20 / 20.1, rel=2e-5)
+    assert part.frequency(37.0, 1.08, hold=("reset",)) == pytest.approx(part.frequency(37.0, 1.2), rel=1e-9)
