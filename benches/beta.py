@@ -37,6 +37,8 @@ import shutil
 import subprocess
 import sys
 
+from netlist import find_subckt, joined_lines
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELL = "ptat_core"
 TEMPS = (0, 30, 37, 45, 70)
@@ -110,14 +112,9 @@ PRINT = """  alter @n.xc.xr2.nr1[m] = {m}
 
 def cell_text(text, cell=CELL):
     """Lines of one subcircuit, continuations joined."""
-    lines = text.replace("\n+", " ").split("\n")
-    start = [i for i, line in enumerate(lines) if re.match(rf"(?i)^\.subckt\s+{cell}\s", line)]
-    if len(start) != 1:
-        raise ValueError(f"{len(start)} definitions of {cell} in the netlist")
-    end = next((i for i in range(start[0], len(lines)) if re.match(r"(?i)^\.ends\b", lines[i])), None)
-    if end is None:
-        raise ValueError(f"{cell} has no .ends")
-    return lines[start[0]:end + 1]
+    lines = joined_lines(text)
+    start, end = find_subckt(lines, cell)
+    return lines[start:end + 1]
 
 
 def substitute(lines, pattern, make, count):

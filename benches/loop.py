@@ -18,6 +18,8 @@ import sys
 
 import numpy
 
+from netlist import find_subckt, joined_lines
+
 CELL = "ptat_core"
 NODE = "VBP"
 OPEN = "VBP_OTA"
@@ -54,18 +56,13 @@ wrdata current.txt i(Vinj)
 
 def open_loop(text, cell=CELL, node=NODE, new=OPEN):
     """The netlist with cell copied as CELL_open, its OTA driving new instead of node."""
-    lines = text.replace("\n+", " ").split("\n")
-    start = [i for i, line in enumerate(lines) if re.match(rf"(?i)^\.subckt\s+{cell}\s", line)]
-    if len(start) != 1:
-        raise ValueError(f"{len(start)} definitions of {cell} in the netlist")
-    end = next((i for i in range(start[0], len(lines)) if re.match(r"(?i)^\.ends\b", lines[i])), None)
-    if end is None:
-        raise ValueError(f"{cell} has no .ends")
-    head = lines[start[0]].split()
+    lines = joined_lines(text)
+    start, end = find_subckt(lines, cell)
+    head = lines[start].split()
     if node.lower() not in (word.lower() for word in head[2:]):
         raise ValueError(f"{node} is not a port of {cell}")
     body, moved = [], 0
-    for line in lines[start[0] + 1:end]:
+    for line in lines[start + 1:end]:
         words = line.split()
         model = [word for word in words[1:] if "=" not in word][-1:] if words else []
         if words and words[0][0] in "XxMm" and model and MOS.match(model[0]) and len(words) > 5:

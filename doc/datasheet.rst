@@ -16,9 +16,10 @@ cap_cmim capacitor, and the capacitor is reset each time its voltage reaches
 the platform's reference VREF. The ramp frequency is
 
     f = 1 / (C VREF / I_osc + t_o),    I_osc = G u,    u = I1 / 400,
-    G = 848 + 176 RANGE + CODE,        I1 = dVBE / R1 (collector current)
+    G = 848 + 176 RANGE + CODE,        I1 = (dVBE + IB_B R2) / R1
 
-where t_o is the comparator delay plus the reset time. OSC is the ramp
+where t_o is the comparator delay plus the reset time and I1 is QA's
+emitter current (section 4). OSC is the ramp
 divided by two, a square wave of about 25.0 kHz at 37 C and mid code
 (RANGE 3, CODE 128, G = 1504), rising by about 0.57 %/C. After a one-point
 trim at 37 C and 1.2 V every part is read through one fixed nominal
@@ -62,8 +63,8 @@ The top level, ``spice/tempsense.spice``, has the ports below.
 3. Characteristics
 ==================
 
-The table gives the specification's rows and the project's whole-circuit
-rows on transistors. Corners are tt (tt, 1.20 V, 37 C), slow (ss, 1.08 V,
+The first table gives the specification's rows and the project's
+whole-circuit rows on transistors. Corners are tt (tt, 1.20 V, 37 C), slow (ss, 1.08 V,
 0 C, hbt wcs, res bcs, cap bcs) and fast (ff, 1.32 V, 70 C, hbt bcs, res
 wcs, cap wcs). Rows at 37 C run at 37 C with each corner's process and
 supply. A range is the spread of the mismatch samples.
@@ -127,6 +128,70 @@ supply. A range is the spread of the mismatch samples.
      - 0.39 C
      - 0.28 C
      - reading
+
+The rows judged on the model, the trimmed part and the trim search's logic
+are below. Sections 8 to 10 give their details.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Bench
+   * - Largest reading error from 30 to 45 C and 1.08 to 1.32 V after the
+       37 C trim at 1.2 V, nominal part and ten samples (model)
+     - 1.0 C (stretch 0.5 C)
+     - 0.36 C
+     - 0.47 C
+     - 0.40 C
+     - model
+   * - Reading error from the copy path's drift, nominal part (model)
+     - 0.10 C
+     - 0.013 C
+     - 0.009 C
+     - 0.051 C
+     - model
+   * - Resolution of a 10 ms reading, estimate from .noise (model)
+     - stretch 0.05 C rms
+     - 0.072 C
+     - 0.069 C
+     - 0.074 C
+     - model
+   * - Model's frequency slope from 30 to 45 C against the transistors
+     - 3 %
+     - -0.56 %
+     - -0.51 %
+     - -0.61 %
+     - agreement
+   * - Reading at 30, 37 and 45 C with the code that the search found
+       (transistors)
+     - 1.0 C
+     - 0.013 C
+     -
+     -
+     - trimmed
+   * - Failures of the self-checking search bench, 51 cases
+     - 0
+     - 0
+     -
+     -
+     - logic
+   * - Output bits unknown after reset
+     - 0
+     - 0
+     -
+     -
+     - logic
+   * - Violations after routing, and worst setup and hold slack at the
+       slow and fast Liberty with a 5 % derate
+     - 0, 0 ns
+     - 0 violations, setup 9.69 and 9.88 ns, hold 0.25 and 0.12 ns
+     -
+     -
+     - flow
 
 The untrimmed frequency cannot stay within 25 % at slow and fast, where the
 kit's rhigh and cap_cmim corners move it by about 1.48 and 0.73. The row
@@ -501,8 +566,373 @@ ramp current.
 
 .. image:: startup.png
 
-8. Crossings
-============
+8. Trim search
+==============
+
+``rtl/trim_search.sv`` finds RANGE and CODE at 37 C and 1.2 V so that OSC
+is nearest 25 kHz. It counts CLK_REF cycles across a window of 128 OSC
+periods, so the target is 10,240 counts and one count is 0.0098 % of
+frequency, a quarter of the smallest step that parts use. OSC passes a
+two-flop synchroniser. The search sets RANGE first, from bit 2 down, with
+CODE held at 40 so that a target near the top of a range is not lost to the
+80-code overlap, and then CODE from bit 7 down. A bit is kept while the
+count exceeds the target, that is while OSC is slow. The search ends by
+measuring the final code and the code above it, and keeps the one whose
+count is nearer the target (the lower one in a tie).
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - CLK_REF
+     - input
+     - platform reference clock, 2.000 MHz
+   * - RST_N
+     - input
+     - asynchronous reset, active low, asserted at every power-up
+   * - START
+     - input
+     - starts a search while idle, ignored while busy
+   * - LOAD
+     - input
+     - while idle, takes RANGE_IN and CODE_IN and sets DONE without a search
+   * - RANGE_IN[2:0], CODE_IN[7:0]
+     - input
+     - stored trim, from the platform's memory
+   * - OSC
+     - input
+     - the macro's output, asynchronous to CLK_REF
+   * - RANGE[2:0], CODE[7:0]
+     - output
+     - trim to the macro, RANGE 3 and CODE 128 after reset
+   * - DONE
+     - output
+     - search ended or trim loaded
+   * - ERROR
+     - output
+     - a window did not close within its time-out
+   * - COUNT[15:0]
+     - output
+     - count of the kept code's window, all ones after a time-out
+
+The module's parameters and their values are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Meaning
+   * - TARGET
+     - 10,240
+     - CLK_REF cycles across a window at 25 kHz
+   * - PERIODS
+     - 128
+     - OSC periods a window
+   * - DISCARD
+     - 2
+     - OSC periods dropped after each code change
+   * - WAKE
+     - 200
+     - CLK_REF cycles after reset in which OSC is ignored (100 us)
+   * - CODE_TRIAL
+     - 40
+     - CODE during the RANGE trials
+
+A search runs 13 windows (three RANGE trials, eight CODE trials, the final
+code and the code above it) of 130 OSC periods each, about 68 ms at 25 kHz.
+The trim mirror's gate line settles within the two discarded periods
+(80 us). A window that does not close within 20,480 CLK_REF cycles
+(10.24 ms, twice the target) from its code change ends the search with
+ERROR and DONE, and leaves RANGE 3 and CODE 128 so that the oscillator runs
+at mid span. The count saturates at all ones rather than wrapping, so a
+stopped OSC never reads as a fast one.
+
+A passive tag loses RANGE and CODE at every power-down. The platform stores
+the result of the one search made at 37 C and loads it with LOAD after each
+reset, because a new search at another temperature would trim the reading
+away.
+
+``benches/logic.py`` runs the self-checking testbench
+``tb/trim_search_tb.sv`` in Icarus on 51 cases. Each part is a table of OSC
+frequencies for every RANGE and CODE from the model's equations
+(``model/equations.py``), with 1 % sigma on each unit and a t_o of about
+150 ns, and ``tb/osc_model.sv`` plays it with the gate line's 56 us glide
+after each code change and uneven edges in the first 100 us. The cases are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cases
+     - Expected outcome
+   * - Nominal part, six parts across the span, parts needing G = 940 and
+       2,290
+     - nearest code, within half a step plus one count
+   * - Parts 2.5 codes inside each end of all eight ranges, and 2 codes
+       either side of each RANGE trial point
+     - nearest code, either RANGE decision
+   * - Parts needing G = 800 and 2,420, beyond the span
+     - RANGE 0 CODE 0 and RANGE 7 CODE 255, DONE without ERROR
+   * - OSC held low, held high, undriven, stopping during the search, and
+       100 ns pulses
+     - ERROR and DONE at the time-out, RANGE 3 CODE 128, COUNT all ones
+   * - START three times during a search
+     - one search, not restarted
+   * - Reset during a search, then LOAD of RANGE 5 CODE 77
+     - reset values, then exactly the loaded code with DONE and no search
+   * - Reset released 5 us after power-up
+     - the first 100 us of OSC ignored, nearest code
+
+The bench reports no failure, and its worst miss from the target is 4.6
+counts (``logic``, ``logic_bench``). The reset test
+``tb/trim_search_reset_tb.sv`` finds no output bit unknown during and after
+reset (``logic_reset``). The same RTL trims every part of the model and of
+the ``trimmed`` bench through ``benches/search.py``, and no copy of the
+search exists in Python.
+
+``flow/flow.py`` runs the stock OpenROAD flow scripts on the RTL for
+ihp-sg13g2 (``flow/config.mk``, ``flow/constraint.sdc``) and then OpenSTA
+on the routed netlist and its parasitics, with one corner's Liberty at a
+time and a 5 % derate. OSC's wire to the synchroniser is bounded to 10 ns
+and has no hold check. The results of the ``flow`` bench are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``flow``, routed layout)
+     - Value
+   * - Cells after synthesis
+     - 979
+   * - Core area at 32 % utilisation
+     - 14,662 um2
+   * - Violations after detailed routing
+     - 0
+   * - Setup slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+     - 9.69 ns, 9.88 ns
+   * - Hold slack, slow and fast
+     - 0.25 ns, 0.12 ns
+
+The worst setup path is the 10 ns bound on OSC. Register-to-register paths
+have about 448 ns of setup slack against the 500 ns period.
+
+9. Model and error budget
+=========================
+
+The model (``model/``) computes each part's OSC from the equations of
+section 1, with every parameter taken from block runs of that part at its
+corner and mismatch sample:
+
+    T_ramp(T, VDD) = C_eff(VDD) integral(dV / IOUT(V; T, VDD)) + t_o(VDD)
+
+The ``model`` bench (``benches/model.py``) makes these runs through
+signoff's header and netlist, the core from its extraction and the other
+blocks from their schematics. The table lists them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Run
+   * - Current of the base and of each RANGE and CODE bit into RAMP,
+       37 C, 1.2 V
+     - operating points of the core, trim mirror, comparator and relax_osc
+       with RAMP held, one bit set at a time
+   * - Comparator's DC trip level at each supply
+     - bisection on its input with the core's bias, same process
+   * - C_eff, t_o and the ramp's floor at each supply
+     - whole circuit at mid code and 37 C, one transient a supply, from
+       the operating point until two ramp periods agree within 0.005 %
+   * - IOUT against RAMP's voltage, and I1, at the trimmed code at 30, 37
+       and 45 C and 1.08, 1.2 and 1.32 V
+     - operating points in one ngspice process, so that every temperature
+       sees the same device draws
+   * - Current noise into RAMP and the comparator's input noise
+     - ``.noise`` at the trimmed code, 37 C and 1.2 V
+
+C_eff is 15.61 pF at tt for 15.2 pF of cap_cmim, and it falls by 0.2 % from
+1.08 to 1.32 V, because the channel of the reset switch's dummy empties
+near the top of the ramp at low supply. The comparator trips within
+12 mV of VREF in every sample. The frequencies of all 2,048 codes at 37 C
+and 1.2 V are handed to the RTL search in Icarus (``benches/search.py``),
+and the error is then read through the nominal curve at every temperature
+and supply of the grid. The model holds C_eff, t_o, the floor and the trip
+level at their 37 C values.
+
+Each share of the error is the change of the worst error when its term is
+held at its 37 C or 1.2 V value. The trim residual is the error at 37 C and
+1.2 V itself. The shares are not additive, since they peak at different
+temperatures and supplies. The worst values over the nominal part and ten
+samples at each corner, from the ``model`` bench, are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source (``model``, extracted core)
+     - Plan
+     - tt
+     - slow
+     - fast
+   * - Largest error, 30 to 45 C, 1.08 to 1.32 V (``trimmed_error``)
+     - 1.0 C
+     - 0.36 C
+     - 0.47 C
+     - 0.40 C
+   * - Nominal part alone
+     -
+     - 0.10 C
+     - 0.10 C
+     - 0.17 C
+   * - Trim residual at 37 C and 1.2 V
+     - 0.27 C
+     - 0.06 C
+     - 0.07 C
+     - 0.03 C
+   * - Supply, both terms
+     - 0.15 C
+     - 0.09 C
+     - 0.17 C
+     - 0.16 C
+   * - Supply, copy path's current alone
+     -
+     - 0.06 C
+     - 0.25 C
+     - 0.22 C
+   * - Supply, oscillator alone (C_eff, t_o, floor, trip)
+     -
+     - 0.07 C
+     - 0.10 C
+     - 0.10 C
+   * - Drift of the copy path's ratios
+     - 0.10 C
+     - 0.27 C
+     - 0.25 C
+     - 0.33 C
+   * - Core (OTA offset, P1 to P2, beta, leakage)
+     - 0.35 C
+     - 0.16 C
+     - 0.13 C
+     - 0.18 C
+
+The supply terms of the copy path and of the oscillator have opposite
+signs, so their sum stays near the 0.35 and 0.50 %/V that the ``supply``
+bench measures at slow and fast. The drift of the copy path's ratios is
+the largest share with mismatch, three times its plan line. It is the
+threshold mismatch between the copy stages in weak and moderate inversion
+(finding R5 of ``doc/design_review.rst``), and the runs do not separate
+which stage carries most of it. The total stays under half the limit, and
+within the 0.5 C stretch goal in every sample run.
+
+.. image:: model_error.png
+
+The resolution of one 10 ms reading is estimated from ``.noise``, since
+ngspice has no periodic noise analysis and its devices are silent in
+transient. The copy path's current noise is averaged over the reading
+(weighted by the reading's sinc response from 1 Hz up), the comparator's
+input noise below the reading rate is taken as common to all ramps of a
+reading and the rest as independent jitter on each of its 500 ramps, and
+the count over whole OSC periods is off by 1/sqrt(6) CLK_REF cycles rms.
+The figures are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source (``model``, estimate from .noise)
+     - tt
+     - slow
+     - fast
+   * - Copy path's current noise, mostly flicker
+     - 0.067 C
+     - 0.063 C
+     - 0.069 C
+   * - Comparator's input noise
+     - 0.027 C
+     - 0.028 C
+     - 0.027 C
+   * - Count quantisation
+     - 0.004 C
+     - 0.004 C
+     - 0.004 C
+   * - Resolution, rms sum (stretch goal 0.05 C)
+     - 0.072 C
+     - 0.069 C
+     - 0.074 C
+
+The resolution misses the stretch goal, and stands in ``signoff/pending``.
+Larger copy devices are expected to lower the flicker noise and the copy
+drift together, which has not been tried.
+
+The ``agreement`` bench builds the model at mid code at each corner and
+compares its frequency at 30 and 45 C, at the corner's supply, with the
+whole circuit on transistors at the same points. The results are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``agreement``)
+     - tt
+     - slow
+     - fast
+   * - Model against transistors at 30 C
+     - +0.020 %
+     - +0.020 %
+     - +0.023 %
+   * - Model against transistors at 45 C
+     - -0.027 %
+     - -0.023 %
+     - -0.029 %
+   * - Slope from 30 to 45 C, model against transistors (``model_slope``)
+     - -0.56 %
+     - -0.51 %
+     - -0.61 %
+
+The model's slope is low by about 0.6 % at every corner, 0.05 C at 45 C,
+because it holds t_o and C_eff at their 37 C values. t_o falls as the
+comparator's bias rises with temperature, and so does the reset's share of
+the period.
+
+.. image:: trim_transfer.png
+
+``make population`` runs the model bench over 200 samples at tt and writes
+``doc/model_population.csv``, which is too long for CI (about 95 s of CPU a
+sample).
+
+.. image:: model_population.png
+
+10. Trimmed part on transistors
+===============================
+
+The ``trimmed`` bench builds the typical part's model, lets the RTL search
+find its code, and runs the whole circuit on transistors with that code at
+30, 37 and 45 C and 1.2 V. Each settled frequency is read through the
+nominal curve. The results are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``trimmed``, tt, extracted core)
+     - 30 C
+     - 37 C
+     - 45 C
+   * - Reading error, transistors
+     - -0.013 C
+     - -0.013 C
+     - -0.010 C
+   * - Reading error, model
+     - +0.024 C
+     - -0.012 C
+     - -0.056 C
+
+The search found RANGE 3 and CODE 127. The largest error on transistors is
+0.013 C (``function_typical``, limit 1.0 C). The model and the transistors
+differ by up to 0.047 C at 45 C, the slope difference above.
+
+11. Crossings
+=============
 
 ``signoff/crossings.toml`` runs the block benches at seven corners beyond
 the three of the specification: ff and ss at 70 C and 1.08 V, ff at 0 C and
@@ -533,8 +963,8 @@ exceptions and additions.
      - 18.2 %/V
      - held, near its 20 %/V limit
 
-9. Verification
-===============
+12. Verification
+================
 
 ``.ci/run`` builds the netlists and the drawn core, runs the tests of the
 measurement scripts, and runs ``signoff run`` on ``tempsense.toml``,
@@ -575,21 +1005,49 @@ samples. The benches are listed below.
      - decks, trim_dac with a stand-in bias, the second with mismatch
      - trim_span_low, trim_span_high, trim_step, trim_settle,
        trim_step_mismatch
+   * - model
+     - command ``benches/model.py``, block runs, the RTL search in Icarus,
+       error and noise
+     - trimmed_error, trimmed_error_stretch, resolution, copy_drift
+   * - agreement
+     - command ``benches/agreement.py``, model and whole circuit at 30 and
+       45 C
+     - model_slope
+   * - trimmed
+     - command ``benches/trimmed.py``, search against the model, whole
+       circuit with the code found
+     - function_typical
+   * - logic
+     - command ``benches/logic.py``, Icarus, no corners
+     - logic_bench, logic_reset
+   * - flow
+     - command ``flow/flow.py``, OpenROAD flow scripts and OpenSTA, no
+       corners
+     - flow_routing, flow_setup_slow, flow_hold_slow, flow_setup_fast,
+       flow_hold_fast
 
-Every frequency comes from ``benches/periods.py``. A run goes on until two
+Every frequency of the deck benches comes from ``benches/periods.py``. A run goes on until two
 ramp periods in a row agree within 0.005 %, and the script refuses it when
 its last two ramp periods differ by more than 0.01 %. The frequency is the
 mean of the last two settled OSC periods.
 
-Three faults are planted. ``code7_extra_fingers`` draws the CODE7 unit with
-136 fingers and is caught by ``trim_step``. ``mirror_unit_on_vbn`` wires a
-P2 unit of the drawn core to VBN and is caught by LVS. ``r1_on_dense_bipolar``
-moves R1 in the core's schematic only, which the extracted core no longer
-sees, so it is a listed miss in ``signoff/pending``. The error and noise
-model, the trim search, the trimmed rows and the model's and logic's
-faults are not built yet and are listed there too.
+The model's whole-circuit runs start from the operating point with RAMP
+held at 0 V and watch RAMP's own edges, and take the last settled ramp by
+the same rule.
 
-10. Notes
+Five faults are planted. ``code7_extra_fingers`` draws the CODE7 unit with
+136 fingers and is caught by ``trim_step``. ``dac_sink_one_finger`` draws
+the trim mirror's 8 I1 sink as one 8 um finger instead of eight 1 um
+fingers, so it no longer shares its diode's threshold, and moves the
+model's copy drift share to about 3 C at tt. It is caught by
+``copy_drift``. ``window_one_period_short`` closes the search's window one
+OSC period early and is caught by ``logic_bench``. ``mirror_unit_on_vbn``
+wires a P2 unit of the drawn core to VBN and is caught by LVS
+(``signoff/ptat_core.toml``). ``r1_on_dense_bipolar`` moves R1 in the
+core's schematic only, which the extracted core no longer sees, so it is a
+listed miss in ``signoff/pending``.
+
+13. Notes
 =========
 
 1. Whole-circuit transients use ``chgtol=1e-16 abstol=1e-15``, because the
@@ -612,4 +1070,14 @@ faults are not built yet and are listed there too.
    bias off), where the npn13G2 units and the weak-inversion devices carry
    femtoamperes. The transient that follows sets the figures. The
    ``startup`` bench starts from initial conditions with ``uic``.
-5. Design failures, with cause and fix, are in ``doc/design_review.rst``.
+5. The model's DC decks go straight to gmin stepping (``noopiter``),
+   because plain Newton steps strand npn13G2 at the slow corner now and
+   then. They sample RAMP up to 0.2 V only, because above the reset
+   detector's threshold the reset latch has two DC states.
+6. ``make beta``, ``make sweep`` and ``make population`` are too long or
+   too broad for CI. Their tables (``doc/beta_study.csv``,
+   ``doc/sweep_temperature.csv``, ``doc/model_population.csv``) and plots
+   are committed with the targets that wrote them. ``make model-plots``
+   redraws ``doc/model_error.png`` and ``doc/trim_transfer.png`` from the
+   last sign-off run.
+7. Design failures, with cause and fix, are in ``doc/design_review.rst``.

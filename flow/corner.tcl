@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # corner.tcl    Routed slack at one Liberty corner
 # ----------------------------------------------------------------------------
-# Run by flow.py in sta, one corner a session, with the routed netlist and
+# Run by flow.py in sta, one corner a run, with the routed netlist and
 # the flow's extracted parasitics.
 
 if {[catch {

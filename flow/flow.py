@@ -6,7 +6,7 @@
 
 The flow works in $SIGNOFF_DIR/orfs, or in build/flow without it, and runs
 from synthesis to the final report on two threads. The routed netlist is
-then timed in sta at the slow and fast corners, one Liberty a session, with
+then timed in sta at the slow and fast corners, one Liberty a run, with
 the flow's extracted parasitics and a 5 % derate. Prints route_violations
 and the setup and hold slack of each corner, in ns.
 """

@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------------
+# test_population.py    Collection of the model's sample runs
+# ----------------------------------------------------------------------------
+
+import pytest
+
+import population
+
+FIGURES = {"trim_range": 3, "trim_code": 127, "error_c": 0.25, "share_quantisation_c": -0.01,
+           "share_supply_c": 0.07, "share_copy_drift_c": 0.12, "share_core_c": -0.03, "resolution_c": 0.072}
+
+
+def sample(folder, corner, number, figures=FIGURES, text=None):
+    run = folder / "spec" / "model" / f"{corner}_sample_{number}"
+    run.mkdir(parents=True)
+    body = text if text is not None else "".join(f"{name},{value}\n" for name, value in figures.items())
+    (run / "figures.csv").write_text(body)
+
+
+def test_rows_come_in_sample_order_with_their_figures(tmp_path):
+    sample(tmp_path, "tt", 10, dict(FIGURES, error_c=0.4))
+    sample(tmp_path, "tt", 2)
+    sample(tmp_path, "slow", 1, dict(FIGURES, error_c=0.9))
+    rows = population.collect(tmp_path, "tt")
+    assert [row["sample"] for row in rows] == [2, 10]
+    assert [row["error_c"] for row in rows] == [0.25, 0.4]
+    assert all(row["status"] == "ok" for row in rows)
+
+
+def test_a_run_without_figures_is_a_failed_row(tmp_path):
+    sample(tmp_path, "tt", 1)
+    (tmp_path / "spec" / "model" / "tt_sample_2").mkdir()
+    sample(tmp_path, "tt", 3, text="error_c,0.3\n")
+    sample(tmp_path, "tt", 4, text="error_c,zero\n")
+    rows = population.collect(tmp_path, "tt")
+    assert [row["status"] for row in rows] == ["ok", "failed", "failed", "failed"]
+
+
+def test_no_samples_at_all_fails(tmp_path):
+    sample(tmp_path, "slow", 1)
+    with pytest.raises(ValueError):
+        population.collect(tmp_path, "tt")
+
+
+def test_table_keeps_failed_rows(tmp_path):
+    sample(tmp_path, "tt", 1)
+    (tmp_path / "spec" / "model" / "tt_sample_2").mkdir()
+    path = tmp_path / "table.csv"
+    population.write_table(population.collect(tmp_path, "tt"), path, "a test")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    assert lines[0].startswith("corner,sample,status")
+    assert lines[1].startswith("tt,1,ok,3.0,127.0,0.25")
+    assert lines[2].startswith("tt,2,failed")

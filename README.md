@@ -23,8 +23,10 @@ draws about 2.5 uA.
 
 The datasheet is `doc/datasheet.rst` and the review record is
 `doc/design_review.rst`. Leaf cells are xschem schematics in `xschem/`, the
-top level is `spice/tempsense.spice`, the benches are in `benches/`, and
-the drawn PTAT core is `layout/ptat_core.tcl`.
+top level is `spice/tempsense.spice`, the benches are in `benches/`, the
+drawn PTAT core is `layout/ptat_core.tcl`, the error and noise model is in
+`model/`, and the trim search is `rtl/trim_search.sv` with its testbenches
+in `tb/` and its OpenROAD flow in `flow/`.
 
 ## Results
 
@@ -36,28 +38,41 @@ A range is the spread of the mismatch samples.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
+| Trimmed error, 30 to 45 C, 1.08 to 1.32 V, 10 samples (model) | 1.0 C | 0.36 C | 0.47 C | 0.40 C | model |
+| Same, stretch goal (model) | 0.5 C | 0.36 C | 0.47 C | 0.40 C | model |
+| Resolution of a 10 ms reading, estimate from .noise (model) | 0.05 C rms, stretch | 0.072 C, open | 0.069 C, open | 0.074 C, open | model |
+| Copy path's drift, nominal part (model) | 0.10 C | 0.013 C | 0.009 C | 0.051 C | model |
+| Model's slope from 30 to 45 C against the transistors | 3 % | -0.56 % | -0.51 % | -0.61 % | agreement |
 | Untrimmed frequency at 37 C, mid code, 10 samples | within 25 % | -8.6 to +8.4 % | +35 to +60 %, open | -33 to -21 %, open | whole |
 | Trim reach around 25 kHz at 37 C, 10 samples, least | at least 0 % | 38.7 % | 9.8 % | 3.0 % | whole |
 | Supply current | 3.0 uA | 2.53 uA | | | whole |
 | Supply sensitivity at 37 C | 1 %/V | 0.12 %/V | 0.34 %/V | 0.50 %/V | supply |
 | Steady ramp after a 10 us ramp, RAMP empty / full | 100 us | 55.1 / 55.2 us | 42.6 / 59.3 us | 52.6 / 52.7 us | startup |
 | PTAT loop phase margin | 45 deg | 54.4 deg | 58.2 deg | 52.9 deg | loop |
+| Reading with the code that the search found | 1.0 C | 0.013 C | | | trimmed |
 | Reading at 30 to 45 C after a gain trim | 1.0 C | 0.004 C | 0.099 C | 0.111 C | reading |
 | Same, 5 samples, largest | 1.0 C | 0.27 C | 0.39 C | 0.28 C | reading |
+| Search bench failures, 51 cases | 0 | 0 | | | logic |
+| Outputs unknown after reset | 0 | 0 | | | logic |
+| Violations after routing | 0 | 0 | | | flow |
+| Setup slack, slow / fast Liberty, 5 % derate | 0 ns | 9.69 / 9.88 ns | | | flow |
+| Hold slack, slow / fast Liberty, 5 % derate | 0 ns | 0.25 / 0.12 ns | | | flow |
 
 The untrimmed row cannot hold at slow and fast, where the kit's resistor
 and capacitor corners move the frequency by about 1.48 and 0.73, and stands
-open in `signoff/pending` after three recorded attempts. The drawn core
-passes the kit's DRC and LVS and holds its loop row at all three corners
+open in `signoff/pending` after three recorded attempts. The resolution is
+a stretch row and stands open there too. The drawn core passes the kit's
+DRC and LVS and holds its loop row at all three corners
 (`signoff/ptat_core.toml`). `signoff/crossings.toml` runs the block benches
 at seven crossed corners, where only the trim mirror's gate-line settling
-at ff and 0 C stays open. The model, the trim search and their rows are not
-built yet and are listed in `signoff/pending` too.
+at ff and 0 C stays open. The block rows of the core, the trim mirror and
+the oscillator are in the datasheet.
 
 ## Tools and set-up
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice,
-Magic, Netgen, KLayout and `signoff`, the sign-off command that judges every row of
+Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the
+OpenROAD flow scripts in `$FLOW_HOME`, and `signoff`, the sign-off command that judges every row of
 `signoff/tempsense.toml` against the specification's limits. Only a run
 whose last line is `SIGNOFF PASS` is signed off. A last line of
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
