@@ -51,7 +51,8 @@ curve: netlists
 
 main: netlists layout
 	signoff sim signoff/tempsense.toml whole --corner tt --samples 0
-	signoff sim signoff/tempsense.toml reading --corner tt
+	signoff sim signoff/tempsense.toml reading --corner tt --samples 0
+	signoff sim signoff/tempsense.toml trimmed --corner tt
 
 # ---- Drawn core ------------------------------------------------------------
 

@@ -60,6 +60,41 @@ The top level, ``spice/tempsense.spice``, has the ports below.
      - output
      - square wave at half the ramp frequency, 50 % duty
 
+The operating conditions are below. Every row of section 3 holds over
+them unless it names a narrower condition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typical
+     - Max
+   * - Supply VDD
+     - 1.08 V
+     - 1.20 V
+     - 1.32 V
+   * - Junction temperature
+     - 0 C
+     - 37 C
+     - 70 C
+   * - Reading range after the trim
+     - 30 C
+     -
+     - 45 C
+   * - VREF from the platform
+     -
+     - 0.50 V
+     -
+   * - CLK_REF from the platform, for the trim search
+     -
+     - 2.000 MHz
+     -
+   * - Trim temperature and supply
+     -
+     - 37 C, 1.20 V
+     -
+
 3. Characteristics
 ==================
 
@@ -153,7 +188,7 @@ are below. Sections 8 to 10 give their details.
      - 0.013 C
      - 0.009 C
      - 0.051 C
-     - model
+     - drift
    * - Resolution of a 10 ms reading, estimate from .noise (model)
      - stretch 0.05 C rms
      - 0.072 C
@@ -1008,7 +1043,11 @@ samples. The benches are listed below.
    * - model
      - command ``benches/model.py``, block runs, the RTL search in Icarus,
        error and noise
-     - trimmed_error, trimmed_error_stretch, resolution, copy_drift
+     - trimmed_error, trimmed_error_stretch, resolution
+   * - drift
+     - the same command on a bench of its own, nominal part only, so that
+       the planted fault reruns three runs
+     - copy_drift
    * - agreement
      - command ``benches/agreement.py``, model and whole circuit at 30 and
        45 C

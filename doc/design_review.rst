@@ -2,9 +2,9 @@
 .. design_review.rst    Review findings, design failures and attempts
 .. ----------------------------------------------------------------------------
 
-=====================================
+=======================================
 Temperature Sensor Macro: Design Review
-=====================================
+=======================================
 
 1. Findings on the plan
 =======================
@@ -82,7 +82,7 @@ covers it. A run named as a bench is a sign-off bench of
      - serious
      - CODE bits as single kit devices, short windows.
      - CI wall time in the README. Frequency transients take 15 to 19 s of
-       CPU, start-up transients 15 to 27 s (section 3, failure 5).
+       CPU, start-up transients 15 to 27 s (section 5, failure 5).
    * - R9
      - RAMP carries 0.1 to 0.3 pF besides the capacitor, so a model's
        absolute frequency is off by 2 to 5 C.
@@ -197,7 +197,7 @@ Two more faults, found while mending these, are added at the end.
        refuses any run whose last two ramp periods differ by more than
        0.01 %. Frequencies are the mean of the last two settled OSC
        periods. OSC periods within the startup row's time after power-up
-       are not valid (datasheet, section 6).
+       are not valid (datasheet, section 3).
      - ``whole``, ``supply``, ``reading`` and ``model/make_curve.py``
        through ``benches/periods.py``, and ``tests/test_periods.py``.
    * - F2
@@ -289,7 +289,7 @@ their disposition are below.
      - A 1,600-unit diode at 4 I1 would drive about 4,000 units of gate and
        settle in about 67 us, over the 50 us row.
      - serious
-     - Reference branch of 8 I1 (see datasheet, section 5).
+     - Reference branch of 8 I1 (see datasheet, section 6).
      - ``dac_span`` row ``trim_settle`` and ``startup`` at every corner.
    * - T3
      - A longer lv reset switch leaks more, not less (halo implants).
@@ -502,3 +502,46 @@ at 37 C and each corner's process and supply, without mismatch.
 The ``trim_reach`` row holds instead what the trim needs: 25 kHz lies
 inside the frequencies of the lowest and highest code at every corner,
 with ten mismatch samples each.
+
+7. Error budget against the plan
+================================
+
+The model's shares of the trimmed error (datasheet, section 9) were read
+against the plan's budget lines. The lines that the runs place differently
+are below, with what was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 18 46
+
+   * - Budget line
+     - Plan
+     - Model, worst of ten samples
+     - Disposition
+   * - Drift of the copy path's ratios
+     - 0.10 C
+     - 0.27, 0.25, 0.33 C
+     - Over its line at every corner, from threshold mismatch between the
+       copy stages. The total error stays at 0.47 C at worst against the
+       1.0 C limit, so the copies are not resized now. Larger copy devices
+       are the fix to try first, since they would also lower the flicker
+       noise that sets the resolution. The nominal part's drift stays a row
+       (``copy_drift``), and the planted fault ``dac_sink_one_finger``
+       moves it to about 3 C.
+   * - Supply, cascoded copies
+     - 0.3 %/V
+     - 0.65 %/V at slow (copy path's current alone)
+     - The oscillator's own supply term (C_eff, t_o and the floor) has the
+       other sign, so the sum is 0.35 %/V at slow and 0.50 %/V at fast, in
+       line with the ``supply`` bench. No change.
+   * - Trim residual
+     - 0.27 C
+     - 0.06, 0.07, 0.03 C
+     - The nearest-code rule and the 128-period window hold it well inside
+       its line.
+   * - Model against transistors
+     - none
+     - 0.05 C at 45 C (``trimmed``), slope 0.5 to 0.6 % low
+     - The model holds t_o and C_eff at their 37 C values. The difference
+       is a tenth of the margin left, so it is recorded rather than
+       modelled.

@@ -41,7 +41,7 @@ A range is the spread of the mismatch samples.
 | Trimmed error, 30 to 45 C, 1.08 to 1.32 V, 10 samples (model) | 1.0 C | 0.36 C | 0.47 C | 0.40 C | model |
 | Same, stretch goal (model) | 0.5 C | 0.36 C | 0.47 C | 0.40 C | model |
 | Resolution of a 10 ms reading, estimate from .noise (model) | 0.05 C rms, stretch | 0.072 C, open | 0.069 C, open | 0.074 C, open | model |
-| Copy path's drift, nominal part (model) | 0.10 C | 0.013 C | 0.009 C | 0.051 C | model |
+| Copy path's drift, nominal part (model) | 0.10 C | 0.013 C | 0.009 C | 0.051 C | drift |
 | Model's slope from 30 to 45 C against the transistors | 3 % | -0.56 % | -0.51 % | -0.61 % | agreement |
 | Untrimmed frequency at 37 C, mid code, 10 samples | within 25 % | -8.6 to +8.4 % | +35 to +60 %, open | -33 to -21 %, open | whole |
 | Trim reach around 25 kHz at 37 C, 10 samples, least | at least 0 % | 38.7 % | 9.8 % | 3.0 % | whole |
@@ -77,8 +77,10 @@ OpenROAD flow scripts in `$FLOW_HOME`, and `signoff`, the sign-off command that 
 whose last line is `SIGNOFF PASS` is signed off. A last line of
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-The main job builds the netlists and runs the whole circuit at typical,
-printing its frequency, supply current and readings at 30, 37 and 45 C:
+The main job builds the netlists and the drawn core and runs the whole
+circuit at typical, printing its frequency, supply current and readings at
+30, 37 and 45 C, then trims the typical part with the search against its
+model and reads it on transistors:
 
     make main
 
