@@ -167,8 +167,8 @@ def supply_tag(vdd):
 # The comparator's DC trip level, by bisection on its input with the core's
 # bias, since a DC sweep's first point can lose npn13G2. Shell variables
 # carry the bounds, because every operating point starts a new plot.
-TRIP_SPAN = 0.03
-TRIP_STEPS = 12
+TRIP_SPAN = 0.10
+TRIP_STEPS = 14
 
 
 def trip_search(tag, vref, vdd):

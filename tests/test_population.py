@@ -51,3 +51,13 @@ def test_table_keeps_failed_rows(tmp_path):
     assert lines[0].startswith("corner,sample,status")
     assert lines[1].startswith("tt,1,ok,3.0,127.0,0.25")
     assert lines[2].startswith("tt,2,failed")
+    assert lines[0].endswith(",reason")
+
+
+def test_a_failed_row_keeps_the_bench_s_reason(tmp_path):
+    run = tmp_path / "spec" / "model" / "tt_sample_7"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("model: copy_bits: the comparator trips at 0.53 V, at the search's edge\n")
+    row = population.collect(tmp_path, "tt")[0]
+    assert row["status"] == "failed"
+    assert "comparator trips at 0.53 V" in row["reason"]
