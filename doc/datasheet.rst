@@ -792,8 +792,8 @@ blocks from their schematics. The table lists them.
 C_eff is 15.61 pF at tt for 15.2 pF of cap_cmim, and it falls by 0.2 % from
 1.08 to 1.32 V, because the channel of the reset switch's dummy empties
 near the top of the ramp at low supply. The comparator trips within
-12 mV of VREF in the ten samples of each corner, and within 30 mV in the
-population below. The frequencies of all 2,048 codes at 37 C
+12 mV of VREF in the ten samples of each corner. In the population below
+three samples reached the 30 mV edge of the first trip search. The frequencies of all 2,048 codes at 37 C
 and 1.2 V are handed to the RTL search in Icarus (``benches/search.py``),
 and the error is then read through the nominal curve at every temperature
 and supply of the grid. The model holds C_eff, t_o, the floor and the trip
@@ -938,9 +938,10 @@ the period.
 sample). Of the 200 samples, 196 finished. Their largest error is 0.80 C
 (sample 140), the mean 0.23 C and the standard deviation 0.13 C, and 10
 exceed the 0.5 C stretch goal. The copy drift share reaches 0.71 C in them.
-Three samples stopped because the comparator's offset (-29 to +30 mV) lay
-beyond the trip search's span of 30 mV, which has since been widened to
-100 mV, and one because an operating point of npn13G2 did not converge.
+Three samples stopped because the comparator's offset reached the edge of
+the trip search's span of 30 mV (their searches ended at -28.6, +29.1 and
++29.8 mV), a span since widened to 100 mV, and one because an operating
+point of npn13G2 did not converge.
 The four are failed rows of the table and were not run again. The slow and
 fast corners have not been run over a population.
 
