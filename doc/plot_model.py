@@ -39,7 +39,7 @@ def errors(folder, out):
     runs = sorted(path for path in pathlib.Path(folder).iterdir() if (path / "figures.csv").is_file())
     if not runs:
         sys.exit(f"plot_model: no model runs under {folder}")
-    figure, axes = plt.subplots(1, 3, figsize=(7.5, 2.8), dpi=110, sharey=True)
+    figure, axes = plt.subplots(1, 3, figsize=(7.5, 2.8), dpi=90, sharey=True)
     for axis, corner in zip(axes, CORNERS):
         mine = [run for run in runs if run.name.split("_")[0] == corner]
         for run in mine:

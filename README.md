@@ -58,6 +58,33 @@ A range is the spread of the mismatch samples.
 | Setup slack, slow / fast Liberty, 5 % derate | 0 ns | 9.69 / 9.88 ns | | | flow |
 | Hold slack, slow / fast Liberty, 5 % derate | 0 ns | 0.25 / 0.12 ns | | | flow |
 
+The project's own block rows, from the same run, are below. Core rows use
+the extracted core; the trim mirror and oscillator rows use a stand-in
+bias on the schematics.
+
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| I1 (`core_current`) | 60 to 180 nA | 104.3 nA | 111.8 nA | 100.1 nA | core |
+| V(A) - V(B) (`core_balance`) | within 3 mV | 0.046 mV | 0.025 mV | 0.046 mV | core |
+| Voltage on R1 over dVBE (`core_dvbe_on_r1`) | 0.95 to 1.05 | 1.002 | 1.003 | 1.002 | core |
+| OTA pair drain-source voltage (`core_ota_headroom`) | at least 130 mV | 367 mV | 186 mV | 551 mV | core |
+| Start from a forced zero state (`core_start_zero_state`) | 0.95 to 1.05 | 1.000 | 1.000 | 0.9997 | core |
+| Start on a 10 ms ramp (`core_start_slow_ramp`) | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | core |
+| Comparator delay plus reset (`reset_delay`) | 200 ns | 115 ns | 140 ns | 94 ns | relax_osc |
+| t_o against supply (`reset_delay_supply`) | 20 %/V | 5.0 %/V | 6.7 %/V | 17.4 %/V | relax_osc |
+| OSC duty (`osc_duty`) | 45 to 55 % | 50.0 % | 50.0 % | 50.0 % | relax_osc |
+| Span at G = 848 (`trim_span_low`) | at most 0.60 | 0.564 | 0.564 | 0.564 | dac_span |
+| Span at G = 2335 (`trim_span_high`) | at least 1.50 | 1.553 | 1.553 | 1.552 | dac_span |
+| Largest step, no mismatch (`trim_step`) | 0.2 % | 0.107 % | 0.106 % | 0.108 % | dac_span |
+| Gate line settling (`trim_settle`) | 50 us | 48.7 us | 45.7 us | 44.7 us | dac_span |
+| Largest step, 5 samples at 37 C (`trim_step_mismatch`) | 0.2 % | 0.134 % | 0.132 % | 0.133 % | dac_carry |
+
+The drawn core has no DRC violation, matches its schematic in LVS, takes
+10,055 um2 and holds a loop phase margin of 52.9 to 58.2 degrees
+(`signoff/ptat_core.toml`, SIGNOFF PASS). At the seven crossings of
+`signoff/crossings.toml` every block row holds except the gate line's
+settling at ff, 1.32 V and 0 C (55.7 us), and start-up there takes 69.5 us.
+
 The untrimmed row cannot hold at slow and fast, where the kit's resistor
 and capacitor corners move the frequency by about 1.48 and 0.73, and stands
 open in `signoff/pending` after three recorded attempts. The resolution is
@@ -92,6 +119,7 @@ The tests of the measurement scripts run with:
 netlists and the drawn core, runs the tests, runs `signoff run` on
 `signoff/tempsense.toml`, `signoff/ptat_core.toml` and
 `signoff/crossings.toml`, and prints `signoff/pending`. In a clean clone on
-8 cores the sign-off step took 748 s of wall time and the whole script
-753 s, with 92 minutes of CPU in all. Magic, Netgen and KLayout's Python
+8 cores the sign-off step took 1,409 s of wall time and the whole script
+about 24 minutes, with 155 minutes of CPU in all. The model bench's 33
+runs take about 95 s of CPU each. Magic, Netgen and KLayout's Python
 module (`$PYTHON_EXE`) are needed for the drawn core.
