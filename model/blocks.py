@@ -164,6 +164,10 @@ def supply_tag(vdd):
     return f"v{vdd:g}".replace(".", "p")
 
 
+def grid_tag(temp, vdd):
+    return f"t{temp:g}_{supply_tag(vdd)}"
+
+
 # The comparator's DC trip level, by bisection on its input with the core's
 # bias, since a DC sweep's first point can lose npn13G2. Shell variables
 # carry the bounds, because every operating point starts a new plot.
@@ -190,7 +194,7 @@ def copy_grid(bench, range_, code):
     for temp in TEMPS:
         lines.append(f"option temp={temp:g}\n")
         for vdd in SUPPLIES:
-            tag = f"t{temp:g}_v{vdd:g}".replace(".", "p")
+            tag = grid_tag(temp, vdd)
             lines.append(f"alter Vsup dc = {vdd:g}\n")
             lines.append(bit_alters(code_levels(range_, code, vdd)))
             lines.append(f"op\nlet i1 = (v(xcore.a) - v(xcore.qa)) * (-i(Vrr)) / ({R1_UNITS} * {R1_REPLICA_V})\n"
@@ -198,12 +202,8 @@ def copy_grid(bench, range_, code):
             lines.append(ramp_points(tag))
     lines.append(".endc\n.end\n")
     figures = bench.run("copy_grid", "".join(lines))
-    grid = {}
-    for temp in TEMPS:
-        for vdd in SUPPLIES:
-            tag = f"t{temp:g}_v{vdd:g}".replace(".", "p")
-            grid[temp, vdd] = read_points(figures, tag), figures[f"i1_{tag}"]
-    return grid
+    return {(temp, vdd): (read_points(figures, grid_tag(temp, vdd)), figures[f"i1_{grid_tag(temp, vdd)}"])
+            for temp in TEMPS for vdd in SUPPLIES}
 
 
 # Operating points rather than a DC sweep, because a sweep's first point
@@ -297,9 +297,9 @@ def whole_ramps(bench, vdd=TRIM_VDD, code=MID, temp=TRIM_TEMP, name="whole"):
                     WHOLE_CIRCUIT.format(tempsense=ROOT / "spice/tempsense.spice", vdd=vdd, vref=bench.vref,
                                          sources=sources, resistors=resistors),
                     ".control\nset num_threads=1\nset wr_singlescale\n", f"option temp={temp:g}\n",
-                    "save v(xdut.trig) v(xdut.ramp) v(vref)\n",
+                    "save v(xdut.ramp)\n",
                     SETTLE.format(high=0.7 * bench.vref, mark=bench.vref / 2, low=0.2 * bench.vref),
-                    f"wrdata {name}.txt v(xdut.trig) v(xdut.ramp) v(vref)\n.endc\n.end\n"])
+                    f"wrdata {name}.txt v(xdut.ramp)\n.endc\n.end\n"])
     figures = bench.run(name, text)
     if figures["settle_count"] >= 40:
         raise RuntimeError(f"{name}: the ramp did not settle at {vdd} V")

@@ -10,13 +10,13 @@ from sensor import Part
 
 def timing_of(path, trip):
     """Ramp timing of a whole-circuit run's last settled ramp."""
-    time, _, ramp, _ = read_columns(path, 3)
+    time, ramp = read_columns(path, 1)
     return blocks.ramp_timing(time, ramp, trip)
 
 
 def period_of(path):
     """Last settled ramp period of a whole-circuit run."""
-    time, _, ramp, _ = read_columns(path, 3)
+    time, ramp = read_columns(path, 1)
     edges = blocks.ramp_edges(time, ramp)
     settled_start(edges)
     return edges[-1] - edges[-2]

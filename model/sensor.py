@@ -55,16 +55,14 @@ class Part:
 
     def frequency(self, temp, vdd, hold=()):
         """OSC at the trimmed code. hold names terms kept at 37 C or 1.2 V:
-        'copy' (IOUT over I1), 'core' (I1), 'mirror_supply' (the copy path's
+        'copy' (IOUT over I1 at 37 C), 'mirror_supply' (the copy path's
         current at 1.2 V) and 'reset' (C_eff, t_o, the ramp's floor and the
         comparator's trip level at 1.2 V)."""
         supply = TRIM_VDD if "mirror_supply" in hold else vdd
         (volts, amperes), i1 = self.grid[temp, supply]
-        (volts_trim, amperes_trim), i1_trim = self.grid[TRIM_TEMP, supply]
         if "copy" in hold:
+            (_, amperes_trim), i1_trim = self.grid[TRIM_TEMP, supply]
             amperes = amperes_trim * i1 / i1_trim
-        if "core" in hold:
-            amperes = amperes * i1_trim / i1
         reset = TRIM_VDD if "reset" in hold else vdd
         charge = ramp_integral(volts, amperes, self.low[reset], self.trip[reset])
         return 0.5 / (self.c_eff[reset] * charge + self.t_o[reset])
