@@ -743,7 +743,7 @@ and has no hold check. The results of the ``flow`` bench are below.
      - Value
    * - Cells after synthesis
      - 979
-   * - Core area at 32 % utilisation
+   * - Cell area after routing, 32 % of the core
      - 14,662 um2
    * - Violations after detailed routing
      - 0

@@ -119,7 +119,7 @@ The tests of the measurement scripts run with:
 netlists and the drawn core, runs the tests, runs `signoff run` on
 `signoff/tempsense.toml`, `signoff/ptat_core.toml` and
 `signoff/crossings.toml`, and prints `signoff/pending`. In a clean clone on
-8 cores the sign-off step took 1,409 s of wall time and the whole script
-about 24 minutes, with 155 minutes of CPU in all. The model bench's 33
+8 cores the sign-off step took 1,345 s of wall time and the whole script
+about 23 minutes, with 150 minutes of CPU in all. The model bench's 33
 runs take about 95 s of CPU each. Magic, Netgen and KLayout's Python
 module (`$PYTHON_EXE`) are needed for the drawn core.
