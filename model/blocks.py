@@ -16,6 +16,7 @@ import subprocess
 
 import numpy
 
+from equations import TRIM_TEMP, TRIM_VDD
 from periods import rising_edges, settled_start
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -24,7 +25,6 @@ STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 TEMPS = (30.0, 37.0, 45.0)
 SUPPLIES = (1.08, 1.20, 1.32)
-TRIM_TEMP, TRIM_VDD = 37.0, 1.20
 MID = (3, 128)
 RAMP_POINTS = (-0.02, 0.09, 0.20)
 BIT_NODES = {"range2": "r2", "range1": "r1", "range0": "r0", **{f"code{k}": f"c{k}" for k in range(7, -1, -1)}}

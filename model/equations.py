@@ -15,6 +15,8 @@ G = 848 + 176 RANGE + CODE for a part without mismatch.
 import numpy
 
 F_TARGET   = 25.0e3         # OSC at 37 C after trim
+TRIM_TEMP  = 37.0
+TRIM_VDD   = 1.20
 CLK_REF    = 2.0e6          # platform reference clock
 WINDOW     = 128            # OSC periods a search window
 G_BASE     = 848

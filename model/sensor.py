@@ -18,9 +18,7 @@ comparator. t_o and the floor come from the same run.
 
 import numpy
 
-from equations import F_TARGET, inverse, ramp_integral, trim_gain
-
-TRIM_TEMP, TRIM_VDD = 37.0, 1.20
+from equations import F_TARGET, TRIM_TEMP, TRIM_VDD, ramp_integral, trim_gain
 
 
 class Part:
