@@ -118,17 +118,25 @@ def parse_result(output):
     return values
 
 
-def run_search(frequencies, folder, allow_error=False):
+def run_search(frequencies, folder, allow_error=False, noise=None):
     """Trims one part and returns range, code, done, error and count.
 
-    Raises on a missing tool, a failed compile or run, a garbled result, a
-    search that never ends, and, unless allow_error, a search ending in ERROR.
+    noise, if given, is a step in seconds and a series of fractional
+    frequency deviations from time zero, played onto OSC. Raises on a
+    missing tool, a failed compile or run, a garbled result, a search that
+    never ends, and, unless allow_error, a search ending in ERROR.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     table = write_table(frequencies, folder / "osc_table.txt")
+    arguments = [f"+table={table.name}"]
+    if noise is not None:
+        step, values = noise
+        lines = [f"{step * 1e9:.3f}\n"] + [f"{float(value):.6e}\n" for value in values]
+        (folder / "osc_noise.txt").write_text("".join(lines))
+        arguments.append("+noise=osc_noise.txt")
     image = compile_bench([RTL, OSC_MODEL, HARNESS], "search_harness", folder / "search.vvp")
-    result = parse_result(run_vvp(image, [f"+table={table.name}"], folder))
+    result = parse_result(run_vvp(image, arguments, folder))
     if not result["done"]:
         raise RuntimeError("the search did not end")
     if result["error"] and not allow_error:

@@ -37,19 +37,21 @@ FIGURE = re.compile(r"^@\s*(\w+)\s*=\s*(\S+)\s*$")
 class Bench:
     """Header, netlist and run folder of one signoff run."""
 
-    def __init__(self, folder, header, netlist, vref):
+    def __init__(self, folder, header, netlist, vref, seed=1):
         self.folder = pathlib.Path(folder)
         self.header = header
         self.netlist = netlist
         self.vref = float(vref)
+        self.seed = int(seed)
         for path in (header, netlist, STDCELLS):
             if not pathlib.Path(path).is_file():
                 raise ValueError(f"{path} is missing")
 
     @classmethod
     def from_environment(cls):
+        # The nominal part has no mismatch seed; its noise draws use 0.
         return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                   os.environ["SIGNOFF_VREF"])
+                   os.environ["SIGNOFF_VREF"], os.environ["SIGNOFF_SEED"] or 0)
 
     def preamble(self, title, options):
         return (f"* {title}\n.include \"{self.header}\"\n.include \"{self.netlist}\"\n"
@@ -337,10 +339,13 @@ def ramp_timing(time, ramp, trip, lift=0.002):
 
 # ---- Noise -----------------------------------------------------------------
 
+NOISE_LOW = 0.01                # lowest frequency of every noise run
+
 # The copy path's output current is read as a voltage through a unit CCVS,
 # against a dummy input, since ngspice wants an AC source as noise input.
 # The comparator's DC operating point is held at its trip point by a servo
-# from OUT back to INN through an inductor that opens above a millihertz.
+# from OUT back to INN through an inductor that opens above 10 uHz, so
+# the spectra hold from NOISE_LOW up. The gain is read at 1 Hz.
 NOISE_CIRCUIT = """
 Vsup vdd 0 {vdd}
 Xcore vdd 0 vbp vbn ptat_core
@@ -351,26 +356,77 @@ Vnin nin 0 dc 0 ac 1
 Rnin nin 0 1k
 Vinp inp 0 dc {vref} ac 1
 Xcmp vdd 0 vbn inp inn out comparator
-Lservo out inn 1e6
+Lservo out inn 1e9
 Cservo inn 0 1
 """
 
 
 def noise(bench, range_, code):
-    """Spectra of the copy path's current (A2/Hz) and of the comparator's
-    output (V2/Hz) with its squared low-frequency gain, at 37 C and 1.2 V."""
+    """Spectra of the copy path's current (A2/Hz), each device's share of it,
+    and the comparator's output (V2/Hz) with its squared low-frequency gain,
+    at 37 C and 1.2 V, from NOISE_LOW up."""
     lines = [bench.preamble("noise of the copy path and comparator", "method=gear reltol=1e-5 gmin=1e-15 noopiter"),
              NOISE_CIRCUIT.format(vdd=TRIM_VDD, vref=bench.vref, low=bench.vref / 2),
              bit_sources(code_levels(range_, code, TRIM_VDD)), ".control\nset num_threads=1\nset wr_singlescale\n",
              f"option temp={TRIM_TEMP:g}\n",
              "op\nlet icopy = i(Vramp)\necho \"@ icopy = $&icopy\"\n",
-             "noise v(icopy) Vnin dec 20 1 10meg\nsetplot noise1\nwrdata copy_noise.txt onoise_spectrum\n",
-             "noise v(out) Vinp dec 20 1 1g\nsetplot noise3\nwrdata comparator_noise.txt onoise_spectrum inoise_spectrum\n",
+             f"noise v(icopy) Vnin dec 20 {NOISE_LOW:g} 10meg 1\nsetplot noise1\n"
+             "wrdata copy_noise.txt onoise_spectrum\nset filetype=ascii\nwrite copy_devices.raw\n",
+             f"noise v(out) Vinp dec 20 {NOISE_LOW:g} 1g\nsetplot noise3\n"
+             "wrdata comparator_noise.txt onoise_spectrum inoise_spectrum\n",
              ".endc\n.end\n"]
     figures = bench.run("noise", "".join(lines))
     copy = read_spectrum(bench.folder / "copy_noise.txt", 1)
+    devices = device_spectra(bench.folder / "copy_devices.raw", copy)
     output, referred = read_spectrum(bench.folder / "comparator_noise.txt", 2)
-    return {"current": figures["icopy"], "copy": copy, "comparator": output, "gain2": output[1][0] / referred[1][0]}
+    at = numpy.searchsorted(output[0], 1.0)
+    return {"current": figures["icopy"], "copy": copy, "devices": devices, "comparator": output,
+            "gain2": output[1][at] / referred[1][at]}
+
+
+def read_raw(path):
+    """Variable names and a points-by-variables array of an ASCII raw file."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        words = " ".join(lines[lines.index("Values:") + 1:]).split()
+        values = numpy.array(words, float).reshape(points, count + 1)[:, 1:]
+    except (OSError, StopIteration, ValueError, IndexError) as error:
+        raise RuntimeError(f"{path}: unreadable raw file ({error})")
+    return names, values
+
+
+def device_spectra(path, total):
+    """Each device's noise density (squared) at the copy path's output.
+
+    A device's own vector is one that no other vector's name extends by an
+    underscore, since its parts (flicker, channel, resistors) do. The sum
+    must give the total spectrum back.
+    """
+    names, values = read_raw(path)
+    noisy = {name[len("onoise_"):]: n for n, name in enumerate(names)
+             if name.startswith("onoise_") and name != "onoise_spectrum"}
+    parts = {name for name in noisy for cut in range(1, name.count("_") + 1)
+             if name.rsplit("_", cut)[0] in noisy}
+    devices = {name: values[:, n] ** 2 for name, n in noisy.items() if name not in parts}
+    frequency, density = total
+    if not devices or len(values) != len(frequency) or not numpy.allclose(values[:, 0], frequency, rtol=1e-6):
+        raise RuntimeError(f"{path}: its frequencies are not those of the total spectrum")
+    if not numpy.allclose(sum(devices.values()), density, rtol=0.01):
+        raise RuntimeError(f"{path}: the devices do not add up to the total noise")
+    spectra = {}
+    for name, spectrum in devices.items():
+        spectra[instance_of(name)] = spectra.get(instance_of(name), 0.0) + spectrum
+    return spectra
+
+
+def instance_of(name):
+    """Instance path of a noise source, 'n.xcore.x12.nsg13_lv_pmos' -> 'xcore.x12'."""
+    words = name.split(".")
+    return ".".join(words[1:-1]) if len(words) > 2 else name
 
 
 def read_spectrum(path, columns):

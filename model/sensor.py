@@ -18,7 +18,7 @@ comparator. t_o and the floor come from the same run.
 
 import numpy
 
-from equations import F_TARGET, TRIM_TEMP, TRIM_VDD, ramp_integral, trim_gain
+from equations import F_TARGET, G_MID, TRIM_TEMP, TRIM_VDD, ramp_integral, trim_gain
 
 
 class Part:
@@ -45,6 +45,19 @@ class Part:
                 current = trim_gain(range_, code, self.weights)
                 frequencies[range_, code] = 0.5 / (self.c_eff[TRIM_VDD] * unit / current + self.t_o[TRIM_VDD])
         return frequencies
+
+    def gain_needed(self, target=F_TARGET):
+        """G, in nominal units, at which OSC is on target at 37 C and 1.2 V.
+
+        Counts the part's own average unit at mid code, so a part outside
+        the span still reads its G.
+        """
+        unit = ramp_integral(*self.shape, self.low[TRIM_VDD], self.trip[TRIM_VDD])
+        ramp = 0.5 / target - self.t_o[TRIM_VDD]
+        if ramp <= 0:
+            raise ValueError(f"t_o of {self.t_o[TRIM_VDD]:.3g} s leaves no ramp at {target} Hz")
+        current = self.c_eff[TRIM_VDD] * unit / ramp
+        return G_MID * current / trim_gain(3, 128, self.weights)
 
     # ---- At the trimmed code, every condition --------------------------------
     def set_grid(self, grid):
@@ -102,35 +115,49 @@ def budget(part, temperature_of):
 # ---- Resolution ------------------------------------------------------------
 
 READING = 10e-3                 # one conversion
-LOWEST = 1.0                    # readings repeat within a second
+LOWEST = 1.0                    # readings of one burst lie within a second
 
 
-def averaged(frequency, density, window=READING):
+def averaged(frequency, density, window=READING, lowest=LOWEST):
     """Variance of a density averaged over one window: integral S |sinc|^2 df."""
-    keep = frequency >= LOWEST
+    keep = frequency >= lowest
     frequency, density = frequency[keep], density[keep]
     weight = numpy.sinc(frequency * window) ** 2
     return float(numpy.trapezoid(density * weight, frequency))
 
 
-def resolution(part, spectra, temperature_of, clock, window=READING):
+def reading_slope(temperature_of):
+    """C of reading for one unit of f / F_TARGET, near the target."""
+    return (temperature_of(1.001) - temperature_of(0.999)) / 0.002
+
+
+def resolution(part, spectra, temperature_of, clock, window=READING, lowest=LOWEST):
     """Noise and count quantisation of one reading, in C rms, by source.
 
     The copy path's current noise moves f in proportion. The comparator's
     input noise below the reading rate shifts every ramp of a reading alike;
     the rest makes independent jitter on each ramp, averaged over the ramps.
     The count over whole OSC periods is off by up to one CLK_REF cycle at
-    each end, 1/sqrt(6) cycles rms.
+    each end, 1/sqrt(6) cycles rms. Noise below lowest is left out, since
+    it moves every reading of one burst alike.
     """
     frequency, density = spectra["copy"]
-    copy = numpy.sqrt(averaged(frequency, density, window)) / abs(spectra["current"])
+    copy = numpy.sqrt(averaged(frequency, density, window, lowest)) / abs(spectra["current"])
     frequency, density = spectra["comparator"]
     referred = density / spectra["gain2"]
     ramps = 2 * part.frequency(TRIM_TEMP, TRIM_VDD) * window
-    slow = averaged(frequency, referred, window)
+    slow = averaged(frequency, referred, window, lowest)
     total = float(numpy.trapezoid(density, frequency)) / spectra["gain2"]
     comparator = numpy.sqrt(slow + total / ramps) / (part.trip[TRIM_VDD] - part.low[TRIM_VDD])
     count = 1 / (numpy.sqrt(6) * clock * window)
-    slope = (temperature_of(1.001) - temperature_of(0.999)) / 0.002
+    slope = reading_slope(temperature_of)
     shares = {"copy": copy * slope, "comparator": comparator * slope, "count": count * slope}
     return float(numpy.sqrt(sum(value ** 2 for value in shares.values()))), shares
+
+
+def device_shares(spectra, temperature_of, window=READING, lowest=LOWEST):
+    """Each device's part of the copy path's noise in one reading, C rms."""
+    slope = reading_slope(temperature_of) / abs(spectra["current"])
+    frequency, _ = spectra["copy"]
+    return {name: slope * numpy.sqrt(averaged(frequency, density, window, lowest))
+            for name, density in spectra["devices"].items()}

@@ -17,7 +17,12 @@ module osc_model (
     localparam real STARTUP_NS = 100000.0;  // OSC invalid after power-up
     localparam real PULSE_NS   = 100.0;
 
+    localparam NOISE_MAX = 16384;
+
     real    period_ns [0:2047];
+    real    noise [0:NOISE_MAX-1];
+    real    noise_step_ns = 0.0;
+    integer noise_count   = 0;
     integer mode     = NORMAL;
     real    phase_ns = 0.0;
     real    stop_ns  = 1.0e18;
@@ -39,6 +44,42 @@ module osc_model (
             $fclose(file);
         end
     endtask
+
+    // ---- Frequency noise ------------------------------------------------------
+    // One step in ns, then one fractional frequency deviation a line.
+
+    task automatic load_noise(input string path);
+        integer file, found;
+        real    value;
+        begin
+            file = $fopen(path, "r");
+            if (file == 0) $fatal(1, "osc_model: cannot open %0s", path);
+            found = $fscanf(file, "%f\n", noise_step_ns);
+            if (found != 1 || !(noise_step_ns > 0.0)) $fatal(1, "osc_model: %0s has no step", path);
+            while ($fscanf(file, "%f\n", value) == 1) begin
+                if (noise_count == NOISE_MAX) $fatal(1, "osc_model: %0s is too long", path);
+                noise[noise_count] = value;
+                noise_count = noise_count + 1;
+            end
+            $fclose(file);
+            if (noise_count < 2) $fatal(1, "osc_model: %0s holds no series", path);
+        end
+    endtask
+
+    // Linear between samples; running past the series is an error, never silence.
+    function automatic real noise_at(input real now);
+        integer k;
+        real    share;
+        begin
+            if (noise_count == 0) noise_at = 0.0;
+            else begin
+                k = $rtoi(now / noise_step_ns);
+                if (k >= noise_count - 1) $fatal(1, "osc_model: the noise series ends at %0t", $realtime);
+                share    = now / noise_step_ns - k;
+                noise_at = noise[k] + (noise[k + 1] - noise[k]) * share;
+            end
+        end
+    endfunction
 
     // ---- Settling after a code change -------------------------------------
 
@@ -81,7 +122,7 @@ module osc_model (
             if (!(period_at($realtime) > 0.0))
                 $fatal(1, "osc_model: no period for RANGE %b CODE %b", RANGE, CODE);
             square = ~square;
-            #(0.5 * period_at($realtime));
+            #(0.5 * period_at($realtime) / (1.0 + noise_at($realtime)));
         end
         wait (POWER !== 1'b1);
     end

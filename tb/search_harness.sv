@@ -26,11 +26,12 @@ module search_harness;
 
     always #(CLOCK_NS / 2) CLK_REF = ~CLK_REF;
 
-    string table_path;
+    string table_path, noise_path;
 
     initial begin
         if (!$value$plusargs("table=%s", table_path)) $fatal(1, "no +table");
         osc.load(table_path);
+        if ($value$plusargs("noise=%s", noise_path)) osc.load_noise(noise_path);
         osc.phase_ns = 1234.567;
 
         POWER = 1'b1;
