@@ -32,8 +32,9 @@ WAKE_NS     = 100e3
 CLOCK_NS    = 1e9 / equations.CLK_REF
 WORKERS     = 2
 END_CODES   = {"low_end": (0, 0), "high_end": (7, 255)}
+MID_CODE    = (equations.RANGE_MID, equations.CODE_MID)
 LOADED      = (5, 77)
-CODE_TRIAL  = 40
+CODE_TRIAL  = 16
 OSC_MODES   = {"normal": 0, "low": 1, "high": 2, "stops": 3, "pulses": 4, "absent": 5}
 
 # Each window's count is within one count of the truth, so a comparison of
@@ -77,7 +78,7 @@ def trial(range_):
 def cases():
     """Every case of the bench, with its part and expected outcome."""
     found = [case("nominal", equations.G_NOMINAL)]
-    found += [case(f"span_{need}", need) for need in (905, 1180, 1350, 1760, 1990, 2230)]
+    found += [case(f"span_{need}", need) for need in (830, 1100, 1350, 1760, 2100, 2520)]
     found += [case("corner_fast", 940), case("corner_slow", 2290)]
     for range_ in range(8):
         found += [case(f"range{range_}_bottom", equations.trim_gain(range_, 0) + 2.5),
@@ -85,7 +86,7 @@ def cases():
     for range_ in range(1, 8):
         found += [case(f"trial{range_}_below", trial(range_) - 2), case(f"trial{range_}_above", trial(range_) + 2)]
     found += [case("trial3_on", trial(3) + 0.3), case("trial4_on", trial(4) - 0.2)]
-    found += [case("beyond_fast", 800, "low_end"), case("beyond_slow", 2420, "high_end")]
+    found += [case("beyond_fast", 740, "low_end"), case("beyond_slow", 2660, "high_end")]
     for osc, stop in (("low", 0.0), ("high", 0.0), ("absent", 0.0), ("stops", 30.0), ("pulses", 0.0)):
         found.append(case(f"osc_{osc}", equations.G_NOMINAL, "error", osc, stop_ms=stop))
     found.append(case("start_while_busy", equations.G_NOMINAL, scenario="busy"))
@@ -139,8 +140,8 @@ def judge(item, table, result):
     flags = (result["done"], result["error"])
     if kind == "error":
         reasons = [] if flags == (1, 1) else [f"DONE {flags[0]} ERROR {flags[1]}, not an ERROR"]
-        if found != (3, 128):
-            reasons.append(f"left RANGE {found[0]} CODE {found[1]}, not the nominal code")
+        if found != MID_CODE:
+            reasons.append(f"left RANGE {found[0]} CODE {found[1]}, not the mid code")
         if result["count"] != 0xFFFF:
             reasons.append(f"COUNT {result['count']} after a time-out, not all ones")
         opened = max(result["release_ns"] + WAKE_NS, result["last_change_ns"])

@@ -21,7 +21,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
-from equations import trim_gain  # noqa: E402
+from equations import G_BASE, G_RANGE, trim_gain  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 ERROR = re.compile(r"^err_([\d.]+)c_(\d+)mv_c$")
@@ -74,7 +74,7 @@ def transfer(table, out):
                   for row in rows if int(row["range"]) == range_]
         axis.plot(*zip(*points), linewidth=1, label=f"RANGE {range_}")
     axis.axhline(25.0, color="black", linewidth=0.6)
-    axis.set_xlabel("nominal G, 848 + 176 RANGE + CODE")
+    axis.set_xlabel(f"nominal G, {G_BASE} + {G_RANGE} RANGE + CODE")
     axis.set_ylabel("OSC at 37 C, 1.2 V (kHz)")
     axis.set_title("Trim transfer of the typical part (model)", fontsize=9)
     axis.legend(fontsize=6, ncol=2)

@@ -9,7 +9,7 @@ current and is reset after t_o, and OSC divides the ramp by two:
     T_ramp = C_eff * integral(dV / IOUT(V)) + t_o,    f_OSC = 1 / (2 T_ramp)
 
 IOUT is G(RANGE, CODE) units u of the PTAT current, with
-G = 848 + 176 RANGE + CODE for a part without mismatch.
+G = 776 + 224 RANGE + CODE for a part without mismatch.
 """
 
 import numpy
@@ -19,9 +19,12 @@ TRIM_TEMP  = 37.0
 TRIM_VDD   = 1.20
 CLK_REF    = 2.0e6          # platform reference clock
 WINDOW     = 128            # OSC periods a search window
-G_BASE     = 848
-G_RANGE    = 176
-G_NOMINAL  = G_BASE + 3 * G_RANGE + 128
+G_BASE     = 776
+G_RANGE    = 224
+G_NOMINAL  = 1504           # typical part's need at the target
+RANGE_MID  = 3              # reset and time-out code
+CODE_MID   = 128
+G_MID      = G_BASE + RANGE_MID * G_RANGE + CODE_MID
 
 BITS = ("range0", "range1", "range2", "code0", "code1", "code2", "code3", "code4", "code5", "code6", "code7")
 

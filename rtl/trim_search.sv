@@ -9,7 +9,7 @@ module trim_search #(
     parameter WAKE        = 200,    // CLK_REF cycles of invalid OSC after reset
     parameter RANGE_RESET = 3,
     parameter CODE_RESET  = 128,
-    parameter CODE_TRIAL  = 40      // CODE during the RANGE trials
+    parameter CODE_TRIAL  = 16      // CODE during the RANGE trials
 ) (
     input  logic        CLK_REF,
     input  logic        RST_N,
@@ -112,7 +112,7 @@ module trim_search #(
                 timer <= '0;
             end
         end else if (expired) begin
-            // Leave the nominal code so that the oscillator runs at mid span.
+            // Leave the mid code so that the oscillator runs at mid span.
             RANGE <= RANGE_RESET;
             CODE  <= CODE_RESET;
             DONE  <= 1'b1;

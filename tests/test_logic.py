@@ -40,16 +40,17 @@ def test_the_target_is_10240_counts():
 
 
 def test_an_exact_part_is_on_target_at_its_need_and_faster_above():
+    # G = 776 + 224 RANGE + CODE
     table = logic.part_table(1504, 150e-9, seed=1, unit_sigma=0.0)
-    assert table[3][128] == pytest.approx(25e3, rel=1e-9)
-    assert table[3][129] > table[3][128] > table[3][127]
+    assert table[3][56] == pytest.approx(25e3, rel=1e-9)
+    assert table[3][57] > table[3][56] > table[3][55]
     assert table[4][128] > table[3][255]
 
 
 def test_twice_the_gain_nearly_doubles_the_frequency():
     table = logic.part_table(1000, 0.0, seed=1, unit_sigma=0.0)
-    # G = 1000 at RANGE 0 CODE 152, G = 2000 at RANGE 6 CODE 96
-    assert table[6][96] / table[0][152] == pytest.approx(2.0, rel=1e-9)
+    # G = 1000 at RANGE 1 CODE 0, G = 2000 at RANGE 5 CODE 104
+    assert table[5][104] / table[1][0] == pytest.approx(2.0, rel=1e-9)
 
 
 def test_weight_errors_are_fixed_by_seed_and_scale_with_the_root_of_units():
@@ -70,8 +71,14 @@ def test_cases_have_unique_names_and_known_outcomes():
 
 def test_trial_cases_sit_two_codes_from_the_trial_point():
     needs = {item["name"]: item["need"] for item in logic.cases()}
-    assert logic.trial(4) == 1592
-    assert needs["trial4_below"] == 1590 and needs["trial4_above"] == 1594
+    assert logic.trial(4) == 1688
+    assert needs["trial4_below"] == 1686 and needs["trial4_above"] == 1690
+
+
+def test_the_span_is_776_to_2599_and_the_mid_code_1576():
+    assert equations.trim_gain(0, 0) == 776 and equations.trim_gain(7, 255) == 2599
+    assert equations.trim_gain(*logic.MID_CODE) == equations.G_MID == 1576
+    assert equations.G_NOMINAL == 1504
 
 
 # ---- Judgement -------------------------------------------------------------
@@ -139,7 +146,7 @@ def test_the_time_out_runs_from_the_last_code_change():
     assert logic.judge({"kind": "error"}, None, late) != []
 
 
-def test_an_error_must_leave_the_nominal_code_and_a_full_count():
+def test_an_error_must_leave_the_mid_code_and_a_full_count():
     assert logic.judge({"kind": "error"}, None, result(error=1, count=0xFFFF, done_ns=1e6)) == []
     assert logic.judge({"kind": "error"}, None, result(error=1, count=0xFFFE, done_ns=1e6)) != []
     assert logic.judge({"kind": "error"}, None, result(error=1, count=0xFFFF, code=127, done_ns=1e6)) != []
@@ -209,4 +216,4 @@ def test_a_nominal_case_passes_and_a_wrong_expectation_fails(tmp_path):
     assert logic.run_case(nominal, image, tmp_path)[0] == []
     wrong = dict(nominal, kind="high_end")
     failures, _, _ = logic.run_case(wrong, image, tmp_path)
-    assert failures == ["FAIL nominal: RANGE 3 CODE 128, not the end code (7, 255)"]
+    assert failures == ["FAIL nominal: RANGE 3 CODE 56, not the end code (7, 255)"]

@@ -14,17 +14,18 @@ from agreement import slope_error
 # ---- Equations -------------------------------------------------------------
 
 def test_trim_gain_follows_the_mapping():
-    assert equations.trim_gain(3, 128) == 1504
-    assert equations.trim_gain(0, 0) == 848
-    assert equations.trim_gain(7, 255) == 2335
-    assert equations.trim_gain(4, 1) == 848 + 704 + 1
+    assert equations.trim_gain(3, 128) == equations.G_MID == 1576
+    assert equations.trim_gain(3, 56) == equations.G_NOMINAL == 1504
+    assert equations.trim_gain(0, 0) == 776
+    assert equations.trim_gain(7, 255) == 2599
+    assert equations.trim_gain(4, 1) == 776 + 896 + 1
 
 
 def test_trim_gain_uses_each_bit_weight():
     weights = equations.nominal_weights()
     weights["code7"] = 130.0
-    weights["range2"] = 700.0
-    assert equations.trim_gain(4, 128, weights) == 848 + 700 + 130
+    weights["range2"] = 900.0
+    assert equations.trim_gain(4, 128, weights) == 776 + 900 + 130
     with pytest.raises(ValueError):
         equations.trim_gain(8, 0)
     with pytest.raises(ValueError):

@@ -93,9 +93,9 @@ def test_a_failed_compile_raises(tmp_path):
 # ---- Icarus ------------------------------------------------------------------
 
 @needs_icarus
-@pytest.mark.parametrize("need, found", [(1504, (3, 128)), (1955, (6, 51)), (1099, (1, 75))])
+@pytest.mark.parametrize("need, found", [(1504, (3, 56)), (1955, (5, 59)), (1099, (1, 99))])
 def test_exact_parts_trim_to_their_own_gain(need, found, tmp_path):
-    # G = 848 + 176 RANGE + CODE
+    # G = 776 + 224 RANGE + CODE
     table = logic.part_table(need, 150e-9, seed=1, unit_sigma=0.0)
     trimmed = search.run_search(table, tmp_path)
     assert (trimmed["range"], trimmed["code"]) == found
@@ -111,3 +111,4 @@ def test_a_part_too_slow_for_the_time_out_raises_unless_allowed(tmp_path):
     trimmed = search.run_search(flat_table(10e3), tmp_path, allow_error=True)
     assert (trimmed["done"], trimmed["error"], trimmed["count"]) == (1, 1, 0xFFFF)
     assert (trimmed["range"], trimmed["code"]) == (3, 128)
+
