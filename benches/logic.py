@@ -65,9 +65,14 @@ def part_table(need, t_o, seed, unit_sigma=UNIT_SIGMA):
 
 # ---- Cases -----------------------------------------------------------------
 
-def case(name, need, kind="nearest", osc="normal", scenario="search", stop_ms=0.0):
-    """One case: a part's nominal G at the target, its OSC and sequence, and the outcome."""
-    return {"name": name, "need": need, "kind": kind, "osc": osc, "scenario": scenario, "stop_ms": stop_ms}
+def case(name, need, kind="nearest", osc="normal", scenario="search", stop_ms=0.0, own=None):
+    """One case: a part's nominal G at the target, its OSC and sequence, and the outcome.
+
+    With own, a RANGE and CODE, need is an offset from that code's G in the
+    part itself, mismatch included.
+    """
+    return {"name": name, "need": need, "kind": kind, "osc": osc, "scenario": scenario, "stop_ms": stop_ms,
+            "own": own}
 
 
 def trial(range_):
@@ -87,6 +92,12 @@ def cases():
         found += [case(f"trial{range_}_below", trial(range_) - 2), case(f"trial{range_}_above", trial(range_) + 2)]
     found += [case("trial3_on", trial(3) + 0.3), case("trial4_on", trial(4) - 0.2)]
     found += [case("beyond_fast", 740, "low_end"), case("beyond_slow", 2660, "high_end")]
+    # Just outside and inside each end code of the part, where a unit is
+    # 13 counts at the bottom and 4 at the top
+    found += [case("bottom_outside", -1.0, "low_end", own=END_CODES["low_end"]),
+              case("bottom_inside", 0.4, own=END_CODES["low_end"]),
+              case("top_inside", -0.4, own=END_CODES["high_end"]),
+              case("top_outside", 1.0, "high_end", own=END_CODES["high_end"])]
     for osc, stop in (("low", 0.0), ("high", 0.0), ("absent", 0.0), ("stops", 30.0), ("pulses", 0.0)):
         found.append(case(f"osc_{osc}", equations.G_NOMINAL, "error", osc, stop_ms=stop))
     found.append(case("start_while_busy", equations.G_NOMINAL, scenario="busy"))
@@ -97,6 +108,8 @@ def cases():
         item["seed"] = 1000 + index
         item["t_o"] = 150e-9 + 10e-9 * ((index * 3) % 7 - 3)
         item["phase_ns"] = 137.3 + 61.7 * index
+        if item["own"] is not None:
+            item["need"] += equations.trim_gain(*item["own"], part_weights(item["seed"]))
     return found
 
 
@@ -149,15 +162,37 @@ def judge(item, table, result):
         if late > 2 * CLOCK_NS:
             reasons.append(f"ERROR {late / 1e3:.1f} us after the time-out")
         return reasons
+    if kind in END_CODES:
+        return judge_end(kind, table, result)
     if flags != (1, 0):
         return [f"DONE {flags[0]} ERROR {flags[1]}, not a clean DONE"]
-    if kind in END_CODES:
-        return [] if found == END_CODES[kind] else [f"RANGE {found[0]} CODE {found[1]}, not the end code {END_CODES[kind]}"]
     if kind == "load":
         return [] if found == LOADED else [f"RANGE {found[0]} CODE {found[1]}, not the loaded {LOADED}"]
     if kind == "nearest":
-        return judge_nearest(table, *found)
+        return judge_nearest(table, *found) + judge_count(table, found, result["count"])
     raise ValueError(f"unknown outcome {kind!r}")
+
+
+def judge_count(table, found, count):
+    """Reasons that COUNT is not the window of the code found, or an empty list."""
+    truth = equations.window_count(table[found[0]][found[1]])
+    if abs(count - truth) > MISS_SLACK:
+        return [f"COUNT {count}, not the {truth:.1f} counts of RANGE {found[0]} CODE {found[1]}"]
+    return []
+
+
+def judge_end(kind, table, result):
+    """Reasons that a part beyond an end of the span did not end there in ERROR."""
+    end = END_CODES[kind]
+    found = (result["range"], result["code"])
+    reasons = [] if (result["done"], result["error"]) == (1, 1) else [
+        f"DONE {result['done']} ERROR {result['error']}, not an ERROR at the end of the span"]
+    if found != end:
+        return reasons + [f"RANGE {found[0]} CODE {found[1]}, not the end code {end}"]
+    beyond = result["count"] > TARGET if kind == "high_end" else result["count"] < TARGET
+    if not beyond:
+        reasons.append(f"COUNT {result['count']} on the near side of the target")
+    return reasons + judge_count(table, end, result["count"])
 
 
 # ---- Bench output ----------------------------------------------------------

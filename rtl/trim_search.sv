@@ -70,6 +70,12 @@ module trim_search #(
     wire closing = running & rise & (edges == DISCARD + PERIODS);
     wire expired = running & (timer == LIMIT - 1);   // from the code change
     wire slow    = count > TARGET;
+    wire fast    = count < TARGET;
+
+    // Ends of the span, and a count still beyond the one at hand
+    wire at_top    = (RANGE == 3'd7) & (CODE == 8'hff);
+    wire at_bottom = (RANGE == 3'd0) & (CODE == 8'h00);
+    wire beyond    = at_top & slow | at_bottom & fast;
 
     wire [15:0] miss_now  = slow ? count - TARGET : TARGET - count;
     wire [15:0] miss_kept = kept > TARGET ? kept - TARGET : TARGET - kept;
@@ -132,19 +138,25 @@ module trim_search #(
                 mask  <= next_mask;
             end else if (!upper) begin
                 kept <= count;
-                if (CODE == 8'hff) begin
-                    DONE <= 1'b1;
-                    busy <= 1'b0;
+                // End here at CODE 255, or at the bottom code while OSC is
+                // fast, since the code above is then no nearer.
+                if (CODE == 8'hff || beyond) begin
+                    DONE  <= 1'b1;
+                    ERROR <= beyond;
+                    busy  <= 1'b0;
                 end else begin
                     CODE  <= CODE + 1'b1;
                     upper <= 1'b1;
                 end
             end else begin
                 // End on the nearer of the pair, the lower one in a tie, and
-                // leave COUNT on the kept code's own window.
+                // leave COUNT on the kept code's own window. ERROR if the
+                // kept upper code is the top end and OSC is still slow.
                 if (miss_kept <= miss_now) begin
                     CODE  <= CODE - 1'b1;
                     COUNT <= kept;
+                end else begin
+                    ERROR <= beyond;
                 end
                 DONE <= 1'b1;
                 busy <= 1'b0;

@@ -81,6 +81,17 @@ def test_the_span_is_776_to_2599_and_the_mid_code_1576():
     assert equations.G_NOMINAL == 1504
 
 
+@pytest.mark.parametrize("name, end, side", [
+    ("bottom_outside", (0, 0), -1), ("bottom_inside", (0, 0), 1),
+    ("top_inside", (7, 255), -1), ("top_outside", (7, 255), 1),
+])
+def test_the_edge_cases_sit_on_their_side_of_their_own_end_code(name, end, side):
+    # over a window's one count of error, so a measured count keeps its side
+    item = next(item for item in logic.cases() if item["name"] == name)
+    table = logic.part_table(item["need"], item["t_o"], item["seed"])
+    assert side * (equations.window_count(table[end[0]][end[1]]) - TARGET) > 1.5
+
+
 # ---- Judgement -------------------------------------------------------------
 
 @pytest.mark.parametrize("at_100", [TARGET + 3, TARGET - 3])
@@ -115,19 +126,42 @@ def test_the_range_ends_have_one_neighbour():
     assert logic.judge_nearest(table_of_counts(counts), 3, 255) == []
 
 
-def test_end_codes_and_loads_are_exact():
-    item = {"kind": "high_end"}
-    assert logic.judge(item, None, result(range=7, code=255)) == []
-    assert logic.judge(item, None, result(range=7, code=254)) != []
-    assert logic.judge({"kind": "low_end"}, None, result(range=0, code=0)) == []
-    assert logic.judge({"kind": "low_end"}, None, result(range=7, code=255)) != []
+def end_table(at_end):
+    """A table whose RANGE 0 CODE 0 and RANGE 7 CODE 255 read at_end counts."""
+    table = [[equations.F_TARGET] * 256 for _ in range(8)]
+    table[0][0] = table[7][255] = equations.WINDOW * equations.CLK_REF / at_end
+    return table
+
+
+def test_end_codes_need_error_and_the_end_window_on_the_far_side():
+    high, low = {"kind": "high_end"}, {"kind": "low_end"}
+    slow, fast = end_table(TARGET + 30.4), end_table(TARGET - 30.4)
+    assert logic.judge(high, slow, result(range=7, code=255, error=1, count=10270)) == []
+    assert logic.judge(high, slow, result(range=7, code=254, error=1, count=10270)) != []
+    assert logic.judge(high, slow, result(range=7, code=255, error=0, count=10270)) != []
+    assert logic.judge(high, slow, result(range=7, code=255, error=1, count=10268)) != []
+    assert logic.judge(high, fast, result(range=7, code=255, error=1, count=10210)) != []
+    assert logic.judge(low, fast, result(range=0, code=0, error=1, count=10210)) == []
+    assert logic.judge(low, fast, result(range=7, code=255, error=1, count=10210)) != []
+    assert logic.judge(low, fast, result(range=0, code=0, done=0, error=1, count=10210)) != []
+    assert logic.judge(low, slow, result(range=0, code=0, error=1, count=10270)) != []
+
+
+def test_loads_are_exact():
     assert logic.judge({"kind": "load"}, None, result(range=5, code=77)) == []
     assert logic.judge({"kind": "load"}, None, result(range=77, code=5)) != []
 
 
 def test_an_error_where_a_clean_done_is_expected_fails():
-    assert logic.judge({"kind": "high_end"}, None, result(range=7, code=255, error=1)) != []
+    table = table_of_counts(falling_counts(TARGET))
+    assert logic.judge({"kind": "nearest"}, table, result(code=100, error=1)) != []
     assert logic.judge({"kind": "load"}, None, result(range=5, code=77, done=0)) != []
+
+
+def test_count_must_be_the_found_codes_window():
+    table = table_of_counts(falling_counts(TARGET + 0.4))
+    assert logic.judge({"kind": "nearest"}, table, result(code=100, count=10240)) == []
+    assert any("COUNT" in reason for reason in logic.judge({"kind": "nearest"}, table, result(code=100, count=10242)))
 
 
 def test_an_error_must_come_within_the_time_out():
@@ -216,4 +250,5 @@ def test_a_nominal_case_passes_and_a_wrong_expectation_fails(tmp_path):
     assert logic.run_case(nominal, image, tmp_path)[0] == []
     wrong = dict(nominal, kind="high_end")
     failures, _, _ = logic.run_case(wrong, image, tmp_path)
-    assert failures == ["FAIL nominal: RANGE 3 CODE 56, not the end code (7, 255)"]
+    assert failures == ["FAIL nominal: DONE 1 ERROR 0, not an ERROR at the end of the span",
+                        "FAIL nominal: RANGE 3 CODE 56, not the end code (7, 255)"]

@@ -112,3 +112,13 @@ def test_a_part_too_slow_for_the_time_out_raises_unless_allowed(tmp_path):
     assert (trimmed["done"], trimmed["error"], trimmed["count"]) == (1, 1, 0xFFFF)
     assert (trimmed["range"], trimmed["code"]) == (3, 128)
 
+
+@needs_icarus
+@pytest.mark.parametrize("need, end, beyond", [(2640, (7, 255), 1), (760, (0, 0), -1)])
+def test_a_part_beyond_an_end_raises_unless_allowed_and_ends_there(need, end, beyond, tmp_path):
+    table = logic.part_table(need, 150e-9, seed=1, unit_sigma=0.0)
+    with pytest.raises(RuntimeError, match="ERROR"):
+        search.run_search(table, tmp_path)
+    trimmed = search.run_search(table, tmp_path, allow_error=True)
+    assert (trimmed["range"], trimmed["code"], trimmed["done"], trimmed["error"]) == (*end, 1, 1)
+    assert beyond * (trimmed["count"] - 10240) > 0
