@@ -608,12 +608,20 @@ ramp current.
 is nearest 25 kHz. It counts CLK_REF cycles across a window of 128 OSC
 periods, so the target is 10,240 counts and one count is 0.0098 % of
 frequency, a quarter of the smallest step that parts use. OSC passes a
-two-flop synchroniser. The search sets RANGE first, from bit 2 down, with
-CODE held at 40 so that a target near the top of a range is not lost to the
-80-code overlap, and then CODE from bit 7 down. A bit is kept while the
-count exceeds the target, that is while OSC is slow. The search ends by
-measuring the final code and the code above it, and keeps the one whose
-count is nearer the target (the lower one in a tie).
+two-flop synchroniser.
+
+The search takes the trim mirror's gain as G = 776 + 224 RANGE + CODE
+units, a span of 776 to 2,599 units. Two neighbouring ranges overlap by 32
+codes. The reset code, RANGE 3 and CODE 128 (G = 1,576), is the mid code,
+and a typical part, which needs G = 1,504, trims near RANGE 3 and CODE 56.
+
+The search sets RANGE first, from bit 2 down, with CODE held at 16, half
+the overlap, so that a target near the top of a range is not lost. It then
+sets CODE from bit 7 down, and away from the ends of the span the final
+code lands between 16 and 240. A bit is kept while the count exceeds the
+target, that is while OSC is slow. The search ends by measuring the final
+code and the code above it, and keeps the one whose count is nearer the
+target (the lower one in a tie).
 
 The ports are listed below.
 
@@ -649,7 +657,8 @@ The ports are listed below.
      - search ended or trim loaded
    * - ERROR
      - output
-     - a window did not close within its time-out
+     - a window did not close within its time-out, or the search ended at
+       an end of the span with OSC still beyond the target
    * - COUNT[15:0]
      - output
      - count of the kept code's window, all ones after a time-out
@@ -675,7 +684,7 @@ The module's parameters and their values are below.
      - 200
      - CLK_REF cycles after reset in which OSC is ignored (100 us)
    * - CODE_TRIAL
-     - 40
+     - 16
      - CODE during the RANGE trials
 
 A search runs 13 windows (three RANGE trials, eight CODE trials, the final
@@ -687,13 +696,22 @@ ERROR and DONE, and leaves RANGE 3 and CODE 128 so that the oscillator runs
 at mid span. The count saturates at all ones rather than wrapping, so a
 stopped OSC never reads as a fast one.
 
+A part beyond the span also ends with DONE and ERROR, but keeps the end
+code, the nearest the part can reach, with COUNT on that code's window.
+This happens at RANGE 7 and CODE 255 with the count above the target (OSC
+still slow), and at RANGE 0 and CODE 0 with the count below it (OSC still
+fast). At the bottom the search ends after the end code's own window,
+12 windows in all, since the code above would be faster still. A part
+just inside either end reaches the end code with its count on the near
+side and ends without ERROR.
+
 A passive tag loses RANGE and CODE at every power-down. The platform stores
 the result of the one search made at 37 C and loads it with LOAD after each
 reset, because a new search at another temperature would trim the reading
 away.
 
 ``benches/logic.py`` runs the self-checking testbench
-``tb/trim_search_tb.sv`` in Icarus on 51 cases. Each part is a table of OSC
+``tb/trim_search_tb.sv`` in Icarus on 55 cases. Each part is a table of OSC
 frequencies for every RANGE and CODE from the model's equations
 (``model/equations.py``), with 1 % sigma on each unit and a t_o of about
 150 ns, and ``tb/osc_model.sv`` plays it with the gate line's 56 us glide
@@ -705,14 +723,19 @@ listed below.
 
    * - Cases
      - Expected outcome
-   * - Nominal part, six parts across the span, parts needing G = 940 and
-       2,290
+   * - Typical part (G = 1,504), six parts from G = 830 to 2,520, parts
+       needing G = 940 and 2,290
      - nearest code, within half a step plus one count
    * - Parts 2.5 codes inside each end of all eight ranges, and 2 codes
        either side of each RANGE trial point
      - nearest code, either RANGE decision
-   * - Parts needing G = 800 and 2,420, beyond the span
-     - RANGE 0 CODE 0 and RANGE 7 CODE 255, DONE without ERROR
+   * - Parts 0.4 units inside the part's own RANGE 0 CODE 0 and RANGE 7
+       CODE 255
+     - that end code, DONE without ERROR
+   * - Parts needing G = 740 and 2,660, beyond the span, and parts 1 unit
+       outside the part's own end codes
+     - RANGE 0 CODE 0 and RANGE 7 CODE 255 with DONE and ERROR, COUNT beyond
+       the target
    * - OSC held low, held high, undriven, stopping during the search, and
        100 ns pulses
      - ERROR and DONE at the time-out, RANGE 3 CODE 128, COUNT all ones
@@ -723,8 +746,11 @@ listed below.
    * - Reset released 5 us after power-up
      - the first 100 us of OSC ignored, nearest code
 
-The bench reports no failure, and its worst miss from the target is 4.6
-counts (``logic``, ``logic_bench``). The reset test
+Each case that ends on a searched code must also leave COUNT within one
+count of that code's window in the part's table. The bench reports no
+failure in its 55 cases (``logic``, ``logic_bench``). Its worst miss from
+the target is 5.2 counts (``logic``), for the part 0.4 units inside the
+bottom code, where one unit is 13 counts. The reset test
 ``tb/trim_search_reset_tb.sv`` finds no output bit unknown during and after
 reset (``logic_reset``). The same RTL trims every part of the model and of
 the ``trimmed`` bench through ``benches/search.py``, and no copy of the
@@ -742,15 +768,15 @@ and has no hold check. The results of the ``flow`` bench are below.
    * - Figure (``flow``, routed layout)
      - Value
    * - Cells after synthesis
-     - 979
+     - 955
    * - Cell area after routing, 32 % of the core
-     - 14,662 um2
+     - 14,185 um2
    * - Violations after detailed routing
      - 0
    * - Setup slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
-     - 9.69 ns, 9.88 ns
+     - 9.71 ns, 9.88 ns
    * - Hold slack, slow and fast
-     - 0.25 ns, 0.12 ns
+     - 0.30 ns, 0.12 ns
 
 The worst setup path is the 10 ns bound on OSC. Register-to-register paths
 have about 448 ns of setup slack against the 500 ns period.
