@@ -40,16 +40,17 @@ def test_the_target_is_10240_counts():
 
 
 def test_an_exact_part_is_on_target_at_its_need_and_faster_above():
+    # G = 776 + 224 RANGE + CODE
     table = logic.part_table(1504, 150e-9, seed=1, unit_sigma=0.0)
-    assert table[3][128] == pytest.approx(25e3, rel=1e-9)
-    assert table[3][129] > table[3][128] > table[3][127]
+    assert table[3][56] == pytest.approx(25e3, rel=1e-9)
+    assert table[3][57] > table[3][56] > table[3][55]
     assert table[4][128] > table[3][255]
 
 
 def test_twice_the_gain_nearly_doubles_the_frequency():
     table = logic.part_table(1000, 0.0, seed=1, unit_sigma=0.0)
-    # G = 1000 at RANGE 0 CODE 152, G = 2000 at RANGE 6 CODE 96
-    assert table[6][96] / table[0][152] == pytest.approx(2.0, rel=1e-9)
+    # G = 1000 at RANGE 1 CODE 0, G = 2000 at RANGE 5 CODE 104
+    assert table[5][104] / table[1][0] == pytest.approx(2.0, rel=1e-9)
 
 
 def test_weight_errors_are_fixed_by_seed_and_scale_with_the_root_of_units():
@@ -70,8 +71,25 @@ def test_cases_have_unique_names_and_known_outcomes():
 
 def test_trial_cases_sit_two_codes_from_the_trial_point():
     needs = {item["name"]: item["need"] for item in logic.cases()}
-    assert logic.trial(4) == 1592
-    assert needs["trial4_below"] == 1590 and needs["trial4_above"] == 1594
+    assert logic.trial(4) == 1688
+    assert needs["trial4_below"] == 1686 and needs["trial4_above"] == 1690
+
+
+def test_the_span_is_776_to_2599_and_the_mid_code_1576():
+    assert equations.trim_gain(0, 0) == 776 and equations.trim_gain(7, 255) == 2599
+    assert equations.trim_gain(*logic.MID_CODE) == equations.G_MID == 1576
+    assert equations.G_NOMINAL == 1504
+
+
+@pytest.mark.parametrize("name, end, side", [
+    ("bottom_outside", (0, 0), -1), ("bottom_inside", (0, 0), 1),
+    ("top_inside", (7, 255), -1), ("top_outside", (7, 255), 1),
+])
+def test_the_edge_cases_sit_on_their_side_of_their_own_end_code(name, end, side):
+    # over a window's one count of error, so a measured count keeps its side
+    item = next(item for item in logic.cases() if item["name"] == name)
+    table = logic.part_table(item["need"], item["t_o"], item["seed"])
+    assert side * (equations.window_count(table[end[0]][end[1]]) - TARGET) > 1.5
 
 
 # ---- Judgement -------------------------------------------------------------
@@ -108,19 +126,42 @@ def test_the_range_ends_have_one_neighbour():
     assert logic.judge_nearest(table_of_counts(counts), 3, 255) == []
 
 
-def test_end_codes_and_loads_are_exact():
-    item = {"kind": "high_end"}
-    assert logic.judge(item, None, result(range=7, code=255)) == []
-    assert logic.judge(item, None, result(range=7, code=254)) != []
-    assert logic.judge({"kind": "low_end"}, None, result(range=0, code=0)) == []
-    assert logic.judge({"kind": "low_end"}, None, result(range=7, code=255)) != []
+def end_table(at_end):
+    """A table whose RANGE 0 CODE 0 and RANGE 7 CODE 255 read at_end counts."""
+    table = [[equations.F_TARGET] * 256 for _ in range(8)]
+    table[0][0] = table[7][255] = equations.WINDOW * equations.CLK_REF / at_end
+    return table
+
+
+def test_end_codes_need_error_and_the_end_window_on_the_far_side():
+    high, low = {"kind": "high_end"}, {"kind": "low_end"}
+    slow, fast = end_table(TARGET + 30.4), end_table(TARGET - 30.4)
+    assert logic.judge(high, slow, result(range=7, code=255, error=1, count=10270)) == []
+    assert logic.judge(high, slow, result(range=7, code=254, error=1, count=10270)) != []
+    assert logic.judge(high, slow, result(range=7, code=255, error=0, count=10270)) != []
+    assert logic.judge(high, slow, result(range=7, code=255, error=1, count=10268)) != []
+    assert logic.judge(high, fast, result(range=7, code=255, error=1, count=10210)) != []
+    assert logic.judge(low, fast, result(range=0, code=0, error=1, count=10210)) == []
+    assert logic.judge(low, fast, result(range=7, code=255, error=1, count=10210)) != []
+    assert logic.judge(low, fast, result(range=0, code=0, done=0, error=1, count=10210)) != []
+    assert logic.judge(low, slow, result(range=0, code=0, error=1, count=10270)) != []
+
+
+def test_loads_are_exact():
     assert logic.judge({"kind": "load"}, None, result(range=5, code=77)) == []
     assert logic.judge({"kind": "load"}, None, result(range=77, code=5)) != []
 
 
 def test_an_error_where_a_clean_done_is_expected_fails():
-    assert logic.judge({"kind": "high_end"}, None, result(range=7, code=255, error=1)) != []
+    table = table_of_counts(falling_counts(TARGET))
+    assert logic.judge({"kind": "nearest"}, table, result(code=100, error=1)) != []
     assert logic.judge({"kind": "load"}, None, result(range=5, code=77, done=0)) != []
+
+
+def test_count_must_be_the_found_codes_window():
+    table = table_of_counts(falling_counts(TARGET + 0.4))
+    assert logic.judge({"kind": "nearest"}, table, result(code=100, count=10240)) == []
+    assert any("COUNT" in reason for reason in logic.judge({"kind": "nearest"}, table, result(code=100, count=10242)))
 
 
 def test_an_error_must_come_within_the_time_out():
@@ -139,7 +180,7 @@ def test_the_time_out_runs_from_the_last_code_change():
     assert logic.judge({"kind": "error"}, None, late) != []
 
 
-def test_an_error_must_leave_the_nominal_code_and_a_full_count():
+def test_an_error_must_leave_the_mid_code_and_a_full_count():
     assert logic.judge({"kind": "error"}, None, result(error=1, count=0xFFFF, done_ns=1e6)) == []
     assert logic.judge({"kind": "error"}, None, result(error=1, count=0xFFFE, done_ns=1e6)) != []
     assert logic.judge({"kind": "error"}, None, result(error=1, count=0xFFFF, code=127, done_ns=1e6)) != []
@@ -209,4 +250,5 @@ def test_a_nominal_case_passes_and_a_wrong_expectation_fails(tmp_path):
     assert logic.run_case(nominal, image, tmp_path)[0] == []
     wrong = dict(nominal, kind="high_end")
     failures, _, _ = logic.run_case(wrong, image, tmp_path)
-    assert failures == ["FAIL nominal: RANGE 3 CODE 128, not the end code (7, 255)"]
+    assert failures == ["FAIL nominal: DONE 1 ERROR 0, not an ERROR at the end of the span",
+                        "FAIL nominal: RANGE 3 CODE 56, not the end code (7, 255)"]
