@@ -39,7 +39,7 @@ def read_subckt(path, name):
             if model is None:
                 continue
             nets = words[1:words.index(model)]
-            devices[words[0].upper()] = (model.lower(), [net.upper() for net in nets])
+            devices[words[0]] = (model.lower(), [net.upper() for net in nets])
     if not devices:
         raise RuntimeError(f"{path}: no subcircuit {name}")
     return devices
@@ -79,7 +79,7 @@ def schematic_names(extracted_path, schematic_path, cell):
     names = {}
     for instance, device in read_subckt(extracted_path, cell).items():
         found = [name for name, sign in drawn.items() if matches(signature(*device), sign)]
-        names[instance] = common_name(found) if found else instance
+        names[instance.upper()] = common_name(found) if found else instance
     return names
 
 

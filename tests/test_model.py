@@ -250,3 +250,13 @@ def test_each_supply_keeps_its_own_ramp():
     ratio = part.frequency(37.0, 1.08) / part.frequency(37.0, 1.2)
     assert ratio == pytest.approx(1 + 0.001 * 20 / 20.1, rel=2e-5)
     assert part.frequency(37.0, 1.08, hold=("reset",)) == pytest.approx(part.frequency(37.0, 1.2), rel=1e-9)
+
+
+def test_gain_needed_reads_beyond_the_span_in_either_direction():
+    # at mid code the ramp charges in 20 us, so 20 us less t_o needs G_MID
+    part = flat_part()
+    assert part.gain_needed(0.5 / 20.1e-6) == pytest.approx(equations.G_MID, rel=1e-6)
+    assert part.gain_needed(0.5 / 10.1e-6) == pytest.approx(2 * equations.G_MID, rel=1e-6)
+    assert part.gain_needed(0.5 / 40.1e-6) == pytest.approx(0.5 * equations.G_MID, rel=1e-6)
+    with pytest.raises(ValueError):
+        part.gain_needed(0.5 / 0.1e-6)
