@@ -10,7 +10,7 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLIST    := build/netlist
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 JOBS       ?= $(shell nproc)
-CONFIGS    := tempsense ptat_core crossings
+CONFIGS    := tempsense ptat_core crossings reference
 
 .PHONY: all netlists test signoff main curve clean layout layout-plot
 
@@ -90,14 +90,19 @@ sweep: netlists layout
 
 # ---- Model population ------------------------------------------------------
 
-POP_CORNER  ?= tt
+POP_CORNERS ?= tt slow fast
 POP_SAMPLES ?= 200
 .PHONY: population model-plots
 
-# Too long for CI: about 95 s of CPU a sample. The table is committed.
+# Too long for CI: about 90 s of CPU a sample. The tables are committed.
+# Every corner runs even when one has failed samples, and the target fails after.
 population: netlists layout
-	/usr/bin/python3 model/population.py run --corner $(POP_CORNER) --samples $(POP_SAMPLES) --jobs $(JOBS)
-	/usr/bin/python3 doc/plot_model.py population doc/model_population.csv doc/model_population.png
+	@status=0; for corner in $(POP_CORNERS); do \
+	  /usr/bin/python3 model/population.py run --corner $$corner --samples $(POP_SAMPLES) --jobs $(JOBS) || status=1; \
+	done; \
+	/usr/bin/python3 model/population.py summary --corners $(POP_CORNERS) || status=1; \
+	/usr/bin/python3 doc/plot_model.py population doc doc/model_population.png || status=1; \
+	exit $$status
 
 # From the last sign-off run of tempsense.toml; the pictures are committed.
 model-plots:

@@ -6,7 +6,7 @@
 
     plot_model.py errors FOLDER OUT       reading error against temperature, every run
     plot_model.py transfer TABLE OUT      OSC against G at 37 C, one part
-    plot_model.py population CSV OUT      histogram of the trimmed error
+    plot_model.py population FOLDER OUT   histograms of the trimmed error, every corner
 """
 
 import csv
@@ -83,21 +83,22 @@ def transfer(table, out):
     figure.savefig(out)
 
 
-def population(table, out):
-    lines = [line for line in pathlib.Path(table).read_text().splitlines() if not line.startswith("#")]
-    rows = list(csv.DictReader(lines))
-    values = [float(row["error_c"]) for row in rows if row["status"] == "ok"]
-    if not values:
-        sys.exit(f"plot_model: {table} holds no finished sample")
-    failed = len(rows) - len(values)
-    figure, axis = plt.subplots(figsize=(4.5, 3.0), dpi=110)
-    axis.hist(values, bins=20, color="tab:blue")
-    axis.axvline(1.0, color="tab:red", linewidth=0.8)
-    axis.axvline(0.5, color="tab:orange", linewidth=0.8)
-    axis.set_xlabel("largest reading error, 30 to 45 C, 1.08 to 1.32 V (C)")
-    axis.set_ylabel("samples")
-    corner = rows[0]["corner"]
-    axis.set_title(f"Model, {corner}, {len(values)} samples" + (f", {failed} failed" if failed else ""), fontsize=9)
+def population(folder, out):
+    figure, axes = plt.subplots(1, 3, figsize=(7.5, 2.6), dpi=90, sharey=True)
+    for axis, corner in zip(axes, CORNERS):
+        table = pathlib.Path(folder) / f"population_{corner}.csv"
+        lines = [line for line in table.read_text().splitlines() if not line.startswith("#")]
+        rows = list(csv.DictReader(lines))
+        values = [float(row["error_c"]) for row in rows if row["status"] == "ok"]
+        if not values:
+            sys.exit(f"plot_model: {table} holds no finished sample")
+        failed = len(rows) - len(values)
+        axis.hist(values, bins=20, range=(0, max(1.0, max(values))), color="tab:blue")
+        axis.axvline(0.5, color="tab:orange", linewidth=0.8)
+        axis.set_xlabel("largest error (C)")
+        axis.set_title(f"{corner}, {len(values)} samples" + (f", {failed} failed" if failed else ""), fontsize=9)
+    axes[0].set_ylabel("samples")
+    figure.suptitle("Model after the 37 C trim, 30 to 45 C, 1.08 to 1.32 V", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
 

@@ -6,8 +6,9 @@ import pytest
 
 import population
 
-FIGURES = {"trim_range": 3, "trim_code": 127, "error_c": 0.25, "share_quantisation_c": -0.01,
-           "share_supply_c": 0.07, "share_copy_drift_c": 0.12, "share_core_c": -0.03, "resolution_c": 0.072}
+FIGURES = {"trim_range": 3, "trim_code": 127, "g_needed": 1504.0, "error_c": 0.25, "share_quantisation_c": -0.01,
+           "share_trim_noise_c": 0.05, "share_supply_c": 0.07, "share_copy_drift_c": 0.12, "share_core_c": -0.03,
+           "window_noise_pct": 0.06, "resolution_c": 0.072, "resolution_0p01hz_c": 0.11}
 
 
 def sample(folder, corner, number, figures=FIGURES, text=None):
@@ -49,7 +50,7 @@ def test_table_keeps_failed_rows(tmp_path):
     population.write_table(population.collect(tmp_path, "tt"), path, "a test")
     lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
     assert lines[0].startswith("corner,sample,status")
-    assert lines[1].startswith("tt,1,ok,3.0,127.0,0.25")
+    assert lines[1].startswith("tt,1,ok,3.0,127.0,1504.0,0.25")
     assert lines[2].startswith("tt,2,failed")
     assert lines[0].endswith(",reason")
 
@@ -61,3 +62,38 @@ def test_a_failed_row_keeps_the_bench_s_reason(tmp_path):
     row = population.collect(tmp_path, "tt")[0]
     assert row["status"] == "failed"
     assert "comparator trips at 0.53 V" in row["reason"]
+
+
+def rows_of(errors, drifts):
+    return [dict({name: str(value) for name, value in FIGURES.items()}, corner="fast", status="ok",
+                 error_c=str(error), share_copy_drift_c=str(drift)) for error, drift in zip(errors, drifts)]
+
+
+def test_statistics_of_a_known_spread():
+    rows = rows_of([0.1, 0.3, 0.5], [-0.2, 0.1, 0.1]) + [{"corner": "fast", "status": "failed"}]
+    found = population.statistics(rows)
+    assert (found["samples"], found["failed"]) == (4, 1)
+    assert found["error_c_mean"] == pytest.approx(0.3)
+    assert found["error_c_sigma"] == pytest.approx(0.2)
+    assert found["error_c_mean3sigma"] == pytest.approx(0.9)
+    assert found["error_c_worst"] == pytest.approx(0.5)
+
+
+def test_worst_keeps_the_sign_in_either_order():
+    assert population.statistics(rows_of([0.1, 0.2], [-0.3, 0.2]))["share_copy_drift_c_worst"] == -0.3
+    assert population.statistics(rows_of([0.1, 0.2], [0.2, -0.3]))["share_copy_drift_c_worst"] == -0.3
+    assert population.statistics(rows_of([0.1, 0.2], [0.3, -0.2]))["share_copy_drift_c_worst"] == 0.3
+
+
+def test_a_garbled_or_thin_table_fails(tmp_path):
+    with pytest.raises(ValueError):
+        population.statistics(rows_of([0.1], [0.1]))
+    rows = rows_of([0.1, 0.2], [0.1, 0.1])
+    rows[1]["error_c"] = "zero"
+    with pytest.raises(ValueError):
+        population.statistics(rows)
+    with pytest.raises(ValueError):
+        population.read_table(tmp_path / "missing.csv")
+    (tmp_path / "empty.csv").write_text("# only a comment\n")
+    with pytest.raises(ValueError):
+        population.read_table(tmp_path / "empty.csv")
