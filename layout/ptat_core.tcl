@@ -7,24 +7,25 @@
 
 # ---- Sizes -----------------------------------------------------------------
 # Devices of xschem/ptat_core.sch: kind, w, l. MN1 and MN2 are drawn as two
-# halves each, MP2 is each of MP2a to MP2d, R each of R1a to R1d and R2.
+# halves each, MP2 is each of MP2a to MP2d, R each of R1a to R1d and R2,
+# C1 each of C1a and C1b.
 array set size {
-    MP1 {lv_pmos 1 10}
-    MP2 {lv_pmos 1 10}
-    MP3 {lv_pmos 1 10}
+    MP1 {lv_pmos 2 20}
+    MP2 {lv_pmos 2 20}
+    MP3 {lv_pmos 2 20}
     MN0 {lv_nmos 1 10}
     MN1 {lv_nmos 1 16}
     MN2 {lv_nmos 1 16}
     MN3 {lv_nmos 1 10}
-    MP4 {lv_pmos 1 20}
-    MP5 {lv_pmos 1 20}
+    MP4 {lv_pmos 2 40}
+    MP5 {lv_pmos 2 40}
     MS1 {lv_pmos 0.15 40}
     MS2 {lv_pmos 0.15 40}
     MS3 {lv_pmos 0.15 40}
     MS4 {lv_nmos 1 10}
     MS5 {hv_nmos 0.5 1}
     R   {rhigh 0.5 72}
-    C1  {cap_cmim 28 28}
+    C1  {cap_cmim 26 26}
 }
 
 # ---- Helpers ---------------------------------------------------------------
@@ -265,8 +266,11 @@ hwire m3 [lindex $ay 0] $spine $xt(VSS)   ;# bipolar array to VSS
 via via3 $xt(VSS) [lindex $ay 0]
 
 # ---- C1 --------------------------------------------------------------------
-# Top plate (metal6) to VDD, bottom plate (metal5) to VBP.
+# Two halves side by side, since the generator stops at 30 um. The strips
+# run over both, so one metal5 strip joins the bottom plates to VBP and one
+# metal6 strip the top plates to VDD.
 place C1 $cx $cy
+place C1 [expr {$cx + 2 * $ch + 2.0}] $cy
 rect m5 [expr {$cx + $ch + 0.5}] [expr {$yvbp - 1.0}] [expr {$xt(VBP) + 0.6}] [expr {$yvbp + 1.0}]
 via via4 $xt(VBP) $yvbp
 rect metal6 [expr {$cx + $ch - 0.3}] [expr {$yvdd + 0.5}] [expr {$xt(VDD) + 0.8}] [expr {$yvdd + 2.5}]

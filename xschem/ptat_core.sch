@@ -9,34 +9,34 @@ C {iopin.sym} -400 -400 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=p1 lab=VSS}
 C {opin.sym} -400 -360 0 0 {name=p2 lab=VBP}
 C {opin.sym} -400 -340 0 0 {name=p3 lab=VBN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 w=1u l=10u model=sg13_lv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 w=2u l=20u model=sg13_lv_pmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 20 30 0 1 {name=l4 sig_type=std_logic lab=A}
 C {lab_pin.sym} -20 0 0 0 {name=l5 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 -30 0 1 {name=l6 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l7 sig_type=std_logic lab=VDD}
-T {unit at I1, moderate inversion} -30 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MP2a w=1u l=10u model=sg13_lv_pmos spiceprefix=X ng=1 m=1}
+T {unit at I1, moderate inversion, 40 um2 for flicker and copy drift} -30 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MP2a w=2u l=20u model=sg13_lv_pmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 280 30 0 1 {name=l8 sig_type=std_logic lab=B}
 C {lab_pin.sym} 240 0 0 0 {name=l9 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 280 -30 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 0 0 1 {name=l11 sig_type=std_logic lab=VDD}
 T {4 units, 4 I1} 230 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MP2b w=1u l=10u model=sg13_lv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MP2b w=2u l=20u model=sg13_lv_pmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 540 30 0 1 {name=l12 sig_type=std_logic lab=B}
 C {lab_pin.sym} 500 0 0 0 {name=l13 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 540 -30 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 0 0 1 {name=l15 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MP2c w=1u l=10u model=sg13_lv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MP2c w=2u l=20u model=sg13_lv_pmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 800 30 0 1 {name=l16 sig_type=std_logic lab=B}
 C {lab_pin.sym} 760 0 0 0 {name=l17 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 800 -30 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 800 0 0 1 {name=l19 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MP2d w=1u l=10u model=sg13_lv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MP2d w=2u l=20u model=sg13_lv_pmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 1060 30 0 1 {name=l20 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1020 0 0 0 {name=l21 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1060 -30 0 1 {name=l22 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1060 0 0 1 {name=l23 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MP3 w=1u l=10u model=sg13_lv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MP3 w=2u l=20u model=sg13_lv_pmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 1320 30 0 1 {name=l24 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1280 0 0 0 {name=l25 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1320 -30 0 1 {name=l26 sig_type=std_logic lab=VDD}
@@ -130,22 +130,25 @@ C {lab_pin.sym} 1800 440 0 0 {name=l87 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1840 470 0 1 {name=l88 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 440 0 1 {name=l89 sig_type=std_logic lab=VSS}
 T {tail, one NMOS unit} 1790 485 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MP4 w=1u l=20u model=sg13_lv_pmos spiceprefix=X ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=MP4 w=2u l=40u model=sg13_lv_pmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 20 690 0 1 {name=l90 sig_type=std_logic lab=D1}
 C {lab_pin.sym} -20 660 0 0 {name=l91 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 20 630 0 1 {name=l92 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 660 0 1 {name=l93 sig_type=std_logic lab=VDD}
-T {load diode, half a unit at I1/2} -30 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 660 0 0 {name=MP5 w=1u l=20u model=sg13_lv_pmos spiceprefix=X ng=1 m=1}
+T {load diode, half a unit at I1/2, unit width} -30 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 660 0 0 {name=MP5 w=2u l=40u model=sg13_lv_pmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 280 690 0 1 {name=l94 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 240 660 0 0 {name=l95 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 280 630 0 1 {name=l96 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 660 0 1 {name=l97 sig_type=std_logic lab=VDD}
 T {VSD matches P1, no systematic offset} 230 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 660 0 0 {name=C1 model=cap_cmim spiceprefix=X w=28e-6 l=28e-6 m=1}
+C {sg13g2_pr/cap_cmim.sym} 520 660 0 0 {name=C1a model=cap_cmim spiceprefix=X w=26e-6 l=26e-6 m=1}
 C {lab_pin.sym} 520 630 0 1 {name=l98 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 690 0 1 {name=l99 sig_type=std_logic lab=VBP}
-T {dominant pole at VBP, 1.2 pF} 490 705 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 620 660 0 0 {name=C1b model=cap_cmim spiceprefix=X w=26e-6 l=26e-6 m=1}
+C {lab_pin.sym} 620 630 0 1 {name=l200 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 690 0 1 {name=l201 sig_type=std_logic lab=VBP}
+T {dominant pole at VBP, 2 x 1.0 pF, generator stops at 30 um} 490 705 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 660 0 0 {name=MS1 w=0.15u l=40u model=sg13_lv_pmos spiceprefix=X ng=1 m=1}
 C {lab_pin.sym} 800 690 0 1 {name=l100 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 760 660 0 0 {name=l101 sig_type=std_logic lab=A}
