@@ -19,13 +19,13 @@ vidd  vdd vdd_dac 0
 
 * PTAT I1 fitted to 81, 100 and 120 nA at 0, 37 and 70 C
 bi1   vbp 0 i = 100n*(1 + 5.625e-3*(temper-37) + 1.32e-5*(temper-37)**2)
-xpc   vbp vbp vdd vdd sg13_lv_pmos w=1u l=10u ng=1 m=1
+xpc   vbp vbp vdd vdd sg13_lv_pmos w=2u l=20u ng=1 m=1
 
 * ---- Code inputs through 1 kOhm --------------------------------------------
 * SEL is 256 RANGE + CODE, so one source steps every input. Nominal is
-* RANGE 3 and CODE 128.
+* RANGE 3 and CODE 56, G = 776 + 224 RANGE + CODE = 1504.
 
-vsel  sel 0 896
+vsel  sel 0 824
 br2   r2s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5)/1024) - 2*floor((v(sel)+0.5)/2048))
 br1   r1s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5)/512)  - 2*floor((v(sel)+0.5)/1024))
 br0   r0s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5)/256)  - 2*floor((v(sel)+0.5)/512))
@@ -77,44 +77,40 @@ foreach r 0 3
   set lsb$r = "$&lsb"
 end
 
-* ---- Carries of every range that holds a used G ----------------------------
-* Parts trim to G from 935 to 2260. The carries into bits 1 to 3 and into
-* every multiple of 16 are judged. The others turn off at most 15 units, too
-* few to matter. Running figures are kept in variables, because vectors belong
-* to the plot of the last operating point.
+* ---- Carries of every range ------------------------------------------------
+* Parts trim to every G from 776 to 2599, so the carries into bits 1 to 3 and
+* into every multiple of 16 are judged in every range. The others turn off at
+* most 15 units, too few to matter. Running figures are kept in variables,
+* because vectors belong to the plot of the last operating point.
 
 set worst = -1
 set worstg = 0
 foreach r 0 1 2 3 4 5 6 7
   foreach upper 2 4 8 16 32 48 64 80 96 112 128 144 160 176 192 208 224 240
-    let glow = 848 + 176*$r + $upper - 1
+    let glow = 776 + 224*$r + $upper - 1
     set gl = "$&glow"
-    if glow >= 935
-      if glow < 2260
-        let sel = 256*$r + $upper - 1
-        alter vsel dc=$&sel
-        op
-        set ilow = "$&i(vout)"
-        let sel = 256*$r + $upper
-        alter vsel dc=$&sel
-        op
-        let step = 100*(i(vout) - $ilow)/i(vout)
-        if step > $worst
-          set worst = "$&step"
-          set worstg = $gl
-        end
-        if $upper = 128
-          if $r = 0
-            set s0 = "$&step"
-            let dnl = (i(vout) - $ilow)/$lsb0 - 1
-            set d0 = "$&dnl"
-          end
-          if $r = 3
-            set s3 = "$&step"
-            let dnl = (i(vout) - $ilow)/$lsb3 - 1
-            set d3 = "$&dnl"
-          end
-        end
+    let sel = 256*$r + $upper - 1
+    alter vsel dc=$&sel
+    op
+    set ilow = "$&i(vout)"
+    let sel = 256*$r + $upper
+    alter vsel dc=$&sel
+    op
+    let step = 100*(i(vout) - $ilow)/i(vout)
+    if step > $worst
+      set worst = "$&step"
+      set worstg = $gl
+    end
+    if $upper = 128
+      if $r = 0
+        set s0 = "$&step"
+        let dnl = (i(vout) - $ilow)/$lsb0 - 1
+        set d0 = "$&dnl"
+      end
+      if $r = 3
+        set s3 = "$&step"
+        let dnl = (i(vout) - $ilow)/$lsb3 - 1
+        set d3 = "$&dnl"
       end
     end
   end

@@ -20,13 +20,13 @@ vidd  vdd vdd_dac 0
 * PTAT I1 fitted to 81, 100 and 120 nA at 0, 37 and 70 C
 ven   en 0 pwl(0 {start} 2u {start} 3u 1)
 bi1   vbp 0 i = v(en)*100n*(1 + 5.625e-3*(temper-37) + 1.32e-5*(temper-37)**2)
-xpc   vbp vbp vdd vdd sg13_lv_pmos w=1u l=10u ng=1 m=1
+xpc   vbp vbp vdd vdd sg13_lv_pmos w=2u l=20u ng=1 m=1
 
 * ---- Code inputs through 1 kOhm --------------------------------------------
 * SEL is 256 RANGE + CODE, so one source steps every input. Nominal is
-* RANGE 3 and CODE 128.
+* RANGE 3 and CODE 56, G = 776 + 224 RANGE + CODE = 1504.
 
-vsel  sel 0 896
+vsel  sel 0 824
 br2   r2s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5)/1024) - 2*floor((v(sel)+0.5)/2048))
 br1   r1s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5)/512)  - 2*floor((v(sel)+0.5)/1024))
 br0   r0s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5)/256)  - 2*floor((v(sel)+0.5)/512))
@@ -145,17 +145,17 @@ let span_hi_ratio = $ihigh/$inom
 let iout_compliance_pct = 100*abs($inomlo/$inomhi - 1)
 let iout_compliance_max_pct = 100*abs($ihighlo/$ihighhi - 1)
 let iout_supply_pct_per_v = 100*($inomvh - $inomvl)/$inom/0.12
-* departure of G = 848 from the current per unit at G = 2335, in units
-let leak_off_units = 848*(($ilow/848)/($ihigh/2335) - 1)
+* departure of G = 776 from the current per unit at G = 2599, in units
+let leak_off_units = 776*(($ilow/776)/($ihigh/2599) - 1)
 print iout_nom_na span_lo_ratio span_hi_ratio
 print iout_compliance_pct iout_compliance_max_pct iout_supply_pct_per_v leak_off_units
 
 * ---- Steps at the carries --------------------------------------------------
 * Carries into bits 1 to 3 and into every multiple of 16, in every range.
-* Parts use G from 935 up. Running figures are kept in variables, because
-* vectors belong to the plot of the last operating point.
+* Parts use every G from 776 up, so every carry is judged. Running figures
+* are kept in variables, because vectors belong to the plot of the last
+* operating point.
 
-set smax = -1
 set sused = -1
 set s0 = 0
 set s1 = 0
@@ -170,14 +170,8 @@ foreach r 0 1 2 3 4 5 6 7
     alter vsel dc=$&sel
     op
     let step = 100*(i(vout) - $ilow)/i(vout)
-    let gain = 848 + 176*$r + $upper - 1
-    if step > $smax
-      set smax = "$&step"
-    end
-    if gain >= 935
-      if step > $sused
-        set sused = "$&step"
-      end
+    if step > $sused
+      set sused = "$&step"
     end
     if $upper = 128
       if $r = 0
@@ -195,9 +189,8 @@ end
 let step_carry_r0_pct = $s0
 let step_carry_r1_pct = $s1
 let step_carry_r3_pct = $s3
-let step_max_pct = $smax
 let step_max_used_pct = $sused
-print step_carry_r0_pct step_carry_r1_pct step_carry_r3_pct step_max_pct step_max_used_pct
+print step_carry_r0_pct step_carry_r1_pct step_carry_r3_pct step_max_used_pct
 .endc
 
 .end

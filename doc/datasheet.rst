@@ -52,7 +52,7 @@ The top level, ``spice/tempsense.spice``, has the ports below.
      - threshold reference from the platform, 0.50 V, gate load only
    * - RANGE2 to RANGE0
      - input
-     - coarse trim, 176 units a step, static while the sensor runs
+     - coarse trim, 224 units a step, static while the sensor runs
    * - CODE7 to CODE0
      - input
      - fine trim, binary weighted, static while the sensor runs
@@ -511,16 +511,28 @@ buses meet metal4 trunks labelled VDD, VSS, VBP and VBN.
 6. Trim mirror
 ==============
 
-One core PMOS unit on VBP feeds a cascoded NMOS diode, and an eight-unit
-NMOS copy sinks 8 I1 from a diode of 3,200 DAC units on the gate line, so
-each unit carries I1/400. The output has 848 base units, 176, 352 and 704
-units for the RANGE bits and 2^k units for CODE bit k. Each bit is one kit
-device drawn with its units as fingers, because the kit's mismatch model
-scales with fingers and not with m. Every bit is switched in series by a
-thick-oxide PMOS, and all share one output cascode. A start-up kick pulls
-the gate line down until a 128-unit sense copy carries more than a small
-NMOS trip current. The ranges overlap by 80 codes, and the span of 848 to
-2,335 units covers the slow and fast parts with mismatch.
+One core PMOS unit on VBP feeds a cascoded NMOS diode of 2u/20u, and eight
+units of the same size sink 8 I1 from a diode of 3,200 DAC units on the
+gate line, so each unit carries I1/400. The 2u/20u copy devices bring the
+reading drift from threshold mismatch over 30 to 45 C from a sigma of
+0.163 C at 1u/10u to 0.078 C (a study of 40 samples). The output has 776
+base units, 224, 448 and 896 units for the RANGE bits and 2^k units for
+CODE bit k, so G = 776 + 224 RANGE + CODE spans 776 to 2,599 units with
+the nominal 1,504 at RANGE 3 and CODE 56. Each bit is one kit device drawn
+with its units as fingers, because the kit's mismatch model scales with
+fingers and not with m. Every bit is switched in series by a thick-oxide
+PMOS, and all share one output cascode.
+
+A start-up kick pulls the gate line down while a 128-unit sense copy MK
+carries less than a reference of 0.22 I1, which a 1u/40u over 1u/10u copy
+of NB sinks. A 0.15u/30u PMOS diode from the gate line carries the
+shortfall, and MKI, about 400 times its size, pulls the line in proportion
+to it. The pull fades as the line nears 0.7 of its settled current, so the
+line lands within 13 % of its final value, where the switched kick before it
+missed by 40 to 55 %, and its own time constant finishes the settling. Once the line has settled,
+MK lifts the kick's node to within 45 mV of VDD, which reverse biases MKI.
+At ff, 1.32 V and 70 C each start device draws 10 pA or less from the gate
+line or NB, and the kick adds 15 nA of supply current at tt.
 
 The figures below come from ``dac_span`` and ``dac_carry`` with a stand-in
 PTAT bias of 81, 100 and 120 nA at 0, 37 and 70 C.
@@ -533,35 +545,49 @@ PTAT bias of 81, 100 and 120 nA at 0, 37 and 70 C.
      - slow
      - fast
    * - IOUT at G = 1504
-     - 377.9 nA
-     - 304.2 nA
-     - 456.6 nA
-   * - Span, G = 848 and 2335 against 1504
-     - 0.564, 1.553
-     - 0.564, 1.553
-     - 0.564, 1.552
-   * - Largest step from G = 935 up, no mismatch
-     - 0.107 %
-     - 0.106 %
-     - 0.108 %
-   * - Largest step from G = 935 to 2260, five samples at 37 C
-     - 0.134 %
-     - 0.132 %
-     - 0.133 %
+     - 377.0 nA
+     - 304.4 nA
+     - 455.4 nA
+   * - Span, G = 776 and 2599 against 1504
+     - 0.516, 1.728
+     - 0.516, 1.728
+     - 0.517, 1.724
+   * - Largest step from G = 776 up, no mismatch
+     - 0.129 %
+     - 0.129 %
+     - 0.131 %
+   * - Largest step from G = 776 to 2599, five samples at 37 C
+     - 0.204 %
+     - 0.203 %
+     - 0.206 %
    * - Settling to 0.1 % of IOUT after the bias appears
-     - 48.7 us
-     - 45.7 us
-     - 44.7 us
+     - 31.2 us
+     - 31.2 us
+     - 37.3 us
+   * - Same, five mismatch samples
+     - 21.6 to 32.9 us
+     - 30.5 to 38.0 us
+     -
+   * - IOUT change from RAMP at 0.05 to 0.55 V, G = 1504
+     - 0.0019 %
+     - 0.0010 %
+     - 0.012 %
+   * - IOUT change with supply, G = 1504
+     - 1.22 %/V
+     - 2.47 %/V
+     - 1.00 %/V
    * - Current without IOUT
-     - 953 nA
-     - 769 nA
-     - 1,180 nA
+     - 951 nA
+     - 767 nA
+     - 1,168 nA
 
-No part trims below G = 935, which keeps (1 + 3 sigma_DNL)/G under 0.2 %
-with the carry DNL sigma of about 0.3 LSB. At ff and 0 C the gate line
-settles in 55.7 us, over its 50 us budget (``signoff/crossings.toml``),
-because its linear time constant is about 7.5 us where I1 is lowest. The
-start-up limit holds there with 69.5 us.
+The largest step with mismatch is set by the output units at the lowest
+codes of RANGE 0, where one LSB is 1/903 of IOUT. Over 40 samples at tt it
+averaged 0.149 % and one sample reached 0.204 %, against 0.153 % and
+0.209 % for the previous copy path, so the five samples of
+``trim_step_mismatch`` meet or miss the 0.2 % limit by chance. The gate
+line settles in 27.6 to 38.4 us at the seven crossings
+(``signoff/crossings.toml``), 37.6 us at ff, 1.32 V and 0 C.
 
 7. Oscillator
 =============
@@ -1023,9 +1049,9 @@ exceptions and additions.
    * - Whole circuit at those two crossings
      - settled, codes ordered, 50 % duty
      - held (``whole_at_high_current``)
-   * - Gate line settling at ff, 0 C
-     - 55.7 us
-     - over the 50 us budget, open in ``signoff/pending``
+   * - Gate line settling at the seven crossings
+     - 27.6 to 38.4 us
+     - held, 37.6 us at ff, 1.32 V and 0 C
    * - Start-up at the three 0 C crossings
      - 69.5 us at worst
      - held (``startup_cold``)

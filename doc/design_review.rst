@@ -381,8 +381,10 @@ cause and fix.
    C nVT/I is about 7.5 us, so 0.1 % takes about 52 us whatever the kick
    does. Three kick sizes were tried (trip device 20 um and 60 um long with
    64 sense units, and a weaker pull-down), giving 53.4 to 56.9 us. The
-   row stays open at those crossings, and the specification's start-up
-   limit is held there instead (``startup_cold``, 69.5 us at worst).
+   row stayed open at those crossings, and the specification's start-up
+   limit was held there instead (``startup_cold``, 69.5 us at worst). The
+   proportional kick of failure 20 lands the line close to its final value
+   and settles it in 37.6 us there, so the row now holds.
 10. **Core current window at the hot crossings.** I1 reached 167 nA at
     70 C with rhigh bcs, over the project's own 160 nA window. That is
     dVBE/R1 as designed, since R1 is 0.634 MOhm there. The whole circuit
@@ -450,6 +452,105 @@ cause and fix.
     iterations without convergence' when its input source had no AC value.
     The copy path's noise is now referred to a dummy source with an AC
     value of one.
+20. **Gate line start with the 2u/20u copy NMOS.** The copy NMOS grew from
+    1u/10u to 2u/20u to cut the copy ratio's threshold drift (reading
+    sigma 0.163 C to 0.078 C over 30 to 45 C). NB and NC then rise in about
+    10 us and settle with a time constant near 3 us, and the switched kick
+    landed the gate line anywhere from 39 % low to 55 % high, so
+    ``trim_settle`` moved between 38 and 61 us with corner and NMOS size.
+    The kick's trip device now copies NB through 1u/40u over 1u/10u (0.22
+    I1), and a 0.15u/30u diode MKR from the gate line makes MKI pull in
+    proportion to the shortfall of the 128-unit sense copy, so the line
+    slows as it nears 0.7 of its settled current. The designs tried are
+    listed below. Figures 1 to 8 come from an exploration copy of the
+    settling run of ``dac_span`` with typical passives, in us, at tt, slow,
+    fast and ff, 1.32 V, 0 C (fc), with the copy NMOS at 2u/20u.
+
+    .. list-table::
+       :header-rows: 1
+       :widths: 5 47 20 28
+
+       * - No.
+         - Design
+         - Settling, tt / slow / fast / fc
+         - Outcome
+       * - 0
+         - Switched kick as before, copy NMOS 1u/10u and 2u/20u. At 2u/20u
+           the ff, 1.08 V, 70 C and ss, 1.08 V, 70 C crossings gave 38.4 and
+           53.3 us. With the same kick 1.4u/14u gave 34.8 / 51.1 / 24.3 /
+           42.4, 0.7u/28u 40.0 / 44.2 / 54.4 / 62.7 and 1u/40u 55.5 /
+           64.0 / 56.2 / 67.6.
+         - 34.8 / 41.4 / 30.2 / 41.7 (1u/10u), 40.2 / 61.0 / 37.9 / 42.3
+           (2u/20u)
+         - the landing follows NB's rise and SP's discharge through the
+           weak trip device
+       * - 1
+         - Trip device as a copy of NB (1u/40u, 0.3 I1), kick still
+           switched
+         - 42.9 / 47.5 / 34.3 / 69.9
+         - SP winds down to 0.26 V before MK wins, and the line overshoots
+           by 110 to 200 %
+       * - 2
+         - Proportional kick, reference of two 1u/40u in series (0.15 I1),
+           64 sense units, MKI 3u/0.5u. Five samples gave 31.8 to 34.5 us
+           at tt and 39.1 to 41.2 us at slow.
+         - 34.3 / 41.2 / 32.3 / 42.4
+         - rejected. A trip point at 0.92 leaves SP 75 mV below VDD at ff
+           and 70 C, where MKI leaks 66 pA, and the lower 1u/40u draws
+           29 pA of gate current from NB
+       * - 3
+         - Reference copied from VBP by a 1u/140u PMOS and an NMOS mirror
+         - 32.3 / 30.5 / 23.4 / 25.0
+         - rejected. The trip point drifts to 0.96 at ff, and the PMOS's
+           gate draws 0.23 nA from VBP at ff and 70 C (0.2 % of I1). A
+           0.5u/5u mirror fast enough for the start is 30 % off
+       * - 4
+         - Start current into NC while a VBP copy exceeds an NB copy, with
+           an NMOS diode from the comparison node to NC
+         - 40.0 / 45.0 / 33.0 / 39.1
+         - rejected. NB is within 2.5 mV at 8 us at slow, but the diode
+           leaks 0.76 nA out of NC at ff and 70 C. A thick-oxide diode does
+           not start at ss and 1.08 V, and a plain follower overshoots NB
+           six to thirteen times
+       * - 5
+         - Two kicks, a strong one tripping at 0.3 and a weak one at 0.87
+         - 40.7 / 41.4 / 40.8 / 46.5
+         - landings always below final, but the weak kick's MKI leaks over
+           10 pA. With sizes that leak less it gave 51.0 / 52.8 / 48.3 /
+           57.9
+       * - 6
+         - Thick-oxide NMOS in series with MKI, switched by an inverter
+           from SP, trip at 0.87
+         - 31.4 / 41.2 / 36.0 / 37.6
+         - rejected. The operating point fell back to a transient one in 9
+           of 20 samples at tt, which the static rows cannot use
+       * - 7
+         - Reference copied from node A (MB1's units) through an NMOS
+           mirror
+         - 52.8 / 54.2 / 49.2 / 58.6
+         - rejected. A falls 0.3 V on I1/4 and arrives late
+       * - 8
+         - Small references on NB (two 0.5u/20u in series, one 0.5u/24u)
+         - 40.1 / 53.5 / 35.9 / 39.4
+         - rejected. Their ratio to MN0 moves by 22 % over the corners,
+           so slow trips too early or MKI leaks 21 to 235 pA at ff
+       * - 9
+         - Product. Reference 1u/40u over 1u/10u (0.21 to 0.23 I1), 128
+           sense units, MKR 0.15u/30u, MKI 2.5u/1.2u. ``dac_span`` gives
+           31.2 / 31.2 / 37.3 us, 27.6 to 38.4 us at the seven crossings,
+           and 21.6 to 32.9 us (tt) and 30.5 to 38.0 us (slow) over five
+           samples. At ff, 1.32 V and 70 C MKI leaks 9.3 pA, MKR 0.8 pA,
+           and the two reference gates draw 9.9 and 8.6 pA from NB.
+         - 31.2 / 30.8 / 37.4 / 37.9
+         - the line lands within 13 % of its final value at every corner
+
+    With the product kick the copy NMOS was also tried at other sizes, each
+    with its references scaled to MN0. The slowest of tt, slow, fast and
+    the three ff and ss crossings of the exploration copy was 39.1 us at
+    1.4u/14u, 40.7 us at 2u/20u, 44.7 us at 2.2u/22u, 51.0 us at 2.4u/24u,
+    39.5 us at 0.7u/28u and 70.3 us at 1u/40u. The figure grows steadily
+    with the NMOS area, since NB's settling then dominates, and 2u/20u is
+    the largest of these that holds 42 us at tt, slow and fast.
 
 6. Attempts on rows out of reach
 ================================

@@ -23,49 +23,49 @@ C {ipin.sym} 1720 -1400 0 0 {name=p13 lab=CODE1}
 C {ipin.sym} 1860 -1400 0 0 {name=p14 lab=CODE0}
 C {opin.sym} 2000 -1400 0 0 {name=p15 lab=IOUT}
 T {Copy of VBP, NMOS turnaround} 0 -1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 -1150 0 0 {name=MPR l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 -1150 0 0 {name=MPR l=20u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 -1120 0 0 {name=l1 lab=NC}
 C {lab_pin.sym} 60 -1180 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -1150 0 0 {name=l3 lab=VBP}
 C {lab_pin.sym} 60 -1150 0 0 {name=l4 lab=VDD}
 T {core P1 unit, copies I1} 100 -1170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 -1000 0 0 {name=MNC0 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -1000 0 0 {name=MNC0 l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -1030 0 0 {name=l5 lab=NC}
 C {lab_pin.sym} 60 -970 0 0 {name=l6 lab=NB}
 C {lab_pin.sym} 20 -1000 0 0 {name=l7 lab=NC}
 C {lab_pin.sym} 60 -1000 0 0 {name=l8 lab=VSS}
-T {cascode diode, one unit} 100 -1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 -880 0 0 {name=MN0 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode diode, one unit, 2u/20u} 100 -1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -880 0 0 {name=MN0 l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -910 0 0 {name=l9 lab=NB}
 C {lab_pin.sym} 60 -850 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 20 -880 0 0 {name=l11 lab=NB}
 C {lab_pin.sym} 60 -880 0 0 {name=l12 lab=VSS}
-T {unit diode, moderate inversion} 100 -900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -880 0 0 {name=MN1 l=10u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {unit diode, 2u/20u, 40 um2 against threshold drift} 100 -900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -880 0 0 {name=MN1 l=20u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -910 0 0 {name=l13 lab=Y1}
 C {lab_pin.sym} 420 -850 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 380 -880 0 0 {name=l15 lab=NB}
 C {lab_pin.sym} 420 -880 0 0 {name=l16 lab=VSS}
-T {8 units, 8 I1 into the gate line} 460 -900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -1000 0 0 {name=MNC1 l=10u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 units of 2u/20u, 8 I1 into the gate line} 460 -900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -1000 0 0 {name=MNC1 l=20u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -1030 0 0 {name=l17 lab=GL}
 C {lab_pin.sym} 420 -970 0 0 {name=l18 lab=Y1}
 C {lab_pin.sym} 380 -1000 0 0 {name=l19 lab=NC}
 C {lab_pin.sym} 420 -1000 0 0 {name=l20 lab=VSS}
-T {8 units, holds Y1 at NB} 460 -1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 -880 0 0 {name=MN2 l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 units of 2u/20u, holds Y1 at NB} 460 -1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -880 0 0 {name=MN2 l=50u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -910 0 0 {name=l21 lab=Y2}
 C {lab_pin.sym} 780 -850 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 740 -880 0 0 {name=l23 lab=NB}
 C {lab_pin.sym} 780 -880 0 0 {name=l24 lab=VSS}
-T {four times as long, about I1/3 for the cascode bias} 820 -900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 -1000 0 0 {name=MNC2 l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1u/50u, about I1/4 for the cascode bias} 820 -900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -1000 0 0 {name=MNC2 l=50u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -1030 0 0 {name=l25 lab=VCAS}
 C {lab_pin.sym} 780 -970 0 0 {name=l26 lab=Y2}
 C {lab_pin.sym} 740 -1000 0 0 {name=l27 lab=NC}
 C {lab_pin.sym} 780 -1000 0 0 {name=l28 lab=VSS}
 T {as MN2} 820 -1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 -1270 0 0 {name=MB1 l=13u w=25u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -1270 0 0 {name=MB1 l=11u w=25u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -1240 0 0 {name=l29 lab=A}
 C {lab_pin.sym} 780 -1300 0 0 {name=l30 lab=VDD}
 C {lab_pin.sym} 740 -1270 0 0 {name=l31 lab=A}
@@ -78,57 +78,72 @@ C {lab_pin.sym} 740 -1150 0 0 {name=l35 lab=VCAS}
 C {lab_pin.sym} 780 -1150 0 0 {name=l36 lab=VDD}
 T {near the current density of MC, so Y sits near A} 820 -1170 0 0 0.2 0.2 {}
 T {Gate line reference, 3200 units at u} 1120 -1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -1150 0 0 {name=MD l=13u w=3200u ng=3200 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -1150 0 0 {name=MD l=11u w=3200u ng=3200 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 -1120 0 0 {name=l37 lab=GL}
 C {lab_pin.sym} 1140 -1180 0 0 {name=l38 lab=VDD}
 C {lab_pin.sym} 1100 -1150 0 0 {name=l39 lab=GL}
 C {lab_pin.sym} 1140 -1150 0 0 {name=l40 lab=VDD}
 T {3200 units, 8 I1 / 3200 = u} 1180 -1170 0 0 0.2 0.2 {}
 T {Gate line kick at start} 1560 -1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -1150 0 0 {name=MK l=13u w=128u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -1150 0 0 {name=MK l=11u w=128u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -1120 0 0 {name=l41 lab=SP}
 C {lab_pin.sym} 1580 -1180 0 0 {name=l42 lab=VDD}
 C {lab_pin.sym} 1540 -1150 0 0 {name=l43 lab=GL}
 C {lab_pin.sym} 1580 -1150 0 0 {name=l44 lab=VDD}
-T {128 units sense the line} 1620 -1170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -1000 0 0 {name=MSK l=30u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {128 units, 0.32 I1 when settled} 1620 -1170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -1000 0 0 {name=MSK1 l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -1030 0 0 {name=l45 lab=SP}
-C {lab_pin.sym} 1580 -970 0 0 {name=l46 lab=VSS}
+C {lab_pin.sym} 1580 -970 0 0 {name=l46 lab=SK}
 C {lab_pin.sym} 1540 -1000 0 0 {name=l47 lab=NB}
 C {lab_pin.sym} 1580 -1000 0 0 {name=l48 lab=VSS}
-T {about 10 nA, trips near 30 % of u} 1620 -1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -850 0 0 {name=MKI l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u/40u, sets the trip ratio} 1620 -1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -1000 0 0 {name=MSK2 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1960 -1030 0 0 {name=l257 lab=SK}
+C {lab_pin.sym} 1960 -970 0 0 {name=l258 lab=VSS}
+C {lab_pin.sym} 1920 -1000 0 0 {name=l259 lab=NB}
+C {lab_pin.sym} 1960 -1000 0 0 {name=l260 lab=VSS}
+T {1u/10u, short to keep NB's gate leak low} 2000 -1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -1150 0 0 {name=MKR l=30u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1960 -1120 0 0 {name=l261 lab=SP}
+C {lab_pin.sym} 1960 -1180 0 0 {name=l262 lab=GL}
+C {lab_pin.sym} 1920 -1150 0 0 {name=l263 lab=SP}
+C {lab_pin.sym} 1960 -1150 0 0 {name=l264 lab=VDD}
+T {0.15u/30u diode from the line} 2000 -1170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -850 0 0 {name=MKI l=1.2u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -820 0 0 {name=l49 lab=VSS}
 C {lab_pin.sym} 1580 -880 0 0 {name=l50 lab=GL}
 C {lab_pin.sym} 1540 -850 0 0 {name=l51 lab=SP}
 C {lab_pin.sym} 1580 -850 0 0 {name=l52 lab=VDD}
-T {short and wide, pulls the line down fast} 1620 -870 0 0 0.2 0.2 {}
-T {SP sits near VDD once the units carry u, so MKI is reverse biased then.} 1560 -780 0 0 0.2 0.2 {}
+T {2.5u/1.2u, 400 times MKR} 1620 -870 0 0 0.2 0.2 {}
+T {MSK1 and MSK2 sink 0.22 I1, so the kick stops at 0.7 of the settled MK current. MKI copies the} 1560 -780 0 0 0.2 0.2 {}
+T {shortfall that MKR carries, so the line slows as it nears that point and lands close to its final value.} 1560 -750 0 0 0.2 0.2 {}
+T {MK then outruns the reference and lifts SP to within 45 mV of VDD, which reverse biases MKI} 1560 -720 0 0 0.2 0.2 {}
+T {and MKR. Off leakage at ff, 1.32 V and 70 C is 9 pA in MKI and 1 pA in MKR, and each MSK gate draws 10 pA or less.} 1560 -690 0 0 0.2 0.2 {}
 T {Output units, cascode and bit switches} 0 -600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 -500 0 0 {name=MUBASE l=13u w=848u ng=848 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 -500 0 0 {name=MUBASE l=11u w=776u ng=776 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 -470 0 0 {name=l53 lab=X_BASE}
 C {lab_pin.sym} 60 -530 0 0 {name=l54 lab=VDD}
 C {lab_pin.sym} 20 -500 0 0 {name=l55 lab=GL}
 C {lab_pin.sym} 60 -500 0 0 {name=l56 lab=VDD}
-T {848 units} 100 -520 0 0 0.2 0.2 {}
+T {776 units} 100 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 -380 0 0 {name=MSBASE l=0.5u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 -350 0 0 {name=l57 lab=Y}
 C {lab_pin.sym} 60 -410 0 0 {name=l58 lab=X_BASE}
 C {lab_pin.sym} 20 -380 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 60 -380 0 0 {name=l60 lab=VDD}
 T {always on, width in step with the switches} 100 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -500 0 0 {name=MUR2 l=13u w=704u ng=704 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -500 0 0 {name=MUR2 l=11u w=896u ng=896 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 -470 0 0 {name=l61 lab=X_R2}
 C {lab_pin.sym} 440 -530 0 0 {name=l62 lab=VDD}
 C {lab_pin.sym} 400 -500 0 0 {name=l63 lab=GL}
 C {lab_pin.sym} 440 -500 0 0 {name=l64 lab=VDD}
-T {704 units} 480 -520 0 0 0.2 0.2 {}
+T {896 units} 480 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 -380 0 0 {name=MSR2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 -350 0 0 {name=l65 lab=Y}
 C {lab_pin.sym} 440 -410 0 0 {name=l66 lab=X_R2}
 C {lab_pin.sym} 400 -380 0 0 {name=l67 lab=SW_R2}
 C {lab_pin.sym} 440 -380 0 0 {name=l68 lab=VDD}
-T {thick oxide, 2 um for 704 units} 480 -400 0 0 0.2 0.2 {}
+T {thick oxide, 2 um for 896 units} 480 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 -240 0 0 {name=MIPR2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 -210 0 0 {name=l69 lab=SW_R2}
 C {lab_pin.sym} 440 -270 0 0 {name=l70 lab=VDD}
@@ -141,18 +156,18 @@ C {lab_pin.sym} 440 -90 0 0 {name=l74 lab=VSS}
 C {lab_pin.sym} 400 -120 0 0 {name=l75 lab=RANGE2}
 C {lab_pin.sym} 440 -120 0 0 {name=l76 lab=VSS}
 T {static input, small} 480 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -500 0 0 {name=MUR1 l=13u w=352u ng=352 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -500 0 0 {name=MUR1 l=11u w=448u ng=448 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -470 0 0 {name=l77 lab=X_R1}
 C {lab_pin.sym} 820 -530 0 0 {name=l78 lab=VDD}
 C {lab_pin.sym} 780 -500 0 0 {name=l79 lab=GL}
 C {lab_pin.sym} 820 -500 0 0 {name=l80 lab=VDD}
-T {352 units} 860 -520 0 0 0.2 0.2 {}
+T {448 units} 860 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -380 0 0 {name=MSR1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -350 0 0 {name=l81 lab=Y}
 C {lab_pin.sym} 820 -410 0 0 {name=l82 lab=X_R1}
 C {lab_pin.sym} 780 -380 0 0 {name=l83 lab=SW_R1}
 C {lab_pin.sym} 820 -380 0 0 {name=l84 lab=VDD}
-T {thick oxide, 1 um for 352 units} 860 -400 0 0 0.2 0.2 {}
+T {thick oxide, 1 um for 448 units} 860 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -240 0 0 {name=MIPR1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -210 0 0 {name=l85 lab=SW_R1}
 C {lab_pin.sym} 820 -270 0 0 {name=l86 lab=VDD}
@@ -165,18 +180,18 @@ C {lab_pin.sym} 820 -90 0 0 {name=l90 lab=VSS}
 C {lab_pin.sym} 780 -120 0 0 {name=l91 lab=RANGE1}
 C {lab_pin.sym} 820 -120 0 0 {name=l92 lab=VSS}
 T {static input, small} 860 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -500 0 0 {name=MUR0 l=13u w=176u ng=176 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -500 0 0 {name=MUR0 l=11u w=224u ng=224 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1200 -470 0 0 {name=l93 lab=X_R0}
 C {lab_pin.sym} 1200 -530 0 0 {name=l94 lab=VDD}
 C {lab_pin.sym} 1160 -500 0 0 {name=l95 lab=GL}
 C {lab_pin.sym} 1200 -500 0 0 {name=l96 lab=VDD}
-T {176 units} 1240 -520 0 0 0.2 0.2 {}
+T {224 units} 1240 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -380 0 0 {name=MSR0 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1200 -350 0 0 {name=l97 lab=Y}
 C {lab_pin.sym} 1200 -410 0 0 {name=l98 lab=X_R0}
 C {lab_pin.sym} 1160 -380 0 0 {name=l99 lab=SW_R0}
 C {lab_pin.sym} 1200 -380 0 0 {name=l100 lab=VDD}
-T {thick oxide, 0.5 um for 176 units} 1240 -400 0 0 0.2 0.2 {}
+T {thick oxide, 0.5 um for 224 units} 1240 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -240 0 0 {name=MIPR0 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1200 -210 0 0 {name=l101 lab=SW_R0}
 C {lab_pin.sym} 1200 -270 0 0 {name=l102 lab=VDD}
@@ -189,7 +204,7 @@ C {lab_pin.sym} 1200 -90 0 0 {name=l106 lab=VSS}
 C {lab_pin.sym} 1160 -120 0 0 {name=l107 lab=RANGE0}
 C {lab_pin.sym} 1200 -120 0 0 {name=l108 lab=VSS}
 T {static input, small} 1240 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -500 0 0 {name=MUC7 l=13u w=128u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -500 0 0 {name=MUC7 l=11u w=128u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -470 0 0 {name=l109 lab=X_C7}
 C {lab_pin.sym} 1580 -530 0 0 {name=l110 lab=VDD}
 C {lab_pin.sym} 1540 -500 0 0 {name=l111 lab=GL}
@@ -213,7 +228,7 @@ C {lab_pin.sym} 1580 -90 0 0 {name=l122 lab=VSS}
 C {lab_pin.sym} 1540 -120 0 0 {name=l123 lab=CODE7}
 C {lab_pin.sym} 1580 -120 0 0 {name=l124 lab=VSS}
 T {static input, small} 1620 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -500 0 0 {name=MUC6 l=13u w=64u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -500 0 0 {name=MUC6 l=11u w=64u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1960 -470 0 0 {name=l125 lab=X_C6}
 C {lab_pin.sym} 1960 -530 0 0 {name=l126 lab=VDD}
 C {lab_pin.sym} 1920 -500 0 0 {name=l127 lab=GL}
@@ -237,7 +252,7 @@ C {lab_pin.sym} 1960 -90 0 0 {name=l138 lab=VSS}
 C {lab_pin.sym} 1920 -120 0 0 {name=l139 lab=CODE6}
 C {lab_pin.sym} 1960 -120 0 0 {name=l140 lab=VSS}
 T {static input, small} 2000 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2320 -500 0 0 {name=MUC5 l=13u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 -500 0 0 {name=MUC5 l=11u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2340 -470 0 0 {name=l141 lab=X_C5}
 C {lab_pin.sym} 2340 -530 0 0 {name=l142 lab=VDD}
 C {lab_pin.sym} 2300 -500 0 0 {name=l143 lab=GL}
@@ -261,7 +276,7 @@ C {lab_pin.sym} 2340 -90 0 0 {name=l154 lab=VSS}
 C {lab_pin.sym} 2300 -120 0 0 {name=l155 lab=CODE5}
 C {lab_pin.sym} 2340 -120 0 0 {name=l156 lab=VSS}
 T {static input, small} 2380 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -500 0 0 {name=MUC4 l=13u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -500 0 0 {name=MUC4 l=11u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 -470 0 0 {name=l157 lab=X_C4}
 C {lab_pin.sym} 2720 -530 0 0 {name=l158 lab=VDD}
 C {lab_pin.sym} 2680 -500 0 0 {name=l159 lab=GL}
@@ -285,7 +300,7 @@ C {lab_pin.sym} 2720 -90 0 0 {name=l170 lab=VSS}
 C {lab_pin.sym} 2680 -120 0 0 {name=l171 lab=CODE4}
 C {lab_pin.sym} 2720 -120 0 0 {name=l172 lab=VSS}
 T {static input, small} 2760 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3080 -500 0 0 {name=MUC3 l=13u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3080 -500 0 0 {name=MUC3 l=11u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3100 -470 0 0 {name=l173 lab=X_C3}
 C {lab_pin.sym} 3100 -530 0 0 {name=l174 lab=VDD}
 C {lab_pin.sym} 3060 -500 0 0 {name=l175 lab=GL}
@@ -309,7 +324,7 @@ C {lab_pin.sym} 3100 -90 0 0 {name=l186 lab=VSS}
 C {lab_pin.sym} 3060 -120 0 0 {name=l187 lab=CODE3}
 C {lab_pin.sym} 3100 -120 0 0 {name=l188 lab=VSS}
 T {static input, small} 3140 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3460 -500 0 0 {name=MUC2 l=13u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3460 -500 0 0 {name=MUC2 l=11u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3480 -470 0 0 {name=l189 lab=X_C2}
 C {lab_pin.sym} 3480 -530 0 0 {name=l190 lab=VDD}
 C {lab_pin.sym} 3440 -500 0 0 {name=l191 lab=GL}
@@ -333,7 +348,7 @@ C {lab_pin.sym} 3480 -90 0 0 {name=l202 lab=VSS}
 C {lab_pin.sym} 3440 -120 0 0 {name=l203 lab=CODE2}
 C {lab_pin.sym} 3480 -120 0 0 {name=l204 lab=VSS}
 T {static input, small} 3520 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3840 -500 0 0 {name=MUC1 l=13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3840 -500 0 0 {name=MUC1 l=11u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3860 -470 0 0 {name=l205 lab=X_C1}
 C {lab_pin.sym} 3860 -530 0 0 {name=l206 lab=VDD}
 C {lab_pin.sym} 3820 -500 0 0 {name=l207 lab=GL}
@@ -357,7 +372,7 @@ C {lab_pin.sym} 3860 -90 0 0 {name=l218 lab=VSS}
 C {lab_pin.sym} 3820 -120 0 0 {name=l219 lab=CODE1}
 C {lab_pin.sym} 3860 -120 0 0 {name=l220 lab=VSS}
 T {static input, small} 3900 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4220 -500 0 0 {name=MUC0 l=13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4220 -500 0 0 {name=MUC0 l=11u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4240 -470 0 0 {name=l221 lab=X_C0}
 C {lab_pin.sym} 4240 -530 0 0 {name=l222 lab=VDD}
 C {lab_pin.sym} 4200 -500 0 0 {name=l223 lab=GL}
