@@ -16,12 +16,13 @@ cap_cmim capacitor, and the capacitor is reset each time its voltage reaches
 the platform's reference VREF. The ramp frequency is
 
     f = 1 / (C VREF / I_osc + t_o),    I_osc = G u,    u = I1 / 400,
-    G = 848 + 176 RANGE + CODE,        I1 = (dVBE + IB_B R2) / R1
+    G = 776 + 224 RANGE + CODE,        I1 = (dVBE + IB_B R2) / R1
 
 where t_o is the comparator delay plus the reset time and I1 is QA's
-emitter current (section 4). OSC is the ramp
-divided by two, a square wave of about 25.0 kHz at 37 C and mid code
-(RANGE 3, CODE 128, G = 1504), rising by about 0.57 %/C. After a one-point
+emitter current (section 4). OSC is the ramp divided by two, a square
+wave of about 25.0 kHz at 37 C for the typical part's G of 1,504 (RANGE 3,
+CODE 56), rising by about 0.57 %/C. Mid code (RANGE 3, CODE 128) is
+G = 1,576, 4.8 % above it. After a one-point
 trim at 37 C and 1.2 V every part is read through one fixed nominal
 frequency-to-temperature curve (``model/nominal_curve.csv``).
 
@@ -83,17 +84,55 @@ them unless it names a narrower condition.
      -
      - 45 C
    * - VREF from the platform
-     -
+     - 0.495 V
      - 0.50 V
+     - 0.505 V
+   * - VREF temperature coefficient, 30 to 45 C
+     - -30 ppm/K
      -
-   * - CLK_REF from the platform, for the trim search
+     - +30 ppm/K
+   * - VREF noise, 0.01 to 100 Hz
+     -
+     -
+     - 10 uV rms
+   * - CLK_REF from the platform, for the trim search and readings
      -
      - 2.000 MHz
      -
+   * - Change of CLK_REF between the trim and a reading
+     - -100 ppm
+     -
+     - +100 ppm
    * - Trim temperature and supply
      -
      - 37 C, 1.20 V
      -
+
+f follows 1/VREF, and a reading counts OSC against CLK_REF, so both
+references read as temperature. A static error of either is part of what
+the trim takes out, as long as it is the same at the trim and at the
+reading. ``trim_reach_vref`` (``signoff/reference.toml``) shows the span
+holding with VREF at 0.495 V at slow and 0.505 V at fast. Near 37 C the
+nominal curve rises by 0.568 % a degree, so one ppm of f moves the reading
+by 1.76e-4 C. The reading errors for each unit of the references, and for
+the limits above, are below (from the nominal curve,
+``model/nominal_curve.csv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference term
+     - Reading error a unit
+     - At the limit above
+   * - VREF temperature coefficient, read at 45 C after the 37 C trim
+     - 0.0014 C per ppm/K
+     - 0.042 C
+   * - VREF noise, averaged over one 10 ms reading
+     - 0.00035 C per uV rms
+     - 0.0035 C rms
+   * - CLK_REF change between the trim and a reading
+     - 0.00018 C per ppm
+     - 0.018 C
 
 3. Characteristics
 ==================
@@ -257,65 +296,67 @@ core, other blocks schematic) are below.
      - IDD, slow
      - IDD, fast
    * - 0 C
-     - 20.13 kHz
-     - 29.71 kHz
-     - 14.64 kHz
-     - 2.04 uA
-     - 2.66 uA
-     - 1.69 uA
+     - 21.04 kHz
+     - 31.14 kHz
+     - 15.28 kHz
+     - 2.05 uA
+     - 2.68 uA
+     - 1.70 uA
    * - 10 C
-     - 21.38 kHz
-     - 31.56 kHz
-     - 15.55 kHz
-     - 2.16 uA
-     - 2.82 uA
+     - 22.35 kHz
+     - 33.07 kHz
+     - 16.22 kHz
+     - 2.17 uA
+     - 2.84 uA
      - 1.80 uA
    * - 20 C
-     - 22.68 kHz
-     - 33.49 kHz
-     - 16.50 kHz
-     - 2.29 uA
-     - 2.99 uA
-     - 1.91 uA
+     - 23.71 kHz
+     - 35.09 kHz
+     - 17.21 kHz
+     - 2.31 uA
+     - 3.02 uA
+     - 1.92 uA
    * - 30 C
-     - 24.03 kHz
-     - 35.49 kHz
-     - 17.49 kHz
-     - 2.43 uA
-     - 3.17 uA
-     - 2.02 uA
+     - 25.12 kHz
+     - 37.19 kHz
+     - 18.24 kHz
+     - 2.44 uA
+     - 3.20 uA
+     - 2.03 uA
    * - 40 C
-     - 25.44 kHz
-     - 37.58 kHz
-     - 18.52 kHz
-     - 2.57 uA
-     - 3.36 uA
-     - 2.15 uA
+     - 26.60 kHz
+     - 39.38 kHz
+     - 19.32 kHz
+     - 2.59 uA
+     - 3.38 uA
+     - 2.16 uA
    * - 50 C
-     - 26.92 kHz
-     - 39.75 kHz
-     - 19.60 kHz
-     - 2.72 uA
-     - 3.55 uA
-     - 2.28 uA
+     - 28.14 kHz
+     - 41.65 kHz
+     - 20.45 kHz
+     - 2.74 uA
+     - 3.58 uA
+     - 2.29 uA
    * - 60 C
-     - 28.45 kHz
-     - 42.02 kHz
-     - 20.75 kHz
-     - 2.88 uA
-     - 3.75 uA
-     - 2.42 uA
+     - 29.74 kHz
+     - 44.02 kHz
+     - 21.64 kHz
+     - 2.90 uA
+     - 3.78 uA
+     - 2.44 uA
    * - 70 C
-     - 30.06 kHz
-     - 44.38 kHz
-     - 21.98 kHz
-     - 3.04 uA
-     - 3.96 uA
-     - 2.58 uA
+     - 31.42 kHz
+     - 46.49 kHz
+     - 22.94 kHz
+     - 3.06 uA
+     - 3.99 uA
+     - 2.60 uA
 
 The frequency rises by 0.59 %/C from 30 to 40 C at every corner. The supply
-current passes 3 uA at 70 C at tt and from 30 C up at slow, where the
-specification sets no limit.
+current passes 3 uA at 70 C at tt and from 20 C up at slow, where the
+specification sets no limit. At mid code the untrimmed slow part runs
+about 48 % fast, and its ramp current is larger by the same share than
+once it is trimmed.
 
 .. image:: sweep_temperature.png
 
@@ -327,8 +368,10 @@ carrying 4 I1 with R2 = R1/4 in its base, so the current densities differ by
 32. A five-transistor OTA with node A on its non-inverting input forces
 V(A) = V(B), which holds the collector current of QA at dVBE/R1. R1 is four
 series rhigh units of 0.5 um by 72 um and R2 is one more, so R2 = R1/4 by
-count. P1 is one PMOS unit (1 um by 10 um) and P2 four, in moderate
-inversion. A third unit feeds the NMOS diode that makes VBN, which biases
+count. P1 is one PMOS unit (2 um by 20 um) and P2 four, in moderate
+inversion. The units grew from 1 um by 10 um at the same current density,
+since P1 led the copy path's flicker noise and its threshold mismatch
+drifts the copy ratio (section 9). A third unit feeds the NMOS diode that makes VBN, which biases
 the OTA tail, the comparator and the reset detector. The OTA pair is
 1 um by 16 um, narrow so that its VGS is large and its tail low, which
 keeps the pair saturated at 1.08 V and 0 C.
@@ -360,10 +403,11 @@ bench, is given below.
      - 186 mV
      - 551 mV
 
-The OTA loads are PMOS devices of half a unit (1 um by 20 um) at I1/2, so
+The OTA loads are PMOS devices of half a unit (2 um by 40 um) at I1/2, so
 their source-drain voltage equals that of P1 and the OTA has no systematic
-offset that follows the supply. C1, a 28 um square cap_cmim from VBP to
-VDD, sets the dominant pole. The ``loop`` bench breaks the loop at VBP,
+offset that follows the supply. C1, two 26 um square cap_cmim halves from
+VBP to VDD, sets the dominant pole. It grew from one 28 um square with
+the larger PMOS gates, and the kit's generator draws no side over 30 um. The ``loop`` bench breaks the loop at VBP,
 moves the OTA's output devices onto a new node and measures the return
 ratio by voltage and current injection, so both the OTA's output resistance
 and the gate load stay in place. Its figures on the extracted core, loaded
@@ -483,8 +527,8 @@ cell in a 3 x 3 array with QB in the centre, inside a grounded substrate
 ring. The 1:4 mirror is two rows, P2 P1 P2 and P2 P3 P2, each with a dummy
 at both ends. The OTA pair is a cross-quad of half devices with dummies,
 and its loads sit between two dummies. The five rhigh segments lie in one
-ringed block in the order R1a R1b R2 R1c R1d with a dummy at each end. C1
-sits beside the bipolar array, and the bias devices and the start-up stack
+ringed block in the order R1a R1b R2 R1c R1d with a dummy at each end. The
+two halves of C1 sit beside the bipolar array, and the bias devices and the start-up stack
 fill two rows. Each terminal drops on metal2 to a metal3 bus, and the
 buses meet metal4 trunks labelled VDD, VSS, VBP and VBN.
 
@@ -582,12 +626,12 @@ PTAT bias of 81, 100 and 120 nA at 0, 37 and 70 C.
      - 1,168 nA
 
 The largest step with mismatch is set by the output units at the lowest
-codes of RANGE 0, where one LSB is 1/903 of IOUT. Over 40 samples at tt it
-averaged 0.149 % and one sample reached 0.204 %, against 0.153 % and
-0.209 % for the previous copy path, so the five samples of
-``trim_step_mismatch`` meet or miss the 0.2 % limit by chance. The gate
-line settles in 27.6 to 38.4 us at the seven crossings
-(``signoff/crossings.toml``), 37.6 us at ff, 1.32 V and 0 C.
+codes of RANGE 0, where one LSB is 1/903 of IOUT. Over 40 samples at tt
+(``dac_carry``, schematic, stand-in bias) it averaged 0.147 % with a sigma
+of 0.016 %, and the largest was 0.197 %, so about one part in two thousand
+would pass the 0.2 % limit. The units are 1 um by 11 um. Shorter units
+settle the gate line sooner but raise the step's spread, and longer ones
+the reverse (``doc/design_review.rst``, failure 21).
 
 7. Oscillator
 =============
@@ -920,11 +964,14 @@ within the 0.5 C stretch goal in every sample run.
 The resolution of one 10 ms reading is estimated from ``.noise``, since
 ngspice has no periodic noise analysis and its devices are silent in
 transient. The copy path's current noise is averaged over the reading
-(weighted by the reading's sinc response from 1 Hz up), the comparator's
-input noise below the reading rate is taken as common to all ramps of a
-reading and the rest as independent jitter on each of its 500 ramps, and
-the count over whole OSC periods is off by 1/sqrt(6) CLK_REF cycles rms.
-The figures are below.
+(weighted by the reading's sinc response), the comparator's input noise
+below the reading rate is taken as common to all ramps of a reading and
+the rest as independent jitter on each of its 500 ramps, and the count
+over whole OSC periods is off by 1/sqrt(6) CLK_REF cycles rms. The noise
+is integrated from 1 Hz, because a burst of readings is taken within about
+a second and slower noise moves its readings alike. Integrated from
+0.01 Hz, the same sum bounds the reading's slow wander. The figures of the
+nominal part at each corner are below.
 
 .. list-table::
    :header-rows: 1
@@ -934,9 +981,9 @@ The figures are below.
      - slow
      - fast
    * - Copy path's current noise, mostly flicker
-     - 0.067 C
-     - 0.063 C
-     - 0.069 C
+     - 0.037 C
+     - 0.036 C
+     - 0.038 C
    * - Comparator's input noise
      - 0.027 C
      - 0.028 C
@@ -945,14 +992,71 @@ The figures are below.
      - 0.004 C
      - 0.004 C
      - 0.004 C
-   * - Resolution, rms sum (stretch goal 0.05 C)
-     - 0.072 C
+   * - Resolution from 1 Hz, rms sum (stretch goal 0.05 C)
+     - 0.046 C
+     - 0.046 C
+     - 0.047 C
+   * - Same, integrated from 0.01 Hz
      - 0.069 C
-     - 0.074 C
+     - 0.068 C
+     - 0.069 C
 
-The resolution misses the stretch goal, and stands in ``signoff/pending``.
-Larger copy devices are expected to lower the flicker noise and the copy
-drift together, which has not been tried.
+The copy path's noise is split by device from the same ``.noise`` run
+(``copy_noise_devices.csv`` of the nominal part, tt, trimmed code, 37 C
+and 1.2 V). The eight largest shares of one reading from 1 Hz are below,
+with the shares before the copy devices grew (1u/10u, core P1 and MPR at
+1u/10u, OTA loads 1u/20u) for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Role
+     - Share now
+     - Share at 1u/10u
+   * - ptat_core MP1
+     - P1, the core's mirror reference
+     - 0.020 C
+     - 0.042 C
+   * - trim_dac MPR
+     - core PMOS copy into the trim mirror
+     - 0.016 C
+     - 0.032 C
+   * - trim_dac MN0
+     - NMOS diode of the copy
+     - 0.015 C
+     - 0.029 C
+   * - ptat_core MN1, MN2
+     - OTA input pair, each
+     - 0.010 C
+     - 0.010 C
+   * - ptat_core MP5, MP4
+     - OTA loads, each
+     - 0.006 C
+     - 0.013 C
+   * - trim_dac MN1
+     - 8 I1 sink of the copy
+     - 0.005 C
+     - 0.010 C
+   * - Copy path, rms sum of all devices
+     -
+     - 0.037 C
+     - 0.067 C
+
+P1, MPR and MN0 still lead, each at about half its former share, and the
+OTA's input pair (1u/16u) is now next. The resolution meets its 0.05 C
+stretch goal at every corner in the sign-off run (``resolution``).
+
+The model's search sees noise as well. Each window's count is taken from
+a seeded time series of the part's fractional frequency noise,
+S_y = S_I/I^2 + S_v/(V_trip - V_low)^2, drawn from 0.01 Hz with one
+sinusoid a frequency bin (``model/trim_noise.py``). The flicker is then
+common to the windows of one search, as on silicon. One 128-period window
+carries 0.041 % rms of frequency noise from 0.01 Hz at tt, and 0.029 %
+from 1 Hz, against a step of 0.048 to 0.098 % over the corners' codes. The
+trim-noise share is the error of the noisy search's code less that of the
+noiseless one. At the nominal parts the two searches agree at tt and slow
+and differ by one unit at fast (0.085 C).
 
 The ``agreement`` bench builds the model at mid code at each corner and
 compares its frequency at 30 and 45 C, at the corner's supply, with the
@@ -1064,8 +1168,8 @@ exceptions and additions.
 
 ``.ci/run`` builds the netlists and the drawn core, runs the tests of the
 measurement scripts, and runs ``signoff run`` on ``tempsense.toml``,
-``ptat_core.toml`` and ``crossings.toml``. Mismatch rows use fixed-seed
-samples. The benches are listed below.
+``ptat_core.toml``, ``crossings.toml`` and ``reference.toml``. Mismatch
+rows use fixed-seed samples. The benches are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1076,7 +1180,8 @@ samples. The benches are listed below.
    * - whole
      - deck, whole circuit at mid code until settled, then the top and
        bottom codes, with the post script ``benches/whole.py``
-     - untrimmed_frequency, supply_current, trim_reach
+     - untrimmed_frequency, supply_current, trim_reach, and
+       trim_reach_vref in ``reference.toml``
    * - supply
      - deck, 1.08 and 1.32 V at 37 C, post ``benches/supply.py``
      - supply_sensitivity
@@ -1104,7 +1209,8 @@ samples. The benches are listed below.
    * - model
      - command ``benches/model.py``, block runs, the RTL search in Icarus,
        error and noise
-     - trimmed_error, trimmed_error_stretch, resolution
+     - trimmed_error, trimmed_error_stretch, resolution,
+       copy_drift_mismatch
    * - drift
      - the same command on a bench of its own, nominal part only, so that
        the planted fault reruns three runs
@@ -1137,9 +1243,9 @@ the same rule.
 
 Five faults are planted. ``code7_extra_fingers`` draws the CODE7 unit with
 136 fingers and is caught by ``trim_step``. ``dac_sink_one_finger`` draws
-the trim mirror's 8 I1 sink as one 8 um finger instead of eight 1 um
+the trim mirror's 8 I1 sink as one 16 um finger instead of eight 2 um
 fingers, so it no longer shares its diode's threshold, and moves the
-model's copy drift share to about 3 C at tt. It is caught by
+model's copy drift share to 3.9 C at tt. It is caught by
 ``copy_drift``. ``window_one_period_short`` closes the search's window one
 OSC period early and is caught by ``logic_bench``. ``mirror_unit_on_vbn``
 wires a P2 unit of the drawn core to VBN and is caught by LVS
@@ -1157,7 +1263,11 @@ listed miss in ``signoff/pending``.
    otherwise.
 2. The nominal curve is generated by ``make curve`` (``model/make_curve.py``)
    from the typical schematic at mid code and 1.2 V, from 25 to 50 C, on
-   settled periods. It gives 25,018 Hz at 37 C.
+   settled periods. It gives 25,018 Hz at 37 C. It was made before the
+   copy devices grew and the mapping changed. Generated again from the
+   present schematic (one run of ``make curve`` in a scratch copy, 26,156 Hz
+   at mid code), its ratio differs by at most 0.0031 % from 30 to 45 C,
+   0.006 C of reading, so the committed curve stands.
 3. MOS junction areas are left at zero in the schematics, because the kit's
    sg13_lv and sg13_hv subcircuits then compute as, ad, ps and pd from w and
    ng (read in ``sg13g2_moslv_mod.lib``). Wire loads are cparasitic

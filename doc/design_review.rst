@@ -552,6 +552,25 @@ cause and fix.
     with the NMOS area, since NB's settling then dominates, and 2u/20u is
     the largest of these that holds 42 us at tt, slow and fast.
 
+21. **Output unit length against settling and step.** The second mapping's
+    units were 1 um by 13 um, and with the 2u/20u copy NMOS the gate line
+    (3,200 units in MD) still settled in 55.7 us at ff, 1.32 V and 0 C.
+    Shorter units cut the line's capacitance. At 1u/9u the largest carry
+    step with mismatch passed 0.2 % in about one sample of forty, because
+    the units' own mismatch grows as their area falls. At 1u/11u the
+    settling is 35.9, 42.7, 42.1 and 46.2 us at tt, slow, fast and ff,
+    1.32 V, 0 C, and the largest step over the five samples of
+    ``trim_step_mismatch`` is 0.197, 0.193 and 0.199 % (``dac_span`` and
+    ``dac_carry``, schematic, stand-in bias). The units stay at 1u/11u,
+    with both rows held and little margin on the step.
+22. **Core with the new mirror PMOS and the old copy NMOS.** A state that
+    had the 2u/20u core PMOS with the 1u/10u copy NMOS of the trim mirror
+    lost the ``core`` bench's operating point at tt ('timestep too small'),
+    and its nominal copy drift at fast reached 0.25 C. Both belong to that
+    pairing alone. With the 2u/20u copy NMOS the ``core`` bench converges
+    at tt (I1 104.2 nA) and the nominal drift at fast is 0.055 C
+    (``drift``). The two sizes change together from here on.
+
 6. Attempts on rows out of reach
 ================================
 
@@ -623,12 +642,11 @@ are below, with what was done about each.
      - 0.10 C
      - 0.27, 0.25, 0.33 C
      - Over its line at every corner, from threshold mismatch between the
-       copy stages. The total error stays at 0.47 C at worst against the
-       1.0 C limit, so the copies are not resized now. Larger copy devices
-       are the fix to try first, since they would also lower the flicker
-       noise that sets the resolution. The nominal part's drift stays a row
-       (``copy_drift``), and the planted fault ``dac_sink_one_finger``
-       moves it to about 3 C.
+       copy stages. The copy devices were enlarged later (section 8,
+       finding G2), which also lowered the flicker noise. The nominal
+       part's drift stays a row (``copy_drift``), and the planted fault
+       ``dac_sink_one_finger`` moves it to 3.9 C at tt. The spread over
+       samples is its own row, ``copy_drift_mismatch``.
    * - Supply, cascoded copies
      - 0.3 %/V
      - 0.65 %/V at slow (copy path's current alone)
@@ -646,3 +664,166 @@ are below, with what was done about each.
      - The model holds t_o and C_eff at their 37 C values. The difference
        is a tenth of the margin left, so it is recorded rather than
        modelled.
+
+8. Accuracy over the population
+===============================
+
+The landed design was read against populations of parts rather than the
+ten samples of a sign-off run. The reading found four faults, G1 to G4.
+Each is listed below with its failing case, its fix and the run that now
+covers it. Population figures come from ``make population`` (model,
+extracted core, 200 samples at each corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - The model's search counted noiseless frequencies. One 128-period
+       window carries about 0.04 % rms of frequency noise from 0.01 Hz,
+       against a step of 0.05 to 0.10 %, and most of it is flicker that
+       is common to every window of one search. The trim then keeps an
+       offset that stays in every later reading.
+     - Each window's count in the model's search follows a seeded time
+       series drawn from the part's own ``.noise`` spectra
+       (``model/trim_noise.py``), so the flicker is correlated over the
+       windows of one search. The shift of the noisy search's code from the
+       noiseless one is the trim-noise share of the budget.
+     - ``model`` bench, every sample (``share_trim_noise_c``), and the
+       populations.
+   * - G2
+     - The copy-drift share had a sigma of 0.187 C over 196 tt parts, with
+       124 parts over its 0.10 C budget line and the worst at 0.71 C. The
+       ``copy_drift`` row judged the nominal part only, where threshold
+       mismatch is absent. The chain P1, MPR, MN0 and MNC0 ran through
+       single 1u/10u devices, which also set most of the flicker.
+     - The core's PMOS units and MPR grew to 2u/20u and the OTA loads to
+       2u/40u. MN0 and MNC0 grew to 2u/20u, with MN1 and MNC1 as eight
+       such fingers, all at the former current density. The per-device
+       noise is tabulated in the datasheet, section 9.
+     - ``copy_drift_mismatch`` (sigma over ten samples at each corner),
+       ``copy_drift`` with its planted fault ``dac_sink_one_finger``,
+       ``resolution``, ``ptat_core`` DRC, LVS and loop, and the
+       populations.
+   * - G3
+     - The span's top at G = 2,335 left about 2 % of fast parts out of
+       reach, and the search then ended at RANGE 7, CODE 255 with DONE and
+       no ERROR. About 5 % of slow parts trimmed below G = 935, under the
+       step rows.
+     - G = 776 + 224 RANGE + CODE spans 776 to 2,599, which holds a
+       4-sigma part at every corner with VREF 1 % off. The search sets
+       ERROR when it ends at either end of the span with the count still
+       beyond the target. The step rows start at G = 776.
+     - ``logic`` (span-end cases at both ends, 55 cases), the window fault,
+       ``flow``, ``trim_step`` and ``trim_step_mismatch`` from G = 776,
+       ``trim_reach``, and ``trim_reach_vref`` in
+       ``signoff/reference.toml``.
+   * - G4
+     - Populations existed at tt only, and four of their 200 samples had
+       failed.
+     - ``make population`` runs 200 samples at tt, slow and fast and
+       writes one table a corner and a summary.
+     - ``doc/population_tt.csv``, ``doc/population_slow.csv``,
+       ``doc/population_fast.csv`` and ``doc/population_summary.csv``.
+
+8.1 Copy path
+-------------
+
+The copy path's noise was first listed by device from ``.noise`` at the
+trimmed code, tt, 37 C and 1.2 V. P1 of the core gave 0.042 C rms of a
+10 ms reading from 1 Hz, MPR 0.032 C, MN0 0.029 C, the OTA loads 0.013 C
+each and the trim mirror's MN1 0.010 C, out of 0.067 C for the whole path.
+A study of 40 samples at tt (model, extracted core before the change) put
+the copy drift's sigma at 0.163 C, 0.147 C of it from the NMOS stages and
+0.074 C from the PMOS stages. Both point at the same devices, so they were
+enlarged at the same current density. After the change the copy path
+gives 0.037 C rms, and P1, MPR and MN0 still lead (datasheet, section 9).
+
+The aim of a copy-drift sigma of 0.05 C is missed. Threshold mismatch in
+weak inversion moves a copy ratio by exp(dVT/(n VT)), and that ratio's
+change from 30 to 45 C falls only as 1/sqrt(WL). The NMOS stages set the
+trim mirror's gate line, whose time constant C nVT/I grows with their
+area, and ``trim_settle`` allows 50 us. The attempts are below (copy-drift
+sigma from the model study of 40 samples at tt, settling from the
+exploration copy of ``dac_span``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 16 16 20
+
+   * - Attempt
+     - What was tried
+     - Copy drift sigma
+     - Settling, worst
+     - Outcome
+   * - 1
+     - PMOS copies scaled up by three, copy NMOS 4u/40u
+     - 0.045 C
+     - 94 us
+     - rejected, settling
+   * - 2
+     - Copy NMOS 1u/40u, PMOS 2u/20u
+     - 0.056 C
+     - 70.3 us
+     - rejected, settling
+   * - 3
+     - MPR as two core units at 2 I1, NMOS 2u/20u
+     - 0.048 C
+     - not run
+     - rejected, supply current about 100 nA higher
+   * - product
+     - PMOS and NMOS 2u/20u
+     - 0.078 C
+     - 46.2 us
+     - kept
+
+Over ten samples of the sign-off run the sigma is 0.069 to 0.075 C, and
+over the populations it is @COPYSIG@. The row ``copy_drift_mismatch``
+stays in ``signoff/pending`` with that figure. Lower drift now needs a
+faster gate line at the same NMOS area, such as a larger I1 in the copy
+stage, which the supply aim does not leave room for.
+
+The supply current at tt is 2.545 uA at mid code in the ``whole`` bench,
+where the new mapping puts G at 1,576 rather than the typical part's
+1,504. The same deck with RANGE 3 and CODE 56 (G = 1,504) draws 2.524 uA,
+within the 2.53 uA of the design before the change.
+
+8.2 Noise in the trim
+---------------------
+
+The trim-noise share is the error that the noisy search adds to the
+noiseless one's. At the nominal parts of the sign-off run the noisy search
+found the same code at tt and slow and one unit lower at fast, which moves
+the reading by 0.085 C there. One 128-period window carries 0.041 % rms
+from 0.01 Hz and 0.029 % rms from 1 Hz at tt, against steps of 0.066 %
+at G = 1,504, 0.098 % at 1,015 and 0.048 % at 2,078. Over the populations
+the share's sigma is @TRIMSIG@.
+
+The resolution integrates the copy path's and the comparator's noise from
+1 Hz. A burst of readings is taken within about a second, and noise below
+1 Hz moves those readings alike, so it acts as a slow wander of the
+reading rather than its spread. That wander is bounded by the same noise
+integrated from 0.01 Hz, which the model gives as 0.068 to 0.069 C rms
+against 0.046 C rms from 1 Hz.
+
+8.3 Populations
+---------------
+
+@POPTEXT@
+
+8.4 The platform's references
+-----------------------------
+
+f follows 1/VREF, so a change of VREF between the trim and a reading
+reads as temperature. A static VREF error is part of what the trim takes
+out, and ``trim_reach_vref`` shows the span holding with VREF at 0.495 V
+at slow and 0.505 V at fast. Near 37 C the reading moves by 1.76e-4 C
+for each ppm of f. The budget therefore assumes a VREF of 0.50 V
+within 1 %, a temperature coefficient within 30 ppm/K and noise within
+10 uV rms from 0.01 to 100 Hz, and a CLK_REF whose frequency changes by
+no more than 100 ppm between the trim and a reading. The datasheet's
+operating conditions carry these, with their reading errors.

@@ -3,16 +3,16 @@
 A temperature-to-frequency sensor macro on IHP SG13G2 for passive
 body-temperature tags. An op-amp-forced dVBE core makes a PTAT current from
 two npn13G2 groups and an rhigh resistor, a trim mirror copies
-848 + 176 RANGE + CODE units of it onto a 15.2 pF cap_cmim ramp, and a
+776 + 224 RANGE + CODE units of it onto a 15.2 pF cap_cmim ramp, and a
 comparator resets the ramp at the platform's 0.50 V reference. OSC is a
-square wave at half the ramp frequency, about 25.0 kHz at 37 C and mid code,
+square wave at half the ramp frequency, trimmed to 25.0 kHz at 37 C and
 rising by 0.57 %/C. The macro runs from 1.08 to 1.32 V over 0 to 70 C and
 draws about 2.5 uA.
 
 ```
  VDD ─┬──────────────────────┬─────────────────────────────┐
       │ ptat_core            │ trim_dac                    │
-      │  QA x8 + R1 at I1    │  848 + 176 RANGE + CODE     │
+      │  QA x8 + R1 at I1    │  776 + 224 RANGE + CODE     │
       │  QB x1 + R2 at 4 I1  │  units of I1/400            │
       │  OTA forces A = B    ├── IOUT = RAMP ──┐           │
       │  start-up      VBP ──┘                 v           │
@@ -117,8 +117,9 @@ The tests of the measurement scripts run with:
 
 `bash .ci/run` is the whole of CI. It installs what it uses, builds the
 netlists and the drawn core, runs the tests, runs `signoff run` on
-`signoff/tempsense.toml`, `signoff/ptat_core.toml` and
-`signoff/crossings.toml`, and prints `signoff/pending`. In a clean clone on
+`signoff/tempsense.toml`, `signoff/ptat_core.toml`,
+`signoff/crossings.toml` and `signoff/reference.toml`, and prints
+`signoff/pending`. In a clean clone on
 8 cores the sign-off step took 1,345 s of wall time and the whole script
 about 23 minutes, with 150 minutes of CPU in all. The model bench's 33
 runs take about 95 s of CPU each. Magic, Netgen and KLayout's Python
