@@ -13,8 +13,9 @@
 .include "../build/netlist/comparator.spice"
 
 * Leave abstol at its 1 pA default, because 1 fA stops the ss runs with
-* 'timestep too small' while a core copy is still unpowered.
-.options method=gear reltol=1e-4 chgtol=1e-16 gmin=1e-15
+* 'timestep too small' while a core copy is still unpowered. Keep chgtol at
+* 1e-15, because 1e-16 stops the ss run at 26 us on a bipolar unit.
+.options method=gear reltol=1e-4 chgtol=1e-15 gmin=1e-15
 
 * ---- Core with its loads ---------------------------------------------------
 * The DAC at mid code loads VBP and the comparator loads VBN, as in the macro.

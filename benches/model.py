@@ -12,6 +12,11 @@ keeps the noisy result. The copy path is then run at that code at 30, 37
 and 45 C and 1.08, 1.2 and 1.32 V, and each condition is read through the
 nominal curve. Prints error_c, the code, each source's share of the error,
 the resolution of a 10 ms reading and each device's share of its noise.
+
+A search that ends in ERROR leaves the part at an end of the span, where
+no trimmed reading exists. The bench then prints the figures of the part
+at that code and leaves out error_c, the readings and the trim's own
+shares, so that every row of the trimmed error fails for want of a value.
 """
 
 import pathlib
@@ -33,6 +38,23 @@ from sensor import averaged, budget, device_shares, resolution  # noqa: E402
 CURVE = ROOT / "model/nominal_curve.csv"
 SCHEMATIC = ROOT / "build/netlist/ptat_core.spice"
 LISTED_DEVICES = 8
+TRIM_ONLY = ("error_c", "share_quantisation_c", "share_trim_noise_c")
+
+
+def rejected(*results):
+    """Why a part has no trimmed reading, or None when every search ended clean."""
+    for result in results:
+        if result["error"]:
+            return f"the search ended in ERROR at RANGE {result['range']} CODE {result['code']}"
+    return None
+
+
+def kept(figures, reason):
+    """The figures a part can print: all of them, or those that need no trim."""
+    if reason is None:
+        return figures
+    return {name: value for name, value in figures.items()
+            if name not in TRIM_ONLY and not name.startswith("err_")}
 
 
 def trim(bench, part, spectra):
@@ -42,8 +64,8 @@ def trim(bench, part, spectra):
     jitter = trim_noise.jitter_variance(spectra, swing, F_TARGET)
     _, drift = trim_noise.series(frequency, density, bench.seed, jitter)
     table = part.table()
-    clean = run_search(table, bench.folder / "noiseless")
-    found = run_search(table, bench.folder, noise=(trim_noise.STEP, drift))
+    clean = run_search(table, bench.folder / "noiseless", allow_error=True)
+    found = run_search(table, bench.folder, allow_error=True, noise=(trim_noise.STEP, drift))
     window = WINDOW / F_TARGET
     spread = {lowest: numpy.sqrt(averaged(frequency, density, window, lowest)) for lowest in (trim_noise.F_LOW, 1.0)}
     return table, clean, found, spread
@@ -91,6 +113,8 @@ def main():
     figures["resolution_0p01hz_c"] = f"{slow_noise:.5f}"
     figures["resolution_c"] = f"{noise:.5f}"
     figures["error_c"] = f"{abs(error):.4f}"
+    reason = rejected(clean, found)
+    figures = kept(figures, reason)
 
     # Kept in the run folder for the datasheet's plots and tables.
     (bench.folder / "figures.csv").write_text("".join(f"{name},{value}\n" for name, value in figures.items()))
@@ -100,6 +124,8 @@ def main():
         f"{name},{value:.6f}\n" for name, value in sorted(by_device.items(), key=lambda item: -item[1])))
     for name, value in figures.items():
         print(f"{name} = {value}")
+    if reason is not None:
+        print(f"model: {reason}; the trimmed error is left out", file=sys.stderr)
 
 
 if __name__ == "__main__":

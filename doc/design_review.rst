@@ -571,6 +571,22 @@ cause and fix.
     at tt (I1 104.2 nA) and the nominal drift at fast is 0.055 C
     (``drift``). The two sizes change together from here on.
 
+23. **Core bench at ss with the 2u/20u core.** The ``core`` bench stopped
+    at 26.5 us in its fast-ramp copy at slow, with 'timestep too small' on
+    a bipolar unit of the extraction, under ``chgtol=1e-16``. Tolerances of
+    1e-15 for chgtol, 1e-14 for gmin or 1e-13 for abstol each let it run
+    and gave I1 of 111.78 nA at slow. The bench now uses
+    ``chgtol=1e-15``, which runs at tt, slow, fast and the seven crossings.
+24. **Planted copy fault ending the search in ERROR.** With
+    ``dac_sink_one_finger`` applied, the slow part needs a G below the
+    span, so its search ends at RANGE 0, CODE 0 with ERROR and the model
+    bench stopped without figures. The fault run then saw an error, not a
+    failure, and did not count the fault as caught. The model bench now
+    prints every figure that the part's code allows when its search ends
+    in ERROR and leaves out the trimmed error, whose rows then fail for the
+    missing value. The copy drift is a property of the part's copy path at
+    its code, so it is still printed.
+
 6. Attempts on rows out of reach
 ================================
 
