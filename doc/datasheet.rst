@@ -154,53 +154,53 @@ supply. A range is the spread of the mismatch samples.
      - Bench
    * - Frequency at 37 C, mid code, against 25 kHz, ten samples
      - within 25 %
-     - -8.6 to +8.4 %
-     - +35.0 to +59.7 %
-     - -33.5 to -20.9 %
+     - -3.0 to +11.0 %
+     - +43.7 to +64.4 %
+     - -29.6 to -19.5 %
      - whole
    * - Margin of 25 kHz inside the lowest and highest code at 37 C, ten
        samples, least
      - at least 0 %
-     - 38.7 %
-     - 9.8 %
-     - 3.0 %
+     - 45.2 %
+     - 18.8 %
+     - 15.6 %
      - whole
-   * - Supply current, 1.2 V, 37 C
+   * - Supply current, 1.2 V, 37 C, mid code (G = 1,576)
      - 3.0 uA
-     - 2.53 uA
+     - 2.54 uA
      -
      -
      - whole
    * - Frequency change with supply, 1.08 to 1.32 V, 37 C
      - 1 %/V
-     - 0.12 %/V
-     - 0.34 %/V
-     - 0.50 %/V
+     - 0.20 %/V
+     - 0.004 %/V
+     - 0.43 %/V
      - supply
    * - Steady ramp after a 10 us supply ramp, RAMP empty and charged
      - 100 us
-     - 55.1, 55.2 us
-     - 42.6, 59.3 us
-     - 52.6, 52.7 us
+     - 55.2, 55.3 us
+     - 52.6, 52.6 us
+     - 69.9, 70.8 us
      - startup
    * - PTAT loop phase margin
      - 45 deg
-     - 54.4 deg
-     - 58.2 deg
-     - 52.9 deg
+     - 52.3 deg
+     - 54.5 deg
+     - 52.0 deg
      - loop
    * - Largest reading error at 30, 37 and 45 C after an exact gain trim
        at 37 C and 1.2 V, read at the corner supply
      - 1.0 C
-     - 0.004 C
-     - 0.099 C
-     - 0.111 C
+     - 0.002 C
+     - 0.017 C
+     - 0.096 C
      - reading
    * - Same, five mismatch samples, largest
      - 1.0 C
-     - 0.27 C
-     - 0.39 C
-     - 0.28 C
+     - 0.12 C
+     - 0.14 C
+     - 0.19 C
      - reading
 
 The rows judged on the model, the trimmed part and the trim search's logic
@@ -218,36 +218,44 @@ are below. Sections 8 to 10 give their details.
    * - Largest reading error from 30 to 45 C and 1.08 to 1.32 V after the
        37 C trim at 1.2 V, nominal part and ten samples (model)
      - 1.0 C (stretch 0.5 C)
-     - 0.36 C
-     - 0.47 C
-     - 0.40 C
+     - 0.41 C
+     - 0.35 C
+     - 0.48 C
      - model
    * - Reading error from the copy path's drift, nominal part (model)
      - 0.10 C
-     - 0.013 C
-     - 0.009 C
-     - 0.051 C
+     - 0.011 C
+     - 0.008 C
+     - 0.055 C
      - drift
-   * - Resolution of a 10 ms reading, estimate from .noise (model)
-     - stretch 0.05 C rms
-     - 0.072 C
+   * - Sigma over ten samples of the copy path's drift share (model,
+       project row ``copy_drift_mismatch``, open)
+     - 0.05 C
      - 0.069 C
-     - 0.074 C
+     - 0.075 C
+     - 0.072 C
+     - model
+   * - Resolution of a 10 ms reading from 1 Hz, estimate from .noise
+       (model)
+     - stretch 0.05 C rms
+     - 0.046 C
+     - 0.046 C
+     - 0.047 C
      - model
    * - Model's frequency slope from 30 to 45 C against the transistors
      - 3 %
-     - -0.56 %
-     - -0.51 %
-     - -0.61 %
+     - -0.57 %
+     - -0.50 %
+     - -0.59 %
      - agreement
    * - Reading at 30, 37 and 45 C with the code that the search found
        (transistors)
      - 1.0 C
-     - 0.013 C
+     - 0.025 C
      -
      -
      - trimmed
-   * - Failures of the self-checking search bench, 51 cases
+   * - Failures of the self-checking search bench, 55 cases
      - 0
      - 0
      -
@@ -262,7 +270,7 @@ are below. Sections 8 to 10 give their details.
    * - Violations after routing, and worst setup and hold slack at the
        slow and fast Liberty with a 5 % derate
      - 0, 0 ns
-     - 0 violations, setup 9.69 and 9.88 ns, hold 0.25 and 0.12 ns
+     - 0 violations, setup 9.71 and 9.88 ns, hold 0.30 and 0.12 ns
      -
      -
      - flow
@@ -387,28 +395,28 @@ bench, is given below.
      - slow
      - fast
    * - I1
-     - 104.3 nA
+     - 104.2 nA
      - 111.8 nA
-     - 100.1 nA
+     - 100.0 nA
    * - V(A) - V(B)
-     - 0.046 mV
-     - 0.025 mV
-     - 0.046 mV
+     - -0.015 mV
+     - 0.005 mV
+     - -0.102 mV
    * - Voltage across R1 over dVBE
+     - 1.001
      - 1.002
-     - 1.003
-     - 1.002
+     - 1.000
    * - OTA pair drain-source voltage
-     - 367 mV
-     - 186 mV
-     - 551 mV
+     - 360 mV
+     - 180 mV
+     - 542 mV
 
 The OTA loads are PMOS devices of half a unit (2 um by 40 um) at I1/2, so
 their source-drain voltage equals that of P1 and the OTA has no systematic
 offset that follows the supply. C1, two 26 um square cap_cmim halves from
 VBP to VDD, sets the dominant pole. It grew from one 28 um square with
-the larger PMOS gates, and the kit's generator draws no side over 30 um. The ``loop`` bench breaks the loop at VBP,
-moves the OTA's output devices onto a new node and measures the return
+the larger PMOS gates, and the kit's generator draws no side over 30 um.
+The ``loop`` bench breaks the loop at VBP, moves the OTA's output devices onto a new node and measures the return
 ratio by voltage and current injection, so both the OTA's output resistance
 and the gate load stay in place. Its figures on the extracted core, loaded
 by the trim mirror and the comparator, are below.
@@ -421,17 +429,17 @@ by the trim mirror and the comparator, are below.
      - slow
      - fast
    * - Low-frequency loop gain
-     - 35.9 dB
-     - 33.7 dB
-     - 37.4 dB
+     - 34.9 dB
+     - 33.2 dB
+     - 35.3 dB
    * - Unity-gain frequency
-     - 88 kHz
-     - 99 kHz
-     - 81 kHz
+     - 35 kHz
+     - 38 kHz
+     - 33 kHz
    * - Phase margin
-     - 54.4 deg
-     - 58.2 deg
-     - 52.9 deg
+     - 52.3 deg
+     - 54.5 deg
+     - 52.0 deg
 
 The zero-current state is stable, so a start-up circuit pulls VBP down while
 VBN is low. Its pull-up is a stack of three 0.15 um by 40 um PMOS devices
@@ -451,7 +459,8 @@ three corners and at 0, 30, 37, 45 and 70 C, with R2 as drawn, shorted,
 R1/8 and R1/2, and writes ``doc/beta_study.csv``. Self-heating is off in
 that study, since with it on the ff operating points fell back to a
 transient solution. It moved I1 by less than 0.01 % where it converged.
-The figures at 37 C are below.
+The study was run on the core before its PMOS units grew to 2 um by
+20 um, and has not been repeated since. Its figures at 37 C are below.
 
 .. list-table::
    :header-rows: 1
@@ -544,11 +553,11 @@ buses meet metal4 trunks labelled VDD, VSS, VBP and VBN.
    * - LVS against ``xschem/ptat_core.sch``
      - match
    * - Area
-     - 10,055 um2
+     - 17,469 um2
    * - Wiring capacitance in the C-only extraction
-     - 467 fF
+     - 756 fF
    * - Loop phase margin, tt, slow and fast
-     - 54.4, 58.2 and 52.9 deg
+     - 52.3, 54.5 and 52.0 deg
 
 .. image:: ptat_core_layout.png
 
@@ -578,7 +587,7 @@ MK lifts the kick's node to within 45 mV of VDD, which reverse biases MKI.
 At ff, 1.32 V and 70 C each start device draws 10 pA or less from the gate
 line or NB, and the kick adds 15 nA of supply current at tt.
 
-The figures below come from ``dac_span`` and ``dac_carry`` with a stand-in
+The figures below come from ``dac_span`` and ``dac_carry`` (schematic) with a stand-in
 PTAT bias of 81, 100 and 120 nA at 0, 37 and 70 C.
 
 .. list-table::
@@ -589,37 +598,34 @@ PTAT bias of 81, 100 and 120 nA at 0, 37 and 70 C.
      - slow
      - fast
    * - IOUT at G = 1504
-     - 377.0 nA
+     - 376.9 nA
      - 304.4 nA
-     - 455.4 nA
+     - 454.2 nA
    * - Span, G = 776 and 2599 against 1504
      - 0.516, 1.728
      - 0.516, 1.728
-     - 0.517, 1.724
+     - 0.517, 1.725
    * - Largest step from G = 776 up, no mismatch
      - 0.129 %
-     - 0.129 %
-     - 0.131 %
+     - 0.128 %
+     - 0.132 %
    * - Largest step from G = 776 to 2599, five samples at 37 C
-     - 0.204 %
-     - 0.203 %
-     - 0.206 %
+       (``dac_carry``)
+     - 0.197 %
+     - 0.193 %
+     - 0.199 %
    * - Settling to 0.1 % of IOUT after the bias appears
-     - 31.2 us
-     - 31.2 us
-     - 37.3 us
-   * - Same, five mismatch samples
-     - 21.6 to 32.9 us
-     - 30.5 to 38.0 us
-     -
+     - 35.9 us
+     - 42.7 us
+     - 42.1 us
    * - IOUT change from RAMP at 0.05 to 0.55 V, G = 1504
      - 0.0019 %
      - 0.0010 %
-     - 0.012 %
+     - 0.010 %
    * - IOUT change with supply, G = 1504
-     - 1.22 %/V
+     - 1.23 %/V
      - 2.47 %/V
-     - 1.00 %/V
+     - 1.01 %/V
    * - Current without IOUT
      - 951 nA
      - 767 nA
@@ -911,53 +917,59 @@ samples at each corner, from the ``model`` bench, are below.
      - fast
    * - Largest error, 30 to 45 C, 1.08 to 1.32 V (``trimmed_error``)
      - 1.0 C
-     - 0.36 C
-     - 0.47 C
-     - 0.40 C
+     - 0.41 C
+     - 0.35 C
+     - 0.48 C
    * - Nominal part alone
      -
-     - 0.10 C
-     - 0.10 C
-     - 0.17 C
-   * - Trim residual at 37 C and 1.2 V
+     - 0.11 C
+     - 0.04 C
+     - 0.15 C
+   * - Trim residual at 37 C and 1.2 V, less the trim noise
      - 0.27 C
      - 0.06 C
      - 0.07 C
-     - 0.03 C
-   * - Supply, both terms
-     - 0.15 C
-     - 0.09 C
+     - 0.04 C
+   * - Trim noise, noisy search against the noiseless one
+     -
+     - 0.12 C
      - 0.17 C
      - 0.16 C
+   * - Supply, both terms
+     - 0.15 C
+     - 0.12 C
+     - 0.06 C
+     - 0.15 C
    * - Supply, copy path's current alone
      -
-     - 0.06 C
-     - 0.25 C
-     - 0.22 C
+     - 0.09 C
+     - 0.10 C
+     - 0.23 C
    * - Supply, oscillator alone (C_eff, t_o, floor, trip)
      -
      - 0.07 C
-     - 0.10 C
+     - 0.13 C
      - 0.10 C
    * - Drift of the copy path's ratios
      - 0.10 C
-     - 0.27 C
-     - 0.25 C
-     - 0.33 C
+     - 0.18 C
+     - 0.16 C
+     - 0.24 C
    * - Core (OTA offset, P1 to P2, beta, leakage)
      - 0.35 C
      - 0.16 C
      - 0.13 C
-     - 0.18 C
+     - 0.19 C
 
 The supply terms of the copy path and of the oscillator have opposite
-signs, so their sum stays near the 0.35 and 0.50 %/V that the ``supply``
-bench measures at slow and fast. The drift of the copy path's ratios is
-the largest share with mismatch, three times its plan line. It is the
-threshold mismatch between the copy stages in weak and moderate inversion
-(finding R5 of ``doc/design_review.rst``), and the runs do not separate
-which stage carries most of it. The total stays under half the limit, and
-within the 0.5 C stretch goal in every sample run.
+signs, so their sum stays small, as in the ``supply`` bench (0.20, 0.004
+and 0.43 %/V at tt, slow and fast). The drift of the copy path's ratios is
+still the largest share with mismatch, though it fell from 0.27 to 0.33 C
+before the copy devices grew. The trim-noise share is now counted, and is
+of the same size. The total stays under half the limit, and within the
+0.5 C stretch goal in every sample run. These figures come from the
+``model`` bench's runs (the nominal part and ten samples a corner, model,
+extracted core).
 
 .. image:: model_error.png
 
@@ -1070,17 +1082,17 @@ whole circuit on transistors at the same points. The results are below.
      - slow
      - fast
    * - Model against transistors at 30 C
-     - +0.020 %
-     - +0.020 %
      - +0.023 %
+     - +0.019 %
+     - +0.021 %
    * - Model against transistors at 45 C
-     - -0.027 %
-     - -0.023 %
-     - -0.029 %
+     - -0.026 %
+     - -0.024 %
+     - -0.030 %
    * - Slope from 30 to 45 C, model against transistors (``model_slope``)
-     - -0.56 %
-     - -0.51 %
-     - -0.61 %
+     - -0.57 %
+     - -0.50 %
+     - -0.59 %
 
 The model's slope is low by about 0.6 % at every corner, 0.05 C at 45 C,
 because it holds t_o and C_eff at their 37 C values. t_o falls as the
@@ -1089,17 +1101,95 @@ the period.
 
 .. image:: trim_transfer.png
 
-``make population`` runs the model bench over 200 samples at tt and writes
-``doc/model_population.csv``, which is too long for CI (about 95 s of CPU a
-sample). Of the 200 samples, 196 finished. Their largest error is 0.80 C
-(sample 140), the mean 0.23 C and the standard deviation 0.13 C, and 10
-exceed the 0.5 C stretch goal. The copy drift share reaches 0.71 C in them.
-Three samples stopped because the comparator's offset reached the edge of
-the trip search's span of 30 mV (their searches ended at -28.6, +29.1 and
-+29.8 mV), a span since widened to 100 mV, and one because an operating
-point of npn13G2 did not converge.
-The four are failed rows of the table and were not run again. The slow and
-fast corners have not been run over a population.
+``make population`` runs the model bench over 200 mismatch samples at
+each of tt, slow and fast, writes ``doc/population_tt.csv``,
+``doc/population_slow.csv`` and ``doc/population_fast.csv``, and sums them
+up in ``doc/population_summary.csv``. It is too long for CI (about 100 s
+of CPU a sample). Each share's sigma is taken over the finished samples,
+with its sign, and the trimmed error is the largest over the grid of
+30 to 45 C and 1.08 to 1.32 V. The figures are below (model, extracted
+core, other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Population figure (``make population``)
+     - tt
+     - slow
+     - fast
+   * - Samples finished of 200
+     - 200
+     - 198
+     - 193
+   * - G needed at 37 C, mean
+     - 1512
+     - 1019
+     - 2087
+   * - G needed, sigma
+     - 4.42 %
+     - 4.36 %
+     - 4.54 %
+   * - Trimmed error, mean
+     - 0.195 C
+     - 0.155 C
+     - 0.254 C
+   * - Trimmed error, sigma
+     - 0.083 C
+     - 0.075 C
+     - 0.152 C
+   * - Trimmed error, mean plus 3 sigma
+     - 0.445 C
+     - 0.380 C
+     - 0.710 C
+   * - Trimmed error, worst
+     - 0.460 C
+     - 0.400 C
+     - 2.021 C
+   * - Trim residual share, sigma
+     - 0.032 C
+     - 0.048 C
+     - 0.025 C
+   * - Trim-noise share, sigma
+     - 0.076 C
+     - 0.084 C
+     - 0.072 C
+   * - Supply share, sigma
+     - 0.015 C
+     - 0.013 C
+     - 0.137 C
+   * - Copy-drift share, sigma
+     - 0.082 C
+     - 0.076 C
+     - 0.115 C
+   * - Core share, sigma
+     - 0.054 C
+     - 0.058 C
+     - 0.052 C
+   * - Resolution from 1 Hz, worst
+     - 0.048 C
+     - 0.048 C
+     - 0.049 C
+
+No part at tt or slow reads more than 0.5 C off, and the worst are 0.46
+and 0.40 C. At fast two parts pass 0.5 C, and one of them, sample 182,
+reads 2.02 C off at 30 C and 1.32 V. Its errors at 1.2 V stay under
+0.12 C, its copy currents at 1.32 V bend by up to 0.8 % between RAMP at
+0.09 and 0.2 V at 37 and 45 C, and its oscillator terms at 1.32 V carry
+2.2 C. Whether the model's sampling of that part or the circuit itself is
+at fault has not been found yet: the next run is the whole circuit of
+that sample on transistors at 30 C and 1.32 V. It is kept in the tables,
+and the fast column above includes it. Without it the fast trimmed error
+has a mean of 0.245 C, a sigma of 0.082 C, 0.49 C at mean plus 3 sigma
+and 0.50 C at worst, and the copy-drift share a sigma of 0.057 C.
+
+Nine samples of 600 stopped without figures and stay in the tables as
+failed rows with the bench's reason. At slow two operating points of the
+copy path's bit runs did not converge. At fast five bit runs read the
+base current as -2.7 mA, one whole-circuit run found the reset on, and
+one bit run did not converge. The first two are the reset latch's second
+DC state (note 5), which the bench refuses rather than reads. The tt
+population ran on the same sample seeds as the earlier one, in which four
+samples had failed, and every sample finished.
 
 .. image:: model_population.png
 
@@ -1119,17 +1209,19 @@ nominal curve. The results are below.
      - 37 C
      - 45 C
    * - Reading error, transistors
-     - -0.013 C
-     - -0.013 C
-     - -0.010 C
+     - -0.024 C
+     - -0.025 C
+     - -0.025 C
    * - Reading error, model
-     - +0.024 C
-     - -0.012 C
-     - -0.056 C
+     - +0.021 C
+     - -0.018 C
+     - -0.058 C
 
-The search found RANGE 3 and CODE 127. The largest error on transistors is
-0.013 C (``function_typical``, limit 1.0 C). The model and the transistors
-differ by up to 0.047 C at 45 C, the slope difference above.
+The search found RANGE 3 and CODE 58 (G = 1,506). The largest error on
+transistors is 0.025 C (``function_typical``, limit 1.0 C), and it is
+nearly the same at the three temperatures, so it is the trim's own
+residual at 37 C. The model and the transistors differ by up to 0.045 C
+at 30 C and 0.033 C at 45 C.
 
 11. Crossings
 =============
@@ -1148,16 +1240,16 @@ exceptions and additions.
      - Figure
      - Status
    * - I1 at 70 C with rhigh bcs
-     - 167.2 nA
+     - 167.1 nA
      - within the 60 to 180 nA window, which spans dVBE/R1 over the corners
    * - Whole circuit at those two crossings
      - settled, codes ordered, 50 % duty
      - held (``whole_at_high_current``)
    * - Gate line settling at the seven crossings
-     - 27.6 to 38.4 us
-     - held, 37.6 us at ff, 1.32 V and 0 C
+     - 28.5 to 46.4 us
+     - held, 46.4 us at ff, 1.32 V and 0 C with the passives at bcs
    * - Start-up at the three 0 C crossings
-     - 69.5 us at worst
+     - 74.5 us at worst
      - held (``startup_cold``)
    * - Change of t_o with supply, ff, 1.08 V, 70 C
      - 18.2 %/V
@@ -1284,10 +1376,14 @@ listed miss in ``signoff/pending``.
 5. The model's DC decks go straight to gmin stepping (``noopiter``),
    because plain Newton steps strand npn13G2 at the slow corner now and
    then. They sample RAMP up to 0.2 V only, because above the reset
-   detector's threshold the reset latch has two DC states.
+   detector's threshold the reset latch has two DC states. Six of the
+   600 population samples still stopped in that state and three more on
+   an operating point (section 9), and their rows stay in the tables as
+   failed, with the bench's reason.
 6. ``make beta``, ``make sweep`` and ``make population`` are too long or
    too broad for CI. Their tables (``doc/beta_study.csv``,
-   ``doc/sweep_temperature.csv``, ``doc/model_population.csv``) and plots
+   ``doc/sweep_temperature.csv``, ``doc/population_*.csv`` with
+   ``doc/population_summary.csv``) and plots
    are committed with the targets that wrote them. ``make model-plots``
    redraws ``doc/model_error.png`` and ``doc/trim_transfer.png`` from the
    last sign-off run.

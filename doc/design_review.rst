@@ -798,7 +798,8 @@ exploration copy of ``dac_span``).
      - kept
 
 Over ten samples of the sign-off run the sigma is 0.069 to 0.075 C, and
-over the populations it is @COPYSIG@. The row ``copy_drift_mismatch``
+over the populations it is 0.082, 0.076 and 0.115 C at tt, slow and fast
+(0.057 C at fast without sample 182, section 8.3). The row ``copy_drift_mismatch``
 stays in ``signoff/pending`` with that figure. Lower drift now needs a
 faster gate line at the same NMOS area, such as a larger I1 in the copy
 stage, which the supply aim does not leave room for.
@@ -817,7 +818,8 @@ found the same code at tt and slow and one unit lower at fast, which moves
 the reading by 0.085 C there. One 128-period window carries 0.041 % rms
 from 0.01 Hz and 0.029 % rms from 1 Hz at tt, against steps of 0.066 %
 at G = 1,504, 0.098 % at 1,015 and 0.048 % at 2,078. Over the populations
-the share's sigma is @TRIMSIG@.
+the share's sigma is 0.076, 0.084 and 0.072 C at tt, slow and fast, as
+large as the copy drift's.
 
 The resolution integrates the copy path's and the comparator's noise from
 1 Hz. A burst of readings is taken within about a second, and noise below
@@ -829,7 +831,64 @@ against 0.046 C rms from 1 Hz.
 8.3 Populations
 ---------------
 
-@POPTEXT@
+``make population`` ran 200 samples at each corner (model, extracted
+core, other blocks schematic). The results against the earlier tt
+population are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt before
+     - tt
+     - slow
+     - fast
+   * - Samples finished of 200
+     - 196
+     - 200
+     - 198
+     - 193
+   * - Trimmed error, mean
+     - 0.23 C
+     - 0.195 C
+     - 0.155 C
+     - 0.254 C
+   * - Trimmed error, sigma
+     - 0.13 C
+     - 0.083 C
+     - 0.075 C
+     - 0.152 C
+   * - Trimmed error, worst
+     - 0.80 C
+     - 0.460 C
+     - 0.400 C
+     - 2.021 C
+   * - Parts over the 0.5 C stretch goal
+     - 10
+     - 0
+     - 0
+     - 2
+   * - Copy-drift share, sigma
+     - 0.187 C
+     - 0.082 C
+     - 0.076 C
+     - 0.115 C
+   * - Trim-noise share, sigma
+     - not modelled
+     - 0.076 C
+     - 0.084 C
+     - 0.072 C
+
+Fast sample 182 reads 2.02 C off at 30 C and 1.32 V while its errors at
+1.2 V stay under 0.12 C. Its copy currents at 1.32 V bend with RAMP's
+voltage at 37 and 45 C, and the oscillator's terms at 1.32 V carry 2.2 C
+of it. The cause is not found yet, and the fast sigmas above include it.
+Without it the fast trimmed error has a sigma of 0.082 C and a worst of
+0.50 C, and the copy-drift share a sigma of 0.057 C. The next run is that
+sample's whole circuit on transistors at 30 C and 1.32 V, which tells the
+model's sampling from the circuit. It stays listed in ``signoff/pending``
+until then.
 
 8.4 The platform's references
 -----------------------------

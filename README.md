@@ -30,7 +30,7 @@ in `tb/` and its OpenROAD flow in `flow/`.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone, with the PTAT
+Every figure below comes from `.ci/run` on a clean clone, with the PTAT
 core simulated from its C-only extraction and the other blocks from their
 schematics. Corners are tt (1.20 V, 37 C), slow (ss, 1.08 V, 0 C, hbt wcs,
 res bcs, cap bcs) and fast (ff, 1.32 V, 70 C, hbt bcs, res wcs, cap wcs).
@@ -38,25 +38,27 @@ A range is the spread of the mismatch samples.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Trimmed error, 30 to 45 C, 1.08 to 1.32 V, 10 samples (model) | 1.0 C | 0.36 C | 0.47 C | 0.40 C | model |
-| Same, stretch goal (model) | 0.5 C | 0.36 C | 0.47 C | 0.40 C | model |
-| Resolution of a 10 ms reading, estimate from .noise (model) | 0.05 C rms, stretch | 0.072 C, open | 0.069 C, open | 0.074 C, open | model |
-| Copy path's drift, nominal part (model) | 0.10 C | 0.013 C | 0.009 C | 0.051 C | drift |
-| Model's slope from 30 to 45 C against the transistors | 3 % | -0.56 % | -0.51 % | -0.61 % | agreement |
-| Untrimmed frequency at 37 C, mid code, 10 samples | within 25 % | -8.6 to +8.4 % | +35 to +60 %, open | -33 to -21 %, open | whole |
-| Trim reach around 25 kHz at 37 C, 10 samples, least | at least 0 % | 38.7 % | 9.8 % | 3.0 % | whole |
-| Supply current | 3.0 uA | 2.53 uA | | | whole |
-| Supply sensitivity at 37 C | 1 %/V | 0.12 %/V | 0.34 %/V | 0.50 %/V | supply |
-| Steady ramp after a 10 us ramp, RAMP empty / full | 100 us | 55.1 / 55.2 us | 42.6 / 59.3 us | 52.6 / 52.7 us | startup |
-| PTAT loop phase margin | 45 deg | 54.4 deg | 58.2 deg | 52.9 deg | loop |
-| Reading with the code that the search found | 1.0 C | 0.013 C | | | trimmed |
-| Reading at 30 to 45 C after a gain trim | 1.0 C | 0.004 C | 0.099 C | 0.111 C | reading |
-| Same, 5 samples, largest | 1.0 C | 0.27 C | 0.39 C | 0.28 C | reading |
-| Search bench failures, 51 cases | 0 | 0 | | | logic |
+| Trimmed error, 30 to 45 C, 1.08 to 1.32 V, nominal and 10 samples (model) | 1.0 C | 0.41 C | 0.35 C | 0.48 C | model |
+| Same, stretch goal (model) | 0.5 C | 0.41 C | 0.35 C | 0.48 C | model |
+| Resolution of a 10 ms reading from 1 Hz, estimate from .noise (model) | 0.05 C rms, stretch | 0.046 C | 0.046 C | 0.047 C | model |
+| Copy path's drift, nominal part (model) | 0.10 C | 0.011 C | 0.008 C | 0.055 C | drift |
+| Copy path's drift, sigma over 10 samples (model, project row) | 0.05 C | 0.069 C, open | 0.075 C, open | 0.072 C, open | model |
+| Model's slope from 30 to 45 C against the transistors | 3 % | -0.57 % | -0.50 % | -0.59 % | agreement |
+| Untrimmed frequency at 37 C, mid code, 10 samples | within 25 % | -3.0 to +11.0 % | +44 to +64 %, open | -30 to -19 %, open | whole |
+| Trim reach around 25 kHz at 37 C, 10 samples, least | at least 0 % | 45.2 % | 18.8 % | 15.6 % | whole |
+| Trim reach with VREF at 0.495 V (slow) and 0.505 V (fast), 10 samples, least | at least 0 % | | 17.9 % | 14.4 % | whole, `reference.toml` |
+| Supply current, mid code (G = 1,576) | 3.0 uA | 2.54 uA | | | whole |
+| Supply sensitivity at 37 C | 1 %/V | 0.20 %/V | 0.004 %/V | 0.43 %/V | supply |
+| Steady ramp after a 10 us ramp, RAMP empty / full | 100 us | 55.2 / 55.3 us | 52.6 / 52.6 us | 69.9 / 70.8 us | startup |
+| PTAT loop phase margin | 45 deg | 52.3 deg | 54.5 deg | 52.0 deg | loop |
+| Reading with the code that the search found | 1.0 C | 0.025 C | | | trimmed |
+| Reading at 30 to 45 C after a gain trim | 1.0 C | 0.002 C | 0.017 C | 0.096 C | reading |
+| Same, 5 samples, largest | 1.0 C | 0.12 C | 0.14 C | 0.19 C | reading |
+| Search bench failures, 55 cases | 0 | 0 | | | logic |
 | Outputs unknown after reset | 0 | 0 | | | logic |
 | Violations after routing | 0 | 0 | | | flow |
-| Setup slack, slow / fast Liberty, 5 % derate | 0 ns | 9.69 / 9.88 ns | | | flow |
-| Hold slack, slow / fast Liberty, 5 % derate | 0 ns | 0.25 / 0.12 ns | | | flow |
+| Setup slack, slow / fast Liberty, 5 % derate | 0 ns | 9.71 / 9.88 ns | | | flow |
+| Hold slack, slow / fast Liberty, 5 % derate | 0 ns | 0.30 / 0.12 ns | | | flow |
 
 The project's own block rows, from the same run, are below. Core rows use
 the extracted core; the trim mirror and oscillator rows use a stand-in
@@ -64,36 +66,54 @@ bias on the schematics.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| I1 (`core_current`) | 60 to 180 nA | 104.3 nA | 111.8 nA | 100.1 nA | core |
-| V(A) - V(B) (`core_balance`) | within 3 mV | 0.046 mV | 0.025 mV | 0.046 mV | core |
-| Voltage on R1 over dVBE (`core_dvbe_on_r1`) | 0.95 to 1.05 | 1.002 | 1.003 | 1.002 | core |
-| OTA pair drain-source voltage (`core_ota_headroom`) | at least 130 mV | 367 mV | 186 mV | 551 mV | core |
-| Start from a forced zero state (`core_start_zero_state`) | 0.95 to 1.05 | 1.000 | 1.000 | 0.9997 | core |
+| I1 (`core_current`) | 60 to 180 nA | 104.2 nA | 111.8 nA | 100.0 nA | core |
+| V(A) - V(B) (`core_balance`) | within 3 mV | -0.015 mV | 0.005 mV | -0.102 mV | core |
+| Voltage on R1 over dVBE (`core_dvbe_on_r1`) | 0.95 to 1.05 | 1.001 | 1.002 | 1.000 | core |
+| OTA pair drain-source voltage (`core_ota_headroom`) | at least 130 mV | 360 mV | 180 mV | 542 mV | core |
+| Start from a forced zero state (`core_start_zero_state`) | 0.95 to 1.05 | 1.000 | 1.000 | 0.9998 | core |
 | Start on a 10 ms ramp (`core_start_slow_ramp`) | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | core |
 | Comparator delay plus reset (`reset_delay`) | 200 ns | 115 ns | 140 ns | 94 ns | relax_osc |
 | t_o against supply (`reset_delay_supply`) | 20 %/V | 5.0 %/V | 6.7 %/V | 17.4 %/V | relax_osc |
 | OSC duty (`osc_duty`) | 45 to 55 % | 50.0 % | 50.0 % | 50.0 % | relax_osc |
-| Span at G = 848 (`trim_span_low`) | at most 0.60 | 0.564 | 0.564 | 0.564 | dac_span |
-| Span at G = 2335 (`trim_span_high`) | at least 1.50 | 1.553 | 1.553 | 1.552 | dac_span |
-| Largest step, no mismatch (`trim_step`) | 0.2 % | 0.107 % | 0.106 % | 0.108 % | dac_span |
-| Gate line settling (`trim_settle`) | 50 us | 48.7 us | 45.7 us | 44.7 us | dac_span |
-| Largest step, 5 samples at 37 C (`trim_step_mismatch`) | 0.2 % | 0.134 % | 0.132 % | 0.133 % | dac_carry |
+| Span at G = 776 (`trim_span_low`) | at most 0.60 | 0.516 | 0.516 | 0.517 | dac_span |
+| Span at G = 2599 (`trim_span_high`) | at least 1.50 | 1.728 | 1.728 | 1.725 | dac_span |
+| Largest step from G = 776 up, no mismatch (`trim_step`) | 0.2 % | 0.129 % | 0.128 % | 0.132 % | dac_span |
+| Gate line settling (`trim_settle`) | 50 us | 35.9 us | 42.7 us | 42.1 us | dac_span |
+| Largest step, 5 samples at 37 C (`trim_step_mismatch`) | 0.2 % | 0.197 % | 0.193 % | 0.199 % | dac_carry |
 
 The drawn core has no DRC violation, matches its schematic in LVS, takes
-10,055 um2 and holds a loop phase margin of 52.9 to 58.2 degrees
+17,469 um2 and holds a loop phase margin of 52.0 to 54.5 degrees
 (`signoff/ptat_core.toml`, SIGNOFF PASS). At the seven crossings of
-`signoff/crossings.toml` every block row holds except the gate line's
-settling at ff, 1.32 V and 0 C (55.7 us), and start-up there takes 69.5 us.
+`signoff/crossings.toml` every block row holds. The gate line settles in
+46.4 us at worst there, and start-up takes 74.5 us.
 
 The untrimmed row cannot hold at slow and fast, where the kit's resistor
 and capacitor corners move the frequency by about 1.48 and 0.73, and stands
-open in `signoff/pending` after three recorded attempts. The resolution is
-a stretch row and stands open there too. The drawn core passes the kit's
-DRC and LVS and holds its loop row at all three corners
-(`signoff/ptat_core.toml`). `signoff/crossings.toml` runs the block benches
-at seven crossed corners, where only the trim mirror's gate-line settling
-at ff and 0 C stays open. The block rows of the core, the trim mirror and
-the oscillator are in the datasheet.
+open in `signoff/pending` after three recorded attempts. The copy drift's
+spread over samples is a project row that misses its 0.05 C aim after
+three recorded attempts, and stands open there too. The block rows of the
+core, the trim mirror and the oscillator are in the datasheet.
+
+`make population` runs the model bench over 200 mismatch samples at each
+of tt, slow and fast (about 17 hours of CPU, under 3 hours on 8 cores) and commits
+`doc/population_*.csv` with `doc/population_summary.csv`. Its trimmed
+error over 30 to 45 C and 1.08 to 1.32 V is below (model, extracted core,
+other blocks schematic).
+
+| Population figure | tt | slow | fast |
+|---|---|---|---|
+| Samples finished of 200 | 200 | 198 | 193 |
+| Trimmed error, mean | 0.195 C | 0.155 C | 0.254 C |
+| Trimmed error, sigma | 0.083 C | 0.075 C | 0.152 C |
+| Trimmed error, mean plus 3 sigma | 0.445 C | 0.380 C | 0.710 C |
+| Trimmed error, worst | 0.460 C | 0.400 C | 2.021 C |
+| Copy-drift share, sigma | 0.082 C | 0.076 C | 0.115 C |
+| Trim-noise share, sigma | 0.076 C | 0.084 C | 0.072 C |
+
+One fast sample (182) reads 2.02 C off at 30 C and 1.32 V, with a cause
+not yet found. Without it the fast figures are a sigma of 0.082 C and a
+worst of 0.50 C. It and the nine samples that stopped without figures are
+listed as comments in `signoff/pending`.
 
 ## Tools and set-up
 
@@ -119,8 +139,9 @@ The tests of the measurement scripts run with:
 netlists and the drawn core, runs the tests, runs `signoff run` on
 `signoff/tempsense.toml`, `signoff/ptat_core.toml`,
 `signoff/crossings.toml` and `signoff/reference.toml`, and prints
-`signoff/pending`. In a clean clone on
-8 cores the sign-off step took 1,345 s of wall time and the whole script
-about 23 minutes, with 150 minutes of CPU in all. The model bench's 33
-runs take about 95 s of CPU each. Magic, Netgen and KLayout's Python
+`signoff/pending`. In a clean clone on 8 cores, with an empty HOME and a
+population run sharing the cores at a lower priority, the sign-off step
+took 1,984 s of wall time and the whole script 33 minutes, with 180
+minutes of CPU in all. The model bench's 33 runs take about 100 s of CPU
+each. Magic, Netgen and KLayout's Python
 module (`$PYTHON_EXE`) are needed for the drawn core.
