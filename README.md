@@ -139,9 +139,8 @@ The tests of the measurement scripts run with:
 netlists and the drawn core, runs the tests, runs `signoff run` on
 `signoff/tempsense.toml`, `signoff/ptat_core.toml`,
 `signoff/crossings.toml` and `signoff/reference.toml`, and prints
-`signoff/pending`. In a clean clone on 8 cores, with an empty HOME and a
-population run sharing the cores at a lower priority, the sign-off step
-took 1,984 s of wall time and the whole script 33 minutes, with 180
-minutes of CPU in all. The model bench's 33 runs take about 100 s of CPU
+`signoff/pending`. In a clean clone on 8 cores with an empty HOME, the
+sign-off step took 1,618 s of wall time and the whole script 27 minutes,
+with 183 minutes of CPU in all. The model bench's 33 runs take about 100 s of CPU
 each. Magic, Netgen and KLayout's Python
 module (`$PYTHON_EXE`) are needed for the drawn core.
