@@ -76,6 +76,7 @@ DECK = """* beta compensation of the PTAT core at {corner}
 .lib cornerHBT.lib hbt_{hbt}
 .include "probed.spice"
 .include "{root}/build/netlist/trim_dac.spice"
+.include "sg13g2_stdcell.spice"
 .include "{root}/build/netlist/comparator.spice"
 .param vdd={vdd} vref=0.5
 .options reltol=1e-6 vntol=1e-10 abstol=1e-15 gmin=1e-15

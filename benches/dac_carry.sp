@@ -8,6 +8,7 @@ dac_carry trim_dac carry steps with mismatch
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 .include "../build/netlist/trim_dac.spice"
 
 .param dvdd=0 vramp=0.5
@@ -55,74 +56,120 @@ vout  out 0 {vramp}
 
 xdac  vdd_dac 0 vbp r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 out trim_dac
 
-* Steps are 1e-3 of IOUT, so operating points are solved to 1e-5. At 1e-6
-* they fail at ff and 70 C and fall back to a transient operating point.
-.options method=gear reltol=1e-5
+* Steps are 1e-3 of IOUT, so operating points are solved to 1e-5. Each one
+* starts afresh from nodesets at the running state, with up to 300 Newton
+* steps, which spares the gmin stepping that costs 0.1 s an operating point.
+.param dvbp=0.48 dgl=0.21 dsp=0.03 da=0.25 dvcas=0.6 dy=0.26 vnc=0.5 vnb=0.23
+.nodeset v(vbp)={vdd-dvbp} v(xdac.gl)={vdd-dgl} v(xdac.sp)={vdd-dsp} v(xdac.a)={vdd-da}
+.nodeset v(xdac.vcas)={vdd-dvcas} v(xdac.y)={vdd-dy} v(xdac.nc)={vnc} v(xdac.nb)={vnb}
+* Unit drains start at VDD, as if their switch were off. An on switch pulls
+* its drain down in a few steps, while an off drain climbs on leakage alone.
+.nodeset v(xdac.x_base)={vdd-dy} v(xdac.x_r2)={vdd} v(xdac.x_r1)={vdd} v(xdac.x_r0)={vdd}
+.nodeset v(xdac.x_c4)={vdd} v(xdac.x_c3)={vdd} v(xdac.x_c2)={vdd} v(xdac.x_c1)={vdd} v(xdac.x_c0)={vdd}
+.nodeset v(xdac.x_b1)={vdd} v(xdac.x_b2)={vdd} v(xdac.x_b3)={vdd} v(xdac.x_b4)={vdd}
+.nodeset v(xdac.x_b5)={vdd} v(xdac.x_b6)={vdd} v(xdac.x_b7)={vdd}
+.options method=gear reltol=1e-5 itl1=300
 
 .control
 set num_threads=1
+
+* ---- Nodesets from the running state at CODE 128 ---------------------------
+* The corners move these nodes by 50 mV, so they are read from one operating
+* point of this sample. Its mismatch holds across alterparam and reset.
+
+save v(vdd) v(vbp) v(xdac.gl) v(xdac.sp) v(xdac.a) v(xdac.vcas) v(xdac.y) v(xdac.nc) v(xdac.nb)
+alter vsel dc=128
+op
+let d = v(vdd) - v(vbp)
+alterparam dvbp=$&d
+let d = v(vdd) - v(xdac.gl)
+alterparam dgl=$&d
+let d = v(vdd) - v(xdac.sp)
+alterparam dsp=$&d
+let d = v(vdd) - v(xdac.a)
+alterparam da=$&d
+let d = v(vdd) - v(xdac.vcas)
+alterparam dvcas=$&d
+let d = v(vdd) - v(xdac.y)
+alterparam dy=$&d
+let d = v(xdac.nc)
+alterparam vnc=$&d
+let d = v(xdac.nb)
+alterparam vnb=$&d
+reset
 save i(vout)
 
-* ---- Unit current of RANGE 0 and 3 -----------------------------------------
+* ---- Carries of RANGE 0 ----------------------------------------------------
+* A carry's current step does not depend on RANGE, because the RANGE units
+* are on at both codes, while IOUT is least in RANGE 0, so RANGE 0 holds the
+* largest step of every carry.
+* Carries into bits 0 and 1 swap one to three units, a DNL sigma of 3.2 %
+* of an LSB at most against 14.6 % at a bank carry, and stay under 0.14 %.
+* Above CODE 128 a carry into bits 2 to 4 stays under 0.145 % at three
+* sigma, so every multiple of 4 below 128 and every bank carry is read.
 
-foreach r 0 3
-  let sel = 256*$r
-  alter vsel dc=$&sel
-  op
-  set ibottom = "$&i(vout)"
-  let sel = 256*$r + 255
-  alter vsel dc=$&sel
-  op
-  let lsb = (i(vout) - $ibottom)/255
-  set lsb$r = "$&lsb"
-end
+alter vsel dc=0
+op
+set izero = "$&i(vout)"
+alter vsel dc=255
+op
+let lsb = (i(vout) - $izero)/255
+set ilsb = "$&lsb"
 
-* ---- Carries of every range ------------------------------------------------
-* Parts trim to every G from 776 to 2599, so the carries into bits 1 to 3 and
-* into every multiple of 16 are judged in every range. The others turn off at
-* most 15 units, too few to matter. Running figures are kept in variables,
-* because vectors belong to the plot of the last operating point.
-
+* Running figures are kept in variables, because vectors belong to the plot
+* of the last operating point. A variable holds six digits, so currents are
+* kept as their excess over CODE 0.
 set worst = -1
 set worstg = 0
-foreach r 0 1 2 3 4 5 6 7
-  foreach upper 2 4 8 16 32 48 64 80 96 112 128 144 160 176 192 208 224 240
-    let glow = 776 + 224*$r + $upper - 1
-    set gl = "$&glow"
-    let sel = 256*$r + $upper - 1
-    alter vsel dc=$&sel
-    op
-    set ilow = "$&i(vout)"
-    let sel = 256*$r + $upper
-    alter vsel dc=$&sel
-    op
-    let step = 100*(i(vout) - $ilow)/i(vout)
-    if step > $worst
-      set worst = "$&step"
-      set worstg = $gl
-    end
-    if $upper = 128
-      if $r = 0
-        set s0 = "$&step"
-        let dnl = (i(vout) - $ilow)/$lsb0 - 1
-        set d0 = "$&dnl"
-      end
-      if $r = 3
-        set s3 = "$&step"
-        let dnl = (i(vout) - $ilow)/$lsb3 - 1
-        set d3 = "$&dnl"
-      end
-    end
+set upper = 4
+while $upper < 256
+  alter vsel dc=$upper
+  op
+  let excess = i(vout) - $izero
+  set ehigh = "$&excess"
+  let sel = $upper - 1
+  alter vsel dc=$&sel
+  op
+  let rise = $ehigh - (i(vout) - $izero)
+  let step = 100*rise/($izero + $ehigh)
+  if step > $worst
+    set worst = "$&step"
+    let g = 776 + $upper
+    set worstg = "$&g"
   end
+  let dnl = rise/$ilsb - 1
+  set dnl$upper = "$&dnl"
+  set step$upper = "$&step"
+  if $upper < 128
+    let next = $upper + 4
+  else
+    let next = $upper + 32
+  end
+  set upper = "$&next"
 end
 
 let step_worst_pct = $worst
 let step_worst_g = $worstg
-let step_c128_r0_pct = $s0
-let step_c128_r3_pct = $s3
-let dnl_c128_r0_lsb = $d0
-let dnl_c128_r3_lsb = $d3
-print step_worst_pct step_worst_g step_c128_r0_pct step_c128_r3_pct dnl_c128_r0_lsb dnl_c128_r3_lsb
+let step_c128_pct = $step128
+let dnl_c32_lsb = $dnl32
+let dnl_c64_lsb = $dnl64
+let dnl_c96_lsb = $dnl96
+let dnl_c128_lsb = $dnl128
+let dnl_c160_lsb = $dnl160
+let dnl_c192_lsb = $dnl192
+let dnl_c224_lsb = $dnl224
+let banks = vector(7)
+let banks[0] = $dnl32
+let banks[1] = $dnl64
+let banks[2] = $dnl96
+let banks[3] = $dnl128
+let banks[4] = $dnl160
+let banks[5] = $dnl192
+let banks[6] = $dnl224
+let dnl_bank_worst_lsb = vecmax(banks)
+print step_worst_pct step_worst_g step_c128_pct
+print dnl_c32_lsb dnl_c64_lsb dnl_c96_lsb dnl_c128_lsb dnl_c160_lsb dnl_c192_lsb dnl_c224_lsb
+print dnl_bank_worst_lsb
 .endc
 
 .end

@@ -1,6 +1,6 @@
 dac_span trim_dac span, step, settling and compliance
 * ----------------------------------------------------------------------------
-* dac_span.sp    Span, step and settling of the trim mirror
+* dac_span.sp    Span, steps, decoder and settling of the trim mirror
 * ----------------------------------------------------------------------------
 
 .lib cornerMOSlv.lib mos_tt
@@ -8,6 +8,7 @@ dac_span trim_dac span, step, settling and compliance
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 .include "../build/netlist/trim_dac.spice"
 
 .param dvdd=0 vramp=0.5 start=0
@@ -60,14 +61,21 @@ xdac  vdd_dac 0 vbp r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 out trim_dac
 
 .control
 set num_threads=1
-save i(vout) i(vidd)
+save i(vout) i(vidd) v(vdd) v(xdac.gl)
 
 * ---- Start of the gate line at nominal code --------------------------------
+* The stand-in bias is off until 2 us, so the run starts from the off state,
+* held by leakage alone. Its operating point needs ngspice's transient
+* fallback at tt and slow and converges at fast, so IOUT and the gate line
+* are read at t = 0 to show that the start is off.
 
 tran 0.1u 120u
 let iout = i(vout)
 meas tran iend find iout at=119u
 meas tran iddend find i(vidd) at=119u
+let start_iout_pct = 100*iout[0]/iend
+let start_gl_mv = 1000*(v(vdd)[0] - v(xdac.gl)[0])
+print start_iout_pct start_gl_mv
 let err = abs(iout/iend - 1)
 let tset = 0
 meas tran tset when err=1e-3 cross=last
@@ -150,11 +158,48 @@ let leak_off_units = 776*(($ilow/776)/($ihigh/2599) - 1)
 print iout_nom_na span_lo_ratio span_hi_ratio
 print iout_compliance_pct iout_compliance_max_pct iout_supply_pct_per_v leak_off_units
 
+* ---- Bank decoder ----------------------------------------------------------
+* CODE 0, 32, ..., 224 in RANGE 0 turn on one bank more at each step. Each
+* step is read in units of the binary bits' unit current, so a wrong
+* decoder line moves it by 32 units.
+
+alter vsel dc=0
+op
+set izero = "$&i(vout)"
+alter vsel dc=31
+op
+let ucur = (i(vout) - $izero)/31
+set iunit = "$&ucur"
+set iprev = $izero
+set berr = -1
+foreach k 1 2 3 4 5 6 7
+  let sel = 32*$k
+  alter vsel dc=$&sel
+  op
+  let units = (i(vout) - $iprev)/$iunit
+  set b$k = "$&units"
+  let dev = abs(units - 32)
+  if dev > $berr
+    set berr = "$&dev"
+  end
+  set iprev = "$&i(vout)"
+end
+let bank1_units = $b1
+let bank2_units = $b2
+let bank3_units = $b3
+let bank4_units = $b4
+let bank5_units = $b5
+let bank6_units = $b6
+let bank7_units = $b7
+let bank_error_units = $berr
+print bank1_units bank2_units bank3_units bank4_units bank5_units bank6_units bank7_units
+print bank_error_units
+
 * ---- Steps at the carries --------------------------------------------------
-* Carries into bits 1 to 3 and into every multiple of 16, in every range.
-* Parts use every G from 776 up, so every carry is judged. Running figures
-* are kept in variables, because vectors belong to the plot of the last
-* operating point.
+* Carries into bits 1 to 3 and into every multiple of 16, in every range, so
+* every bank carry (multiples of 32) and every carry into CODE4 is judged.
+* Parts use every G from 776 up. Running figures are kept in variables,
+* because vectors belong to the plot of the last operating point.
 
 set sused = -1
 set s0 = 0

@@ -24,10 +24,13 @@ CELL = "ptat_core"
 NODE = "VBP"
 OPEN = "VBP_OTA"
 MOS = re.compile(r"(?i)^sg13_(lv|hv)_(n|p)mos$")
+STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 DECK = """* loop gain of the PTAT core
 .include "{header}"
 .include "{netlist}"
+.include "{stdcells}"
 .options method=gear reltol=1e-4
 Vsup vdd 0 {{vdd}}
 Xcore vdd 0 vbp vbn vbp_ota {cell}_open
@@ -125,7 +128,8 @@ def main():
         out.write(text)
     deck = os.path.join(folder, "loop.sp")
     with open(deck, "w") as out:
-        out.write(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, cell=CELL))
+        out.write(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist,
+                              stdcells=STDCELLS, cell=CELL))
     run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, "loop.log"), "w") as log:
         log.write(run.stdout + run.stderr)

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------------------------
-trim_dac.sch    Binary trim mirror of the PTAT current
+trim_dac.sch    Segmented trim mirror of the PTAT current
 ------------------------------------------------------------------------------} -40 -1560 0 0 0.4 0.4 {}
 C {iopin.sym} 40 -1400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 180 -1400 0 0 {name=p2 lab=VSS}
@@ -204,209 +204,263 @@ C {lab_pin.sym} 1200 -90 0 0 {name=l106 lab=VSS}
 C {lab_pin.sym} 1160 -120 0 0 {name=l107 lab=RANGE0}
 C {lab_pin.sym} 1200 -120 0 0 {name=l108 lab=VSS}
 T {static input, small} 1240 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -500 0 0 {name=MUC7 l=11u w=128u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 -470 0 0 {name=l109 lab=X_C7}
-C {lab_pin.sym} 1580 -530 0 0 {name=l110 lab=VDD}
-C {lab_pin.sym} 1540 -500 0 0 {name=l111 lab=GL}
-C {lab_pin.sym} 1580 -500 0 0 {name=l112 lab=VDD}
-T {128 units} 1620 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 -380 0 0 {name=MSC7 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 -350 0 0 {name=l113 lab=Y}
-C {lab_pin.sym} 1580 -410 0 0 {name=l114 lab=X_C7}
-C {lab_pin.sym} 1540 -380 0 0 {name=l115 lab=SW_C7}
-C {lab_pin.sym} 1580 -380 0 0 {name=l116 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -500 0 0 {name=MUC4 l=11u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 -470 0 0 {name=l157 lab=X_C4}
+C {lab_pin.sym} 1580 -530 0 0 {name=l158 lab=VDD}
+C {lab_pin.sym} 1540 -500 0 0 {name=l159 lab=GL}
+C {lab_pin.sym} 1580 -500 0 0 {name=l160 lab=VDD}
+T {16 units} 1620 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 -380 0 0 {name=MSC4 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 -350 0 0 {name=l161 lab=Y}
+C {lab_pin.sym} 1580 -410 0 0 {name=l162 lab=X_C4}
+C {lab_pin.sym} 1540 -380 0 0 {name=l163 lab=SW_C4}
+C {lab_pin.sym} 1580 -380 0 0 {name=l164 lab=VDD}
 T {thick oxide, minimum width} 1620 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -240 0 0 {name=MIPC7 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 -210 0 0 {name=l117 lab=SW_C7}
-C {lab_pin.sym} 1580 -270 0 0 {name=l118 lab=VDD}
-C {lab_pin.sym} 1540 -240 0 0 {name=l119 lab=CODE7}
-C {lab_pin.sym} 1580 -240 0 0 {name=l120 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -240 0 0 {name=MIPC4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 -210 0 0 {name=l165 lab=SW_C4}
+C {lab_pin.sym} 1580 -270 0 0 {name=l166 lab=VDD}
+C {lab_pin.sym} 1540 -240 0 0 {name=l167 lab=CODE4}
+C {lab_pin.sym} 1580 -240 0 0 {name=l168 lab=VDD}
 T {static input, small} 1620 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -120 0 0 {name=MINC7 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 -150 0 0 {name=l121 lab=SW_C7}
-C {lab_pin.sym} 1580 -90 0 0 {name=l122 lab=VSS}
-C {lab_pin.sym} 1540 -120 0 0 {name=l123 lab=CODE7}
-C {lab_pin.sym} 1580 -120 0 0 {name=l124 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -120 0 0 {name=MINC4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 -150 0 0 {name=l169 lab=SW_C4}
+C {lab_pin.sym} 1580 -90 0 0 {name=l170 lab=VSS}
+C {lab_pin.sym} 1540 -120 0 0 {name=l171 lab=CODE4}
+C {lab_pin.sym} 1580 -120 0 0 {name=l172 lab=VSS}
 T {static input, small} 1620 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -500 0 0 {name=MUC6 l=11u w=64u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1960 -470 0 0 {name=l125 lab=X_C6}
-C {lab_pin.sym} 1960 -530 0 0 {name=l126 lab=VDD}
-C {lab_pin.sym} 1920 -500 0 0 {name=l127 lab=GL}
-C {lab_pin.sym} 1960 -500 0 0 {name=l128 lab=VDD}
-T {64 units} 2000 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -380 0 0 {name=MSC6 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1960 -350 0 0 {name=l129 lab=Y}
-C {lab_pin.sym} 1960 -410 0 0 {name=l130 lab=X_C6}
-C {lab_pin.sym} 1920 -380 0 0 {name=l131 lab=SW_C6}
-C {lab_pin.sym} 1960 -380 0 0 {name=l132 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -500 0 0 {name=MUC3 l=11u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1960 -470 0 0 {name=l173 lab=X_C3}
+C {lab_pin.sym} 1960 -530 0 0 {name=l174 lab=VDD}
+C {lab_pin.sym} 1920 -500 0 0 {name=l175 lab=GL}
+C {lab_pin.sym} 1960 -500 0 0 {name=l176 lab=VDD}
+T {8 units} 2000 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -380 0 0 {name=MSC3 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1960 -350 0 0 {name=l177 lab=Y}
+C {lab_pin.sym} 1960 -410 0 0 {name=l178 lab=X_C3}
+C {lab_pin.sym} 1920 -380 0 0 {name=l179 lab=SW_C3}
+C {lab_pin.sym} 1960 -380 0 0 {name=l180 lab=VDD}
 T {thick oxide, minimum width} 2000 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -240 0 0 {name=MIPC6 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1960 -210 0 0 {name=l133 lab=SW_C6}
-C {lab_pin.sym} 1960 -270 0 0 {name=l134 lab=VDD}
-C {lab_pin.sym} 1920 -240 0 0 {name=l135 lab=CODE6}
-C {lab_pin.sym} 1960 -240 0 0 {name=l136 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -240 0 0 {name=MIPC3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1960 -210 0 0 {name=l181 lab=SW_C3}
+C {lab_pin.sym} 1960 -270 0 0 {name=l182 lab=VDD}
+C {lab_pin.sym} 1920 -240 0 0 {name=l183 lab=CODE3}
+C {lab_pin.sym} 1960 -240 0 0 {name=l184 lab=VDD}
 T {static input, small} 2000 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -120 0 0 {name=MINC6 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1960 -150 0 0 {name=l137 lab=SW_C6}
-C {lab_pin.sym} 1960 -90 0 0 {name=l138 lab=VSS}
-C {lab_pin.sym} 1920 -120 0 0 {name=l139 lab=CODE6}
-C {lab_pin.sym} 1960 -120 0 0 {name=l140 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -120 0 0 {name=MINC3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1960 -150 0 0 {name=l185 lab=SW_C3}
+C {lab_pin.sym} 1960 -90 0 0 {name=l186 lab=VSS}
+C {lab_pin.sym} 1920 -120 0 0 {name=l187 lab=CODE3}
+C {lab_pin.sym} 1960 -120 0 0 {name=l188 lab=VSS}
 T {static input, small} 2000 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2320 -500 0 0 {name=MUC5 l=11u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2340 -470 0 0 {name=l141 lab=X_C5}
-C {lab_pin.sym} 2340 -530 0 0 {name=l142 lab=VDD}
-C {lab_pin.sym} 2300 -500 0 0 {name=l143 lab=GL}
-C {lab_pin.sym} 2340 -500 0 0 {name=l144 lab=VDD}
-T {32 units} 2380 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2320 -380 0 0 {name=MSC5 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2340 -350 0 0 {name=l145 lab=Y}
-C {lab_pin.sym} 2340 -410 0 0 {name=l146 lab=X_C5}
-C {lab_pin.sym} 2300 -380 0 0 {name=l147 lab=SW_C5}
-C {lab_pin.sym} 2340 -380 0 0 {name=l148 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 -500 0 0 {name=MUC2 l=11u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2340 -470 0 0 {name=l189 lab=X_C2}
+C {lab_pin.sym} 2340 -530 0 0 {name=l190 lab=VDD}
+C {lab_pin.sym} 2300 -500 0 0 {name=l191 lab=GL}
+C {lab_pin.sym} 2340 -500 0 0 {name=l192 lab=VDD}
+T {4 units} 2380 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2320 -380 0 0 {name=MSC2 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2340 -350 0 0 {name=l193 lab=Y}
+C {lab_pin.sym} 2340 -410 0 0 {name=l194 lab=X_C2}
+C {lab_pin.sym} 2300 -380 0 0 {name=l195 lab=SW_C2}
+C {lab_pin.sym} 2340 -380 0 0 {name=l196 lab=VDD}
 T {thick oxide, minimum width} 2380 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2320 -240 0 0 {name=MIPC5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2340 -210 0 0 {name=l149 lab=SW_C5}
-C {lab_pin.sym} 2340 -270 0 0 {name=l150 lab=VDD}
-C {lab_pin.sym} 2300 -240 0 0 {name=l151 lab=CODE5}
-C {lab_pin.sym} 2340 -240 0 0 {name=l152 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 -240 0 0 {name=MIPC2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2340 -210 0 0 {name=l197 lab=SW_C2}
+C {lab_pin.sym} 2340 -270 0 0 {name=l198 lab=VDD}
+C {lab_pin.sym} 2300 -240 0 0 {name=l199 lab=CODE2}
+C {lab_pin.sym} 2340 -240 0 0 {name=l200 lab=VDD}
 T {static input, small} 2380 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 -120 0 0 {name=MINC5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2340 -150 0 0 {name=l153 lab=SW_C5}
-C {lab_pin.sym} 2340 -90 0 0 {name=l154 lab=VSS}
-C {lab_pin.sym} 2300 -120 0 0 {name=l155 lab=CODE5}
-C {lab_pin.sym} 2340 -120 0 0 {name=l156 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 -120 0 0 {name=MINC2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2340 -150 0 0 {name=l201 lab=SW_C2}
+C {lab_pin.sym} 2340 -90 0 0 {name=l202 lab=VSS}
+C {lab_pin.sym} 2300 -120 0 0 {name=l203 lab=CODE2}
+C {lab_pin.sym} 2340 -120 0 0 {name=l204 lab=VSS}
 T {static input, small} 2380 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -500 0 0 {name=MUC4 l=11u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 -470 0 0 {name=l157 lab=X_C4}
-C {lab_pin.sym} 2720 -530 0 0 {name=l158 lab=VDD}
-C {lab_pin.sym} 2680 -500 0 0 {name=l159 lab=GL}
-C {lab_pin.sym} 2720 -500 0 0 {name=l160 lab=VDD}
-T {16 units} 2760 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -380 0 0 {name=MSC4 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 -350 0 0 {name=l161 lab=Y}
-C {lab_pin.sym} 2720 -410 0 0 {name=l162 lab=X_C4}
-C {lab_pin.sym} 2680 -380 0 0 {name=l163 lab=SW_C4}
-C {lab_pin.sym} 2720 -380 0 0 {name=l164 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -500 0 0 {name=MUC1 l=11u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -470 0 0 {name=l205 lab=X_C1}
+C {lab_pin.sym} 2720 -530 0 0 {name=l206 lab=VDD}
+C {lab_pin.sym} 2680 -500 0 0 {name=l207 lab=GL}
+C {lab_pin.sym} 2720 -500 0 0 {name=l208 lab=VDD}
+T {2 units} 2760 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -380 0 0 {name=MSC1 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -350 0 0 {name=l209 lab=Y}
+C {lab_pin.sym} 2720 -410 0 0 {name=l210 lab=X_C1}
+C {lab_pin.sym} 2680 -380 0 0 {name=l211 lab=SW_C1}
+C {lab_pin.sym} 2720 -380 0 0 {name=l212 lab=VDD}
 T {thick oxide, minimum width} 2760 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -240 0 0 {name=MIPC4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 -210 0 0 {name=l165 lab=SW_C4}
-C {lab_pin.sym} 2720 -270 0 0 {name=l166 lab=VDD}
-C {lab_pin.sym} 2680 -240 0 0 {name=l167 lab=CODE4}
-C {lab_pin.sym} 2720 -240 0 0 {name=l168 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -240 0 0 {name=MIPC1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -210 0 0 {name=l213 lab=SW_C1}
+C {lab_pin.sym} 2720 -270 0 0 {name=l214 lab=VDD}
+C {lab_pin.sym} 2680 -240 0 0 {name=l215 lab=CODE1}
+C {lab_pin.sym} 2720 -240 0 0 {name=l216 lab=VDD}
 T {static input, small} 2760 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -120 0 0 {name=MINC4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 -150 0 0 {name=l169 lab=SW_C4}
-C {lab_pin.sym} 2720 -90 0 0 {name=l170 lab=VSS}
-C {lab_pin.sym} 2680 -120 0 0 {name=l171 lab=CODE4}
-C {lab_pin.sym} 2720 -120 0 0 {name=l172 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -120 0 0 {name=MINC1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -150 0 0 {name=l217 lab=SW_C1}
+C {lab_pin.sym} 2720 -90 0 0 {name=l218 lab=VSS}
+C {lab_pin.sym} 2680 -120 0 0 {name=l219 lab=CODE1}
+C {lab_pin.sym} 2720 -120 0 0 {name=l220 lab=VSS}
 T {static input, small} 2760 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3080 -500 0 0 {name=MUC3 l=11u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3100 -470 0 0 {name=l173 lab=X_C3}
-C {lab_pin.sym} 3100 -530 0 0 {name=l174 lab=VDD}
-C {lab_pin.sym} 3060 -500 0 0 {name=l175 lab=GL}
-C {lab_pin.sym} 3100 -500 0 0 {name=l176 lab=VDD}
-T {8 units} 3140 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3080 -380 0 0 {name=MSC3 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3100 -350 0 0 {name=l177 lab=Y}
-C {lab_pin.sym} 3100 -410 0 0 {name=l178 lab=X_C3}
-C {lab_pin.sym} 3060 -380 0 0 {name=l179 lab=SW_C3}
-C {lab_pin.sym} 3100 -380 0 0 {name=l180 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3080 -500 0 0 {name=MUC0 l=11u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3100 -470 0 0 {name=l221 lab=X_C0}
+C {lab_pin.sym} 3100 -530 0 0 {name=l222 lab=VDD}
+C {lab_pin.sym} 3060 -500 0 0 {name=l223 lab=GL}
+C {lab_pin.sym} 3100 -500 0 0 {name=l224 lab=VDD}
+T {1 unit} 3140 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3080 -380 0 0 {name=MSC0 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3100 -350 0 0 {name=l225 lab=Y}
+C {lab_pin.sym} 3100 -410 0 0 {name=l226 lab=X_C0}
+C {lab_pin.sym} 3060 -380 0 0 {name=l227 lab=SW_C0}
+C {lab_pin.sym} 3100 -380 0 0 {name=l228 lab=VDD}
 T {thick oxide, minimum width} 3140 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3080 -240 0 0 {name=MIPC3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3100 -210 0 0 {name=l181 lab=SW_C3}
-C {lab_pin.sym} 3100 -270 0 0 {name=l182 lab=VDD}
-C {lab_pin.sym} 3060 -240 0 0 {name=l183 lab=CODE3}
-C {lab_pin.sym} 3100 -240 0 0 {name=l184 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3080 -240 0 0 {name=MIPC0 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3100 -210 0 0 {name=l229 lab=SW_C0}
+C {lab_pin.sym} 3100 -270 0 0 {name=l230 lab=VDD}
+C {lab_pin.sym} 3060 -240 0 0 {name=l231 lab=CODE0}
+C {lab_pin.sym} 3100 -240 0 0 {name=l232 lab=VDD}
 T {static input, small} 3140 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3080 -120 0 0 {name=MINC3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3100 -150 0 0 {name=l185 lab=SW_C3}
-C {lab_pin.sym} 3100 -90 0 0 {name=l186 lab=VSS}
-C {lab_pin.sym} 3060 -120 0 0 {name=l187 lab=CODE3}
-C {lab_pin.sym} 3100 -120 0 0 {name=l188 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3080 -120 0 0 {name=MINC0 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3100 -150 0 0 {name=l233 lab=SW_C0}
+C {lab_pin.sym} 3100 -90 0 0 {name=l234 lab=VSS}
+C {lab_pin.sym} 3060 -120 0 0 {name=l235 lab=CODE0}
+C {lab_pin.sym} 3100 -120 0 0 {name=l236 lab=VSS}
 T {static input, small} 3140 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3460 -500 0 0 {name=MUC2 l=11u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3480 -470 0 0 {name=l189 lab=X_C2}
-C {lab_pin.sym} 3480 -530 0 0 {name=l190 lab=VDD}
-C {lab_pin.sym} 3440 -500 0 0 {name=l191 lab=GL}
-C {lab_pin.sym} 3480 -500 0 0 {name=l192 lab=VDD}
-T {4 units} 3520 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3460 -380 0 0 {name=MSC2 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3480 -350 0 0 {name=l193 lab=Y}
-C {lab_pin.sym} 3480 -410 0 0 {name=l194 lab=X_C2}
-C {lab_pin.sym} 3440 -380 0 0 {name=l195 lab=SW_C2}
-C {lab_pin.sym} 3480 -380 0 0 {name=l196 lab=VDD}
-T {thick oxide, minimum width} 3520 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3460 -240 0 0 {name=MIPC2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3480 -210 0 0 {name=l197 lab=SW_C2}
-C {lab_pin.sym} 3480 -270 0 0 {name=l198 lab=VDD}
-C {lab_pin.sym} 3440 -240 0 0 {name=l199 lab=CODE2}
-C {lab_pin.sym} 3480 -240 0 0 {name=l200 lab=VDD}
-T {static input, small} 3520 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3460 -120 0 0 {name=MINC2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3480 -150 0 0 {name=l201 lab=SW_C2}
-C {lab_pin.sym} 3480 -90 0 0 {name=l202 lab=VSS}
-C {lab_pin.sym} 3440 -120 0 0 {name=l203 lab=CODE2}
-C {lab_pin.sym} 3480 -120 0 0 {name=l204 lab=VSS}
-T {static input, small} 3520 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3840 -500 0 0 {name=MUC1 l=11u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3860 -470 0 0 {name=l205 lab=X_C1}
-C {lab_pin.sym} 3860 -530 0 0 {name=l206 lab=VDD}
-C {lab_pin.sym} 3820 -500 0 0 {name=l207 lab=GL}
-C {lab_pin.sym} 3860 -500 0 0 {name=l208 lab=VDD}
-T {2 units} 3900 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3840 -380 0 0 {name=MSC1 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3860 -350 0 0 {name=l209 lab=Y}
-C {lab_pin.sym} 3860 -410 0 0 {name=l210 lab=X_C1}
-C {lab_pin.sym} 3820 -380 0 0 {name=l211 lab=SW_C1}
-C {lab_pin.sym} 3860 -380 0 0 {name=l212 lab=VDD}
-T {thick oxide, minimum width} 3900 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3840 -240 0 0 {name=MIPC1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3860 -210 0 0 {name=l213 lab=SW_C1}
-C {lab_pin.sym} 3860 -270 0 0 {name=l214 lab=VDD}
-C {lab_pin.sym} 3820 -240 0 0 {name=l215 lab=CODE1}
-C {lab_pin.sym} 3860 -240 0 0 {name=l216 lab=VDD}
-T {static input, small} 3900 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3840 -120 0 0 {name=MINC1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3860 -150 0 0 {name=l217 lab=SW_C1}
-C {lab_pin.sym} 3860 -90 0 0 {name=l218 lab=VSS}
-C {lab_pin.sym} 3820 -120 0 0 {name=l219 lab=CODE1}
-C {lab_pin.sym} 3860 -120 0 0 {name=l220 lab=VSS}
-T {static input, small} 3900 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4220 -500 0 0 {name=MUC0 l=11u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4240 -470 0 0 {name=l221 lab=X_C0}
-C {lab_pin.sym} 4240 -530 0 0 {name=l222 lab=VDD}
-C {lab_pin.sym} 4200 -500 0 0 {name=l223 lab=GL}
-C {lab_pin.sym} 4240 -500 0 0 {name=l224 lab=VDD}
-T {1 unit} 4280 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4220 -380 0 0 {name=MSC0 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4240 -350 0 0 {name=l225 lab=Y}
-C {lab_pin.sym} 4240 -410 0 0 {name=l226 lab=X_C0}
-C {lab_pin.sym} 4200 -380 0 0 {name=l227 lab=SW_C0}
-C {lab_pin.sym} 4240 -380 0 0 {name=l228 lab=VDD}
-T {thick oxide, minimum width} 4280 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4220 -240 0 0 {name=MIPC0 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4240 -210 0 0 {name=l229 lab=SW_C0}
-C {lab_pin.sym} 4240 -270 0 0 {name=l230 lab=VDD}
-C {lab_pin.sym} 4200 -240 0 0 {name=l231 lab=CODE0}
-C {lab_pin.sym} 4240 -240 0 0 {name=l232 lab=VDD}
-T {static input, small} 4280 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4220 -120 0 0 {name=MINC0 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4240 -150 0 0 {name=l233 lab=SW_C0}
-C {lab_pin.sym} 4240 -90 0 0 {name=l234 lab=VSS}
-C {lab_pin.sym} 4200 -120 0 0 {name=l235 lab=CODE0}
-C {lab_pin.sym} 4240 -120 0 0 {name=l236 lab=VSS}
-T {static input, small} 4280 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -380 0 0 {name=MC l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4620 -350 0 0 {name=l237 lab=IOUT}
-C {lab_pin.sym} 4620 -410 0 0 {name=l238 lab=Y}
-C {lab_pin.sym} 4580 -380 0 0 {name=l239 lab=VCAS}
-C {lab_pin.sym} 4620 -380 0 0 {name=l240 lab=VDD}
-T {one cascode for all bits, density of MB2 at G = 1600} 4660 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3460 -380 0 0 {name=MC l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3480 -350 0 0 {name=l237 lab=IOUT}
+C {lab_pin.sym} 3480 -410 0 0 {name=l238 lab=Y}
+C {lab_pin.sym} 3440 -380 0 0 {name=l239 lab=VCAS}
+C {lab_pin.sym} 3480 -380 0 0 {name=l240 lab=VDD}
+T {one cascode for all bits, density of MB2 at G = 1600} 3520 -400 0 0 0.2 0.2 {}
 T {Bits switch in the drain below the units. The switch sees VSG near VDD, so it drops} 0 80 0 0 0.2 0.2 {}
 T {millivolts, and its off leakage does not grow with bit weight as gate or cascode switching would.} 0 110 0 0 0.2 0.2 {}
-T {Every bit is one device of 2^k fingers, because m repeats the width draw of one unit.} 0 140 0 0 0.2 0.2 {}
-T {One shared cascode keeps junction leakage off IOUT, where per-bit cascodes would put eight drains.} 0 170 0 0 0.2 0.2 {}
+T {Every binary bit is one device of 2^k fingers and every bank one of 32, because m repeats the width draw of one unit.} 0 140 0 0 0.2 0.2 {}
+T {One shared cascode keeps junction leakage off IOUT, where cascodes for each switch would put sixteen drains.} 0 170 0 0 0.2 0.2 {}
 T {Switches are thick oxide. A thin-oxide switch lost 14 pA to gate tunnelling when on and leaked 50 pA at 70 C when off.} 0 200 0 0 0.2 0.2 {}
+T {Upper bits, seven banks of 32 units on a thermometer code of CODE7 to CODE5} 0 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 600 0 0 {name=MUB1 l=11u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 630 0 0 {name=l301 lab=X_B1}
+C {lab_pin.sym} 60 570 0 0 {name=l302 lab=VDD}
+C {lab_pin.sym} 20 600 0 0 {name=l303 lab=GL}
+C {lab_pin.sym} 60 600 0 0 {name=l304 lab=VDD}
+T {32 units, on from CODE 32} 100 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 40 720 0 0 {name=MSB1 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 750 0 0 {name=l305 lab=Y}
+C {lab_pin.sym} 60 690 0 0 {name=l306 lab=X_B1}
+C {lab_pin.sym} 20 720 0 0 {name=l307 lab=SW_B1}
+C {lab_pin.sym} 60 720 0 0 {name=l308 lab=VDD}
+T {thick oxide, minimum width} 100 700 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor3_1.sym} 140 900 0 0 {name=xB1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 80 860 0 0 {name=l309 lab=CODE7}
+C {lab_pin.sym} 80 900 0 0 {name=l310 lab=CODE6}
+C {lab_pin.sym} 80 940 0 0 {name=l311 lab=CODE5}
+C {lab_pin.sym} 200 900 0 0 {name=l312 lab=SW_B1}
+T {gate low from CODE 32} 60 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 600 0 0 {name=MUB2 l=11u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 630 0 0 {name=l313 lab=X_B2}
+C {lab_pin.sym} 440 570 0 0 {name=l314 lab=VDD}
+C {lab_pin.sym} 400 600 0 0 {name=l315 lab=GL}
+C {lab_pin.sym} 440 600 0 0 {name=l316 lab=VDD}
+T {32 units, on from CODE 64} 480 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 720 0 0 {name=MSB2 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 750 0 0 {name=l317 lab=Y}
+C {lab_pin.sym} 440 690 0 0 {name=l318 lab=X_B2}
+C {lab_pin.sym} 400 720 0 0 {name=l319 lab=SW_B2}
+C {lab_pin.sym} 440 720 0 0 {name=l320 lab=VDD}
+T {thick oxide, minimum width} 480 700 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 520 900 0 0 {name=xB2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 460 880 0 0 {name=l321 lab=CODE7}
+C {lab_pin.sym} 460 920 0 0 {name=l322 lab=CODE6}
+C {lab_pin.sym} 580 900 0 0 {name=l323 lab=SW_B2}
+T {gate low from CODE 64} 440 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MUB3 l=11u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 630 0 0 {name=l324 lab=X_B3}
+C {lab_pin.sym} 820 570 0 0 {name=l325 lab=VDD}
+C {lab_pin.sym} 780 600 0 0 {name=l326 lab=GL}
+C {lab_pin.sym} 820 600 0 0 {name=l327 lab=VDD}
+T {32 units, on from CODE 96} 860 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 720 0 0 {name=MSB3 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 750 0 0 {name=l328 lab=Y}
+C {lab_pin.sym} 820 690 0 0 {name=l329 lab=X_B3}
+C {lab_pin.sym} 780 720 0 0 {name=l330 lab=SW_B3}
+C {lab_pin.sym} 820 720 0 0 {name=l331 lab=VDD}
+T {thick oxide, minimum width} 860 700 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_a21oi_1.sym} 900 900 0 0 {name=xB3 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 820 860 0 0 {name=l332 lab=CODE6}
+C {lab_pin.sym} 820 900 0 0 {name=l333 lab=CODE5}
+C {lab_pin.sym} 820 940 0 0 {name=l334 lab=CODE7}
+C {lab_pin.sym} 980 900 0 0 {name=l335 lab=SW_B3}
+T {gate low from CODE 96} 820 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 600 0 0 {name=MUB4 l=11u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1200 630 0 0 {name=l336 lab=X_B4}
+C {lab_pin.sym} 1200 570 0 0 {name=l337 lab=VDD}
+C {lab_pin.sym} 1160 600 0 0 {name=l338 lab=GL}
+C {lab_pin.sym} 1200 600 0 0 {name=l339 lab=VDD}
+T {32 units, on from CODE 128} 1240 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1180 720 0 0 {name=MSB4 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1200 750 0 0 {name=l340 lab=Y}
+C {lab_pin.sym} 1200 690 0 0 {name=l341 lab=X_B4}
+C {lab_pin.sym} 1160 720 0 0 {name=l342 lab=SW_B4}
+C {lab_pin.sym} 1200 720 0 0 {name=l343 lab=VDD}
+T {thick oxide, minimum width} 1240 700 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1280 900 0 0 {name=xB4 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1240 900 0 0 {name=l344 lab=CODE7}
+C {lab_pin.sym} 1320 900 0 0 {name=l345 lab=SW_B4}
+T {gate low from CODE 128} 1200 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 600 0 0 {name=MUB5 l=11u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 630 0 0 {name=l346 lab=X_B5}
+C {lab_pin.sym} 1580 570 0 0 {name=l347 lab=VDD}
+C {lab_pin.sym} 1540 600 0 0 {name=l348 lab=GL}
+C {lab_pin.sym} 1580 600 0 0 {name=l349 lab=VDD}
+T {32 units, on from CODE 160} 1620 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 720 0 0 {name=MSB5 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 750 0 0 {name=l350 lab=Y}
+C {lab_pin.sym} 1580 690 0 0 {name=l351 lab=X_B5}
+C {lab_pin.sym} 1540 720 0 0 {name=l352 lab=SW_B5}
+C {lab_pin.sym} 1580 720 0 0 {name=l353 lab=VDD}
+T {thick oxide, minimum width} 1620 700 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_o21ai_1.sym} 1660 900 0 0 {name=xB5 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1580 860 0 0 {name=l354 lab=CODE6}
+C {lab_pin.sym} 1580 900 0 0 {name=l355 lab=CODE5}
+C {lab_pin.sym} 1580 940 0 0 {name=l356 lab=CODE7}
+C {lab_pin.sym} 1740 900 0 0 {name=l357 lab=SW_B5}
+T {gate low from CODE 160} 1580 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 600 0 0 {name=MUB6 l=11u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1960 630 0 0 {name=l358 lab=X_B6}
+C {lab_pin.sym} 1960 570 0 0 {name=l359 lab=VDD}
+C {lab_pin.sym} 1920 600 0 0 {name=l360 lab=GL}
+C {lab_pin.sym} 1960 600 0 0 {name=l361 lab=VDD}
+T {32 units, on from CODE 192} 2000 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 720 0 0 {name=MSB6 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1960 750 0 0 {name=l362 lab=Y}
+C {lab_pin.sym} 1960 690 0 0 {name=l363 lab=X_B6}
+C {lab_pin.sym} 1920 720 0 0 {name=l364 lab=SW_B6}
+C {lab_pin.sym} 1960 720 0 0 {name=l365 lab=VDD}
+T {thick oxide, minimum width} 2000 700 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2040 900 0 0 {name=xB6 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1980 880 0 0 {name=l366 lab=CODE7}
+C {lab_pin.sym} 1980 920 0 0 {name=l367 lab=CODE6}
+C {lab_pin.sym} 2100 900 0 0 {name=l368 lab=SW_B6}
+T {gate low from CODE 192} 1960 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 600 0 0 {name=MUB7 l=11u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2340 630 0 0 {name=l369 lab=X_B7}
+C {lab_pin.sym} 2340 570 0 0 {name=l370 lab=VDD}
+C {lab_pin.sym} 2300 600 0 0 {name=l371 lab=GL}
+C {lab_pin.sym} 2340 600 0 0 {name=l372 lab=VDD}
+T {32 units, on from CODE 224} 2380 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2320 720 0 0 {name=MSB7 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2340 750 0 0 {name=l373 lab=Y}
+C {lab_pin.sym} 2340 690 0 0 {name=l374 lab=X_B7}
+C {lab_pin.sym} 2300 720 0 0 {name=l375 lab=SW_B7}
+C {lab_pin.sym} 2340 720 0 0 {name=l376 lab=VDD}
+T {thick oxide, minimum width} 2380 700 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand3_1.sym} 2420 900 0 0 {name=xB7 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 2360 860 0 0 {name=l377 lab=CODE7}
+C {lab_pin.sym} 2360 900 0 0 {name=l378 lab=CODE6}
+C {lab_pin.sym} 2360 940 0 0 {name=l379 lab=CODE5}
+C {lab_pin.sym} 2480 900 0 0 {name=l380 lab=SW_B7}
+T {gate low from CODE 224} 2340 990 0 0 0.2 0.2 {}
+T {Bank k is on when CODE7 to CODE5 read k or more. A carry at a multiple of 32 turns one bank on and 31 binary units off,} 0 1040 0 0 0.2 0.2 {}
+T {so its error is that of 63 units, where a binary CODE7 would swap 128 units for 127.} 0 1070 0 0 0.2 0.2 {}
+T {Each cell drives its bank's switch gate with the inverted thermometer line and runs from VDD to VSS, so its leakage stays off IOUT.} 0 1100 0 0 0.2 0.2 {}
 T {Wire loads} 0 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 40 360 0 0 {name=CGL model=cparasitic C=2.3p spiceprefix=X}
 C {lab_pin.sym} 40 330 0 0 {name=l241 lab=GL}
