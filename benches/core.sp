@@ -62,6 +62,13 @@ let vpairf = v(xf.xc.d1) - v(xf.xc.tail)
 let vr1z  = v(xz.xc.a) - v(xz.xc.qa)
 let vr1s  = v(xs.xc.a) - v(xs.xc.qa)
 
+* ---- State at the start ----------------------------------------------------
+* The first operating point converges only by ngspice's transient fallback
+* at ss, so the state it lands on is measured: every copy without current.
+meas tran vr1f0 find vr1f at=0
+meas tran vr1z0 find vr1z at=0
+meas tran vr1s0 find vr1s at=0
+
 * ---- Operating point after the fast ramp -----------------------------------
 meas tran vr1  find vr1f at=10.2m
 meas tran dvbe find dvbef at=10.2m
@@ -82,12 +89,14 @@ let ota_pair_vds_mv = 1e3*vpair
 meas tran vr1_held find vr1z at=0.9u
 meas tran vr1_zero find vr1z at=101u
 let held_pct         = 100*vr1_held/vr1
+let start_state_pct  = 100*(abs(vr1f0) + abs(vr1z0) + abs(vr1s0))/vr1
 let zero_state_ratio = vr1_zero/vr1
 
 * ---- Start on a 10 ms ramp -------------------------------------------------
 meas tran vr1_slow find vr1s at=10.2m
 let slow_ramp_ratio = vr1_slow/vr1
 
-print r1_mohm i1_na va_vb_mv dvbe_mv r1_ratio idd_loaded_ua ota_pair_vds_mv held_pct zero_state_ratio slow_ramp_ratio
+print r1_mohm i1_na va_vb_mv dvbe_mv r1_ratio idd_loaded_ua ota_pair_vds_mv held_pct start_state_pct
+print zero_state_ratio slow_ramp_ratio
 .endc
 .end

@@ -100,7 +100,7 @@ def main():
                    window_noise_pct=f"{100 * spread[trim_noise.F_LOW]:.4f}",
                    window_noise_1hz_pct=f"{100 * spread[1.0]:.4f}",
                    f_trim_hz=f"{part.frequency(TRIM_TEMP, TRIM_VDD):.3f}",
-                   g_needed=f"{part.gain_needed():.1f}")
+                   g_needed=f"{part.gain_needed():.1f}", dc_retries=len(bench.retries))
     for (temp, vdd), value in sorted(full.items()):
         figures[f"err_{temp:g}c_{1000 * vdd:.0f}mv_c"] = f"{value:.4f}"
     for name, value in shares.items():

@@ -16,7 +16,7 @@ import subprocess
 
 import numpy
 
-from equations import TRIM_TEMP, TRIM_VDD
+from equations import BANKS, BINARY_BITS, TRIM_TEMP, TRIM_VDD
 from periods import rising_edges, settled_start
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -33,6 +33,13 @@ R1_REPLICA_V = 0.025
 
 FIGURE = re.compile(r"^@\s*(\w+)\s*=\s*(\S+)\s*$")
 
+# DC decks go straight to gmin stepping (noopiter). About one operating point
+# in a few thousand at ss still strands every stepping method and the
+# transient fallback on an npn13G2 unit of the core, so a failed DC deck
+# runs once more with gmin at 1e-14 S, which takes that point along another
+# path and moves no current by more than tens of femtoamperes.
+DC_OPTIONS = ("method=gear reltol=1e-5 gmin=1e-15 noopiter", "method=gear reltol=1e-5 gmin=1e-14 noopiter")
+
 
 class Bench:
     """Header, netlist and run folder of one signoff run."""
@@ -43,6 +50,7 @@ class Bench:
         self.netlist = netlist
         self.vref = float(vref)
         self.seed = int(seed)
+        self.retries = []
         for path in (header, netlist, STDCELLS):
             if not pathlib.Path(path).is_file():
                 raise ValueError(f"{path} is missing")
@@ -67,6 +75,14 @@ class Bench:
         if done.returncode or re.search(r"(?im)^\s*error|simulation\(s\) aborted|no convergence", log):
             raise RuntimeError(f"{name}: ngspice failed, see {deck.with_suffix('.log')}")
         return parse_figures(log, name)
+
+    def run_dc(self, name, title, body):
+        """Runs a DC deck, and once more with the second options if it fails."""
+        try:
+            return self.run(name, self.preamble(title, DC_OPTIONS[0]) + body)
+        except RuntimeError:
+            self.retries.append(name)
+            return self.run(f"{name}_retry", self.preamble(title, DC_OPTIONS[1]) + body)
 
 
 def parse_figures(log, name):
@@ -106,11 +122,14 @@ def bit_alters(levels):
 
 # RAMP is held by Vramp, so its current is the trim mirror's output less the
 # reset switch's and the comparator's leakage. The comparator's input has
-# its own source for the trip search, and relax_osc's TRIG is grounded, so
-# that the reset logic never sits at mid-rail in an operating point. RAMP is
-# sampled up to 0.2 V only and extended to the trip level in the model,
-# because once the reset detector turns on the reset latch has two DC
-# states and an operating point may pick the one with the switch on.
+# its own source for the trip search. relax_osc's TRIG is grounded and its
+# reset latch is held in the state of the ramp phase by a bench source on
+# RST, because left free an operating point can land on the NOR latch's
+# balance point or on its other state, with the reset switch partly or
+# fully on. Nodesets put the rest of the latch in that state too, since the
+# held RST alone stranded the gmin stepping of one slow operating point in
+# about fifty. RAMP is sampled up to 0.2 V only and extended to the trip
+# level in the model, below the reset detector's threshold.
 COPY_CIRCUIT = """
 Vsup vdd 0 {vdd}
 Vref vref 0 {vref}
@@ -119,39 +138,53 @@ Xdac vdd 0 vbp r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 ramp trim_dac
 Xcmp vdd 0 vbn cin vref trig comparator
 Vcin cin 0 {low}
 Xosc vdd 0 vbn ramp 0 osc relax_osc
+Vrst xosc.rst 0 0
+.nodeset v(xosc.arm)={vdd} v(xosc.det)=0 v(xosc.rstd)=0
 Vramp ramp 0 {low}
 Vrr rr 0 {replica}
 Xrr rr 0 0 rhigh w=0.5e-6 l=72e-6 b=0 m=1
 """
 
 
-def copy_bits(bench):
-    """Current of the base and of each bit alone, at 37 C and 1.2 V.
+def copy_states():
+    """Codes of the bit runs: the base, each binary bit alone, each bank
+    count of the thermometer-coded upper bits, and mid code."""
+    states = {"base": (0, 0)}
+    states.update({f"range{k}": (1 << k, 0) for k in range(3)})
+    states.update({f"code{k}": (0, 1 << k) for k in range(BINARY_BITS)})
+    states.update({f"bank{k}": (0, k << BINARY_BITS) for k in range(1, BANKS + 1)})
+    states["mid"] = MID
+    return states
 
-    The base is RANGE 0 and CODE 0, and each bit is the change in RAMP's
-    current when that bit alone is set, at half of VREF. Also takes the
-    current against RAMP's voltage at mid code and each supply, for the
-    whole circuit's C_eff.
+
+def copy_bits(bench):
+    """Current of the base and of each bit and bank, at 37 C and 1.2 V.
+
+    The base is RANGE 0 and CODE 0. A RANGE bit or a lower CODE bit is the
+    change in RAMP's current when it alone is set, and bank k the change
+    from k - 1 banks to k, all at half of VREF. Also takes the current
+    against RAMP's voltage at mid code and each supply, for the whole
+    circuit's C_eff.
     """
     low = bench.vref / 2
-    zero = code_levels(0, 0, TRIM_VDD)
-    lines = [bench.preamble("trim mirror bit currents", "method=gear reltol=1e-5 gmin=1e-15 noopiter"),
-             COPY_CIRCUIT.format(vdd=TRIM_VDD, vref=bench.vref, low=low, replica=R1_REPLICA_V),
-             bit_sources(zero), ".control\nset num_threads=1\n", f"option temp={TRIM_TEMP:g}\n",
-             "op\nlet base = i(Vramp)\necho \"@ base = $&base\"\n"]
-    for bit in BIT_NODES:
-        lines.append(f"alter V{bit} dc = {TRIM_VDD:g}\nop\nlet w = i(Vramp)\n"
-                     f"echo \"@ {bit} = $&w\"\nalter V{bit} dc = 0\n")
-    lines.append(bit_alters(code_levels(*MID, TRIM_VDD)))
-    lines.append("op\nlet mid = i(Vramp)\necho \"@ mid = $&mid\"\n")
+    states = copy_states()
+    lines = [COPY_CIRCUIT.format(vdd=TRIM_VDD, vref=bench.vref, low=low, replica=R1_REPLICA_V),
+             bit_sources(code_levels(0, 0, TRIM_VDD)), ".control\nset num_threads=1\n",
+             f"option temp={TRIM_TEMP:g}\n"]
+    for name, code in states.items():
+        lines.append(bit_alters(code_levels(*code, TRIM_VDD)) + f"op\nlet w = i(Vramp)\necho \"@ {name} = $&w\"\n"
+                     + latch_echo(name))
     for vdd in SUPPLIES:
         lines.append(f"alter Vsup dc = {vdd:g}\n" + bit_alters(code_levels(*MID, vdd)))
         lines.append(ramp_points(supply_tag(vdd)))
         lines.append(trip_search(f"trip_{supply_tag(vdd)}", bench.vref, vdd))
     lines.append(".endc\n.end\n")
-    figures = bench.run("copy_bits", "".join(lines))
-    weights = {name: figures[name] - (0 if name == "base" else figures["base"]) for name in ["base", *BIT_NODES]}
-    weights["mid"] = figures["mid"]
+    figures = bench.run_dc("copy_bits", "trim mirror bit currents", "".join(lines))
+    for name in states:
+        check_latch(figures, name)
+    weights = {name: figures[name] - (0 if name in ("base", "mid") else figures["base"]) for name in states}
+    for k in range(2, BANKS + 1):
+        weights[f"bank{k}"] = figures[f"bank{k}"] - figures[f"bank{k - 1}"]
     if any(value <= 0 for value in weights.values()):
         raise RuntimeError(f"copy_bits: a bit's current is not positive: {weights}")
     shapes = {vdd: read_points(figures, supply_tag(vdd)) for vdd in SUPPLIES}
@@ -190,8 +223,7 @@ def copy_grid(bench, range_, code):
     """RAMP's current against its voltage and I1, at every temperature and supply."""
     low = bench.vref / 2
     levels = code_levels(range_, code, TRIM_VDD)
-    lines = [bench.preamble("copy path at one code", "method=gear reltol=1e-5 gmin=1e-15 noopiter"),
-             COPY_CIRCUIT.format(vdd=TRIM_VDD, vref=bench.vref, low=low, replica=R1_REPLICA_V),
+    lines = [COPY_CIRCUIT.format(vdd=TRIM_VDD, vref=bench.vref, low=low, replica=R1_REPLICA_V),
              bit_sources(levels), ".control\nset num_threads=1\n"]
     for temp in TEMPS:
         lines.append(f"option temp={temp:g}\n")
@@ -203,30 +235,60 @@ def copy_grid(bench, range_, code):
                          f"echo \"@ i1_{tag} = $&i1\"\n")
             lines.append(ramp_points(tag))
     lines.append(".endc\n.end\n")
-    figures = bench.run("copy_grid", "".join(lines))
+    figures = bench.run_dc("copy_grid", "copy path at one code", "".join(lines))
     return {(temp, vdd): (read_points(figures, grid_tag(temp, vdd)), figures[f"i1_{grid_tag(temp, vdd)}"])
             for temp in TEMPS for vdd in SUPPLIES}
 
 
 # Operating points rather than a DC sweep, because a sweep's first point
-# starts without the dynamic gmin stepping and loses npn13G2 at 45 C. Every
-# DC deck goes straight to gmin stepping (noopiter), because plain Newton
-# steps strand npn13G2 at the slow corner now and then.
+# starts without the dynamic gmin stepping and loses npn13G2 at 45 C. Plain
+# Newton steps strand npn13G2 at the slow corner now and then, hence
+# noopiter in DC_OPTIONS. Each point echoes the reset latch with it.
+LATCH = {"arm": "v(xosc.arm)", "det": "v(xosc.det)", "rstd": "v(xosc.rstd)", "hold": "i(Vrst)"}
+RSTD_LIMIT = 0.010              # V on the reset switch's gate
+HOLD_LIMIT = 10e-9              # A that the latch's hold may carry
+STEP_LIMIT = 5e-4               # RAMP current change between points
+
+
+def latch_echo(tag):
+    """Echoes the reset latch's nodes after an operating point."""
+    return "".join(f"let latch = {probe}\necho \"@ {tag}_{name} = $&latch\"\n" for name, probe in LATCH.items())
+
+
+def check_latch(figures, tag):
+    """Refuses an operating point whose reset switch is not held off."""
+    try:
+        gate, current = figures[f"{tag}_rstd"], figures[f"{tag}_hold"]
+    except KeyError as missing:
+        raise RuntimeError(f"no latch figure {missing}")
+    if abs(gate) > RSTD_LIMIT or abs(current) > HOLD_LIMIT:
+        raise RuntimeError(f"{tag}: the reset latch left its ramp state "
+                           f"(RSTD {1e3 * gate:.1f} mV, hold {1e9 * current:.2f} nA)")
+
+
 def ramp_points(tag):
     """Operating points at each RAMP voltage, echoed under the tag."""
     return "".join(f"alter Vramp dc = {volts:g}\nop\nlet iramp = i(Vramp)\necho \"@ {tag}_p{n} = $&iramp\"\n"
-                   for n, volts in enumerate(RAMP_POINTS))
+                   + latch_echo(f"{tag}_p{n}") for n, volts in enumerate(RAMP_POINTS))
 
 
 def read_points(figures, tag):
-    """RAMP voltages and the currents into RAMP at them."""
+    """RAMP voltages and the currents into RAMP at them.
+
+    Refuses a point whose reset switch is not held off, and a current step
+    between successive points over STEP_LIMIT, because the model extends
+    the last two points to the trip level and so multiplies such a step
+    by about four.
+    """
     try:
         amperes = numpy.array([figures[f"{tag}_p{n}"] for n in range(len(RAMP_POINTS))])
     except KeyError as missing:
         raise RuntimeError(f"no current at RAMP point {missing}")
-    spread = numpy.ptp(amperes) / abs(numpy.median(amperes))
-    if spread > 0.02:
-        raise RuntimeError(f"{tag}: RAMP's current moves by {100 * spread:.1f} % over its swing, so the reset is on")
+    for n in range(len(RAMP_POINTS)):
+        check_latch(figures, f"{tag}_p{n}")
+    steps = numpy.abs(numpy.diff(amperes) / amperes[:-1])
+    if numpy.any(amperes <= 0) or numpy.any(steps > STEP_LIMIT):
+        raise RuntimeError(f"{tag}: RAMP's current steps by {100 * numpy.max(steps):.3f} % between points")
     return numpy.array(RAMP_POINTS), amperes
 
 
@@ -235,8 +297,9 @@ def read_points(figures, tag):
 # Starts from the operating point rather than a supply ramp: the model needs
 # settled ramps, not the start-up. RAMP is held at 0 V for the operating
 # point, because left free it finds a DC balance of the reset loop and stays
-# there. Each supply is its own run, since stepping the supply inside one
-# run left the settle loop without TRIG edges at ff and 1.08 V.
+# there, and RST at 0 V, the reset latch's state in the ramp phase. Each
+# supply is its own run, since stepping the supply inside one run left the
+# settle loop without TRIG edges at ff and 1.08 V.
 WHOLE_CIRCUIT = """.include "{tempsense}"
 .options method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-15
 Vsup  sup  0 {vdd}
@@ -248,7 +311,7 @@ Cref  vref 0 10p
 {sources}{resistors}
 Xdut vdd 0 vref r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 osc tempsense
 Xload oscq osc vdd 0 sg13g2_buf_1
-.ic v(xdut.ramp)=0
+.ic v(xdut.ramp)=0 v(xdut.xosc.rst)=0
 """
 
 # The loop watches RAMP, not TRIG, because TRIG is a runt pulse of about
@@ -341,8 +404,10 @@ def ramp_timing(time, ramp, trip, lift=0.002):
 
 NOISE_LOW = 0.01                # lowest frequency of every noise run
 
-# The copy path's output current is read as a voltage through a unit CCVS,
-# against a dummy input, since ngspice wants an AC source as noise input.
+# The noise deck holds no latch, because RAMP is a bench source and
+# relax_osc is left out. The copy path's output current is read as a
+# voltage through a unit CCVS, against a dummy input, since ngspice wants
+# an AC source as noise input.
 # The comparator's DC operating point is held at its trip point by a servo
 # from OUT back to INN through an inductor that opens above 10 uHz, so
 # the spectra hold from NOISE_LOW up. The gain is read at 1 Hz.
@@ -365,7 +430,7 @@ def noise(bench, range_, code):
     """Spectra of the copy path's current (A2/Hz), each device's share of it,
     and the comparator's output (V2/Hz) with its squared low-frequency gain,
     at 37 C and 1.2 V, from NOISE_LOW up."""
-    lines = [bench.preamble("noise of the copy path and comparator", "method=gear reltol=1e-5 gmin=1e-15 noopiter"),
+    lines = [bench.preamble("noise of the copy path and comparator", DC_OPTIONS[0]),
              NOISE_CIRCUIT.format(vdd=TRIM_VDD, vref=bench.vref, low=bench.vref / 2),
              bit_sources(code_levels(range_, code, TRIM_VDD)), ".control\nset num_threads=1\nset wr_singlescale\n",
              f"option temp={TRIM_TEMP:g}\n",

@@ -9,7 +9,10 @@ current and is reset after t_o, and OSC divides the ramp by two:
     T_ramp = C_eff * integral(dV / IOUT(V)) + t_o,    f_OSC = 1 / (2 T_ramp)
 
 IOUT is G(RANGE, CODE) units u of the PTAT current, with
-G = 776 + 224 RANGE + CODE for a part without mismatch.
+G = 776 + 224 RANGE + CODE for a part without mismatch. CODE[4:0] switch
+binary-weighted units and CODE[7:5] a thermometer of seven 32-unit banks,
+so a part's own G sums the base, its RANGE bits, its lower CODE bits and
+the first CODE[7:5] banks.
 """
 
 import numpy
@@ -25,26 +28,29 @@ G_NOMINAL  = 1504           # typical part's need at the target
 RANGE_MID  = 3              # reset and time-out code
 CODE_MID   = 128
 G_MID      = G_BASE + RANGE_MID * G_RANGE + CODE_MID
-
-BITS = ("range0", "range1", "range2", "code0", "code1", "code2", "code3", "code4", "code5", "code6", "code7")
+BINARY_BITS = 5             # CODE bits of 2^k units
+BANKS      = 7              # thermometer banks of CODE[7:5]
+BANK       = 1 << BINARY_BITS
 
 
 def nominal_weights():
-    """Units of the always-on base and of each RANGE and CODE bit."""
+    """Units of the always-on base, each RANGE bit, each lower CODE bit and each bank."""
     weights = {"base": float(G_BASE)}
     weights.update({f"range{k}": float(G_RANGE << k) for k in range(3)})
-    weights.update({f"code{k}": float(1 << k) for k in range(8)})
+    weights.update({f"code{k}": float(1 << k) for k in range(BINARY_BITS)})
+    weights.update({f"bank{k}": float(BANK) for k in range(1, BANKS + 1)})
     return weights
 
 
 def trim_gain(range_, code, weights=None):
-    """G in units u for one RANGE and CODE, from the units of each bit."""
+    """G in units u for one RANGE and CODE, from the units of each bit and bank."""
     if not 0 <= range_ < 8 or not 0 <= code < 256:
         raise ValueError(f"RANGE {range_} or CODE {code} out of its field")
     weights = weights or nominal_weights()
     gain = weights["base"]
     gain += sum(weights[f"range{k}"] for k in range(3) if range_ >> k & 1)
-    gain += sum(weights[f"code{k}"] for k in range(8) if code >> k & 1)
+    gain += sum(weights[f"code{k}"] for k in range(BINARY_BITS) if code >> k & 1)
+    gain += sum(weights[f"bank{k}"] for k in range(1, (code >> BINARY_BITS) + 1))
     return gain
 
 

@@ -56,10 +56,12 @@ def test_twice_the_gain_nearly_doubles_the_frequency():
 def test_weight_errors_are_fixed_by_seed_and_scale_with_the_root_of_units():
     assert logic.part_weights(7) == logic.part_weights(7)
     assert logic.part_weights(7) != logic.part_weights(8)
-    draws = numpy.array([[logic.part_weights(seed)[bit] for bit in ("code7", "code0")] for seed in range(2000)])
-    assert numpy.std(draws[:, 0]) == pytest.approx(0.01 * numpy.sqrt(128), rel=0.1)
-    assert numpy.std(draws[:, 1]) == pytest.approx(0.01, rel=0.1)
-    assert numpy.mean(draws[:, 0]) == pytest.approx(128, abs=0.02)
+    draws = numpy.array([[logic.part_weights(seed)[bit] for bit in ("range2", "bank7", "code0")]
+                         for seed in range(2000)])
+    assert numpy.std(draws[:, 0]) == pytest.approx(0.01 * numpy.sqrt(896), rel=0.1)
+    assert numpy.std(draws[:, 1]) == pytest.approx(0.01 * numpy.sqrt(32), rel=0.1)
+    assert numpy.std(draws[:, 2]) == pytest.approx(0.01, rel=0.1)
+    assert numpy.mean(draws[:, 1]) == pytest.approx(32, abs=0.02)
 
 
 def test_cases_have_unique_names_and_known_outcomes():

@@ -23,9 +23,23 @@ def test_trim_gain_follows_the_mapping():
 
 def test_trim_gain_uses_each_bit_weight():
     weights = equations.nominal_weights()
-    weights["code7"] = 130.0
+    weights["code4"] = 17.0
     weights["range2"] = 900.0
-    assert equations.trim_gain(4, 128, weights) == 776 + 900 + 130
+    assert equations.trim_gain(4, 16, weights) == 776 + 900 + 17
+    assert equations.trim_gain(4, 15, weights) == 776 + 900 + 15
+
+
+def test_upper_code_bits_count_banks():
+    # CODE 160 turns on banks 1 to 5 and no lower bit
+    weights = equations.nominal_weights()
+    for k in range(1, 8):
+        weights[f"bank{k}"] = 32.0 + k / 8
+    assert equations.trim_gain(0, 160, weights) == 776 + 5 * 32 + (1 + 2 + 3 + 4 + 5) / 8
+    assert equations.trim_gain(0, 31, weights) == 776 + 31
+    assert equations.trim_gain(0, 32, weights) == 776 + 32.125
+    assert equations.trim_gain(0, 255, weights) == 776 + 31 + 7 * 32 + 28 / 8
+    weights["bank7"] = 0.0
+    assert equations.trim_gain(0, 224, weights) == equations.trim_gain(0, 192, weights)
     with pytest.raises(ValueError):
         equations.trim_gain(8, 0)
     with pytest.raises(ValueError):
@@ -137,14 +151,56 @@ def test_figures_must_be_numbers():
         blocks.parse_figures("@ base = 2.5E-0x7\n", "x")
 
 
+def held_points(amperes, rstd=(0.0, 0.0, 0.0), hold=(0.0, 0.0, 0.0)):
+    """Figures of three RAMP points with the latch's nodes echoed beside them."""
+    figures = {}
+    for n, (current, gate, held) in enumerate(zip(amperes, rstd, hold)):
+        figures.update({f"t_p{n}": current, f"t_p{n}_arm": 1.2, f"t_p{n}_det": 0.0,
+                        f"t_p{n}_rstd": gate, f"t_p{n}_hold": held})
+    return figures
+
+
 def test_ramp_points_in_order_and_none_missing():
-    figures = blocks.parse_figures("@ t_p0 = 1e-7\n@ t_p1 = 1.005e-7\n@ t_p2 = 1.01e-7\n", "x")
+    figures = held_points((1e-7, 1.0001e-7, 1.0002e-7))
     volts, amperes = blocks.read_points(figures, "t")
     assert list(volts) == sorted(volts)
-    assert list(amperes) == [1e-7, 1.005e-7, 1.01e-7]
+    assert list(amperes) == [1e-7, 1.0001e-7, 1.0002e-7]
     del figures["t_p1"]
     with pytest.raises(RuntimeError):
         blocks.read_points(figures, "t")
+
+
+def test_ramp_points_without_the_latch_fail():
+    figures = held_points((1e-7, 1e-7, 1e-7))
+    del figures["t_p2_rstd"]
+    with pytest.raises(RuntimeError):
+        blocks.read_points(figures, "t")
+
+
+@pytest.mark.parametrize("rstd, hold", [((0.0, 0.0, 0.21), (0.0, 0.0, 0.0)), ((0.21, 0.0, 0.0), (0.0, 0.0, 0.0)),
+                                        ((0.0, 0.0, 0.0), (0.0, 2.7e-3, 0.0)), ((0.0, 0.0, 0.0), (0.0, -2e-8, 0.0))])
+def test_ramp_points_refuse_a_latch_out_of_its_ramp_state(rstd, hold):
+    with pytest.raises(RuntimeError, match="latch"):
+        blocks.read_points(held_points((1e-7, 1e-7, 1e-7), rstd, hold), "t")
+    blocks.read_points(held_points((1e-7, 1e-7, 1e-7), (0.0, 0.009, 0.0), (0.0, 9e-9, 0.0)), "t")
+
+
+@pytest.mark.parametrize("amperes", [(1e-7, 1.0007e-7, 1.0007e-7), (1e-7, 1e-7, 0.9993e-7),
+                                     (1.0007e-7, 1e-7, 1e-7)])
+def test_ramp_points_refuse_a_step_the_extension_would_multiply(amperes):
+    # sample 182 at fast stepped 0.6 % from 0.09 to 0.2 V; 0.07 % is refused too
+    with pytest.raises(RuntimeError, match="steps"):
+        blocks.read_points(held_points(amperes), "t")
+    blocks.read_points(held_points((1e-7, 1.0004e-7, 1.0008e-7)), "t")
+
+
+def test_copy_states_turn_on_banks_in_turn():
+    states = blocks.copy_states()
+    assert states["base"] == (0, 0)
+    assert states["code4"] == (0, 16)
+    assert [states[f"bank{k}"] for k in range(1, 8)] == [(0, 32 * k) for k in range(1, 8)]
+    assert states["range2"] == (4, 0)
+    assert "code5" not in states
 
 
 # ---- Part, budget and resolution -------------------------------------------
@@ -238,9 +294,8 @@ def test_slope_error_sign_and_size():
 
 
 def test_ramp_points_refuse_a_reset_left_on():
-    figures = {"t_p0": 3.4e-7, "t_p1": 3.4e-7, "t_p2": -1.3e-3}
     with pytest.raises(RuntimeError):
-        blocks.read_points(figures, "t")
+        blocks.read_points(held_points((3.4e-7, 3.4e-7, -1.3e-3)), "t")
 
 
 def test_each_supply_keeps_its_own_ramp():
@@ -260,3 +315,37 @@ def test_gain_needed_reads_beyond_the_span_in_either_direction():
     assert part.gain_needed(0.5 / 40.1e-6) == pytest.approx(0.5 * equations.G_MID, rel=1e-6)
     with pytest.raises(ValueError):
         part.gain_needed(0.5 / 0.1e-6)
+
+
+# ---- DC decks --------------------------------------------------------------
+
+class FlakyBench(blocks.Bench):
+    """A bench whose first runs fail, as a stranded operating point does."""
+
+    def __init__(self, failures):
+        self.failures, self.retries, self.decks = failures, [], []
+
+    def preamble(self, title, options):
+        return f"* {title}\n.options {options}\n"
+
+    def run(self, name, text):
+        self.decks.append((name, text.splitlines()[1]))
+        if len(self.decks) <= self.failures:
+            raise RuntimeError(f"{name}: ngspice failed")
+        return {"ok": 1.0}
+
+
+def test_a_failed_dc_deck_runs_once_more_with_the_larger_gmin():
+    bench = FlakyBench(failures=1)
+    assert bench.run_dc("copy_grid", "copy path", "op\n") == {"ok": 1.0}
+    assert bench.retries == ["copy_grid"]
+    assert [name for name, _ in bench.decks] == ["copy_grid", "copy_grid_retry"]
+    assert "gmin=1e-15" in bench.decks[0][1] and "gmin=1e-14" in bench.decks[1][1]
+
+
+def test_a_dc_deck_that_fails_twice_fails():
+    with pytest.raises(RuntimeError):
+        FlakyBench(failures=2).run_dc("copy_bits", "bits", "op\n")
+    clean = FlakyBench(failures=0)
+    clean.run_dc("copy_bits", "bits", "op\n")
+    assert clean.retries == [] and len(clean.decks) == 1

@@ -49,10 +49,12 @@ def test_table_keeps_failed_rows(tmp_path):
     path = tmp_path / "table.csv"
     population.write_table(population.collect(tmp_path, "tt"), path, "a test")
     lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
-    assert lines[0].startswith("corner,sample,status")
-    assert lines[1].startswith("tt,1,ok,3.0,127.0,1504.0,0.25")
-    assert lines[2].startswith("tt,2,failed")
+    assert lines[0].startswith("corner,sample,status,source")
+    assert lines[1].startswith("tt,1,ok,held_banked,3.0,127.0,1504.0,0.25")
+    assert lines[2].startswith("tt,2,failed,held_banked")
     assert lines[0].endswith(",reason")
+    assert "#   held_banked: model bench with the reset latch held" in path.read_text()
+    assert len(population.read_table(path)) == 2
 
 
 def test_a_failed_row_keeps_the_bench_s_reason(tmp_path):
@@ -64,15 +66,17 @@ def test_a_failed_row_keeps_the_bench_s_reason(tmp_path):
     assert "comparator trips at 0.53 V" in row["reason"]
 
 
-def rows_of(errors, drifts):
-    return [dict({name: str(value) for name, value in FIGURES.items()}, corner="fast", status="ok",
+def rows_of(errors, drifts, source="held_banked"):
+    return [dict({name: str(value) for name, value in FIGURES.items()}, corner="fast", status="ok", source=source,
                  error_c=str(error), share_copy_drift_c=str(drift)) for error, drift in zip(errors, drifts)]
 
 
 def test_statistics_of_a_known_spread():
-    rows = rows_of([0.1, 0.3, 0.5], [-0.2, 0.1, 0.1]) + [{"corner": "fast", "status": "failed"}]
+    rows = rows_of([0.1, 0.3, 0.5], [-0.2, 0.1, 0.1]) + [{"corner": "fast", "status": "failed",
+                                                         "source": "free_binary"}]
     found = population.statistics(rows)
     assert (found["samples"], found["failed"]) == (4, 1)
+    assert (found["rows_free_binary"], found["rows_held_banked"]) == (1, 3)
     assert found["error_c_mean"] == pytest.approx(0.3)
     assert found["error_c_sigma"] == pytest.approx(0.2)
     assert found["error_c_mean3sigma"] == pytest.approx(0.9)
@@ -97,3 +101,56 @@ def test_a_garbled_or_thin_table_fails(tmp_path):
     (tmp_path / "empty.csv").write_text("# only a comment\n")
     with pytest.raises(ValueError):
         population.read_table(tmp_path / "empty.csv")
+
+
+# ---- Chosen samples again --------------------------------------------------
+
+HEADER = """* fast sample 1
+.lib /kit/cornerMOSlv.lib mos_ff_mismatch
+.option seed=1 method=gear
+.temp 70
+.param vdd=1.32
+.param vref=0.5
+"""
+
+
+def test_a_sample_header_takes_the_new_seed_and_title():
+    text = population.sample_header(HEADER, 182)
+    assert text.splitlines()[0] == "* fast sample 182"
+    assert ".option seed=182 method=gear\n" in text
+    assert text.replace("182", "1") == HEADER
+    assert population.header_parameter(text, "vdd") == "1.32"
+
+
+@pytest.mark.parametrize("garbled", [HEADER.replace("seed=1 ", "seed=2 "), HEADER.replace("sample 1", "sample 2"),
+                                     HEADER + ".option seed=1 reltol=1e-4\n", ""])
+def test_a_header_without_one_title_and_one_seed_fails(garbled):
+    with pytest.raises(ValueError):
+        population.sample_header(garbled, 182)
+
+
+def test_a_missing_or_doubled_parameter_fails():
+    with pytest.raises(ValueError):
+        population.header_parameter(HEADER, "temp")
+    with pytest.raises(ValueError):
+        population.header_parameter(HEADER + ".param vref=0.505\n", "vref")
+
+
+def test_rerun_rows_take_the_place_of_their_samples():
+    old = [dict(row, sample=str(number)) for number, row in zip((1, 2, 3), rows_of([0.1, 2.0, 0.3], [0.1] * 3,
+                                                                                    "free_binary"))]
+    new = [dict(rows_of([0.2], [0.1])[0], sample=2)]
+    rows = population.replace_rows(old, new)
+    assert [(int(row["sample"]), row["source"], float(row["error_c"])) for row in rows] == \
+        [(1, "free_binary", 0.1), (2, "held_banked", 0.2), (3, "free_binary", 0.3)]
+    with pytest.raises(ValueError):
+        population.replace_rows(old, [dict(new[0], sample=4)])
+    with pytest.raises(ValueError):
+        population.replace_rows(old, new + new)
+
+
+def test_a_table_of_unknown_source_fails(tmp_path):
+    path = tmp_path / "table.csv"
+    path.write_text("corner,sample,status,source,error_c\nfast,1,ok,nokit,0.2\n")
+    with pytest.raises(ValueError):
+        population.read_table(path)
