@@ -33,12 +33,17 @@ R1_REPLICA_V = 0.025
 
 FIGURE = re.compile(r"^@\s*(\w+)\s*=\s*(\S+)\s*$")
 
-# DC decks go straight to gmin stepping (noopiter). About one operating point
-# in a few thousand at ss still strands every stepping method and the
-# transient fallback on an npn13G2 unit of the core, so a failed DC deck
-# runs once more with gmin at 1e-14 S, which takes that point along another
-# path and moves no current by more than tens of femtoamperes.
+# A DC deck starts every operating point from nodesets at its first one, so
+# that plain Newton steps take each in about a seventh of the time that gmin
+# stepping from zero needs. A seed deck finds that first point by gmin
+# stepping alone (noopiter), because plain Newton from zero strands npn13G2
+# at the slow corner now and then. A deck that fails runs again cold, and
+# then cold with gmin at 1e-14 S, which takes the rare point that strands
+# every stepping method at ss along another path and moves no current by
+# more than tens of femtoamperes.
+WARM_OPTIONS = "method=gear reltol=1e-5 gmin=1e-15"
 DC_OPTIONS = ("method=gear reltol=1e-5 gmin=1e-15 noopiter", "method=gear reltol=1e-5 gmin=1e-14 noopiter")
+NODE_LINE = re.compile(r"^\s*([\w.]+)\s*=\s*(\S+)\s*$")
 
 
 class Bench:
@@ -77,12 +82,55 @@ class Bench:
         return parse_figures(log, name)
 
     def run_dc(self, name, title, body):
-        """Runs a DC deck, and once more with the second options if it fails."""
+        """Runs a DC deck warm from its seed, else cold, else cold with the larger gmin."""
+        circuit, control = body.split(".control\n", 1)
         try:
-            return self.run(name, self.preamble(title, DC_OPTIONS[0]) + body)
+            nodes = self.seed_nodes(name, title, circuit, control)
+            return self.run(name, self.preamble(title, WARM_OPTIONS) + nodesets(nodes, circuit) + body)
         except RuntimeError:
             self.retries.append(name)
-            return self.run(f"{name}_retry", self.preamble(title, DC_OPTIONS[1]) + body)
+        try:
+            return self.run(f"{name}_cold", self.preamble(title, DC_OPTIONS[0]) + body)
+        except RuntimeError:
+            self.retries.append(f"{name}_cold")
+        return self.run(f"{name}_retry", self.preamble(title, DC_OPTIONS[1]) + body)
+
+    def seed_nodes(self, name, title, circuit, control):
+        """Every node's voltage at the deck's first operating point."""
+        lines = control.splitlines(keepends=True)
+        first = next((n for n, line in enumerate(lines) if line.strip() == "op"), None)
+        if first is None:
+            raise ValueError(f"{name}: the deck has no operating point")
+        out = f"{name}_seed_nodes.txt"
+        self.run(f"{name}_seed", self.preamble(title, DC_OPTIONS[0]) + circuit + ".control\n"
+                 + "".join(lines[:first + 1]) + f"set width=200\nprint all > {out}\n.endc\n.end\n")
+        return read_nodes(self.folder / out)
+
+
+def read_nodes(path):
+    """Node voltages printed by 'print all', branch currents left out."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise RuntimeError(f"{path}: no node voltages ({error})")
+    nodes = {}
+    for line in text.splitlines():
+        match = NODE_LINE.match(line)
+        if match:
+            try:
+                nodes[match[1]] = float(match[2])
+            except ValueError:
+                raise RuntimeError(f"{path}: {line.strip()!r} is not a voltage")
+    if not nodes or not all(numpy.isfinite(list(nodes.values()))):
+        raise RuntimeError(f"{path}: no finite node voltages")
+    return nodes
+
+
+def nodesets(nodes, circuit):
+    """.nodeset lines for the nodes the circuit does not set itself."""
+    own = set(re.findall(r"(?i)v\(([\w.]+)\)", "".join(line for line in circuit.splitlines()
+                                                        if line.lower().startswith(".nodeset"))))
+    return "".join(f".nodeset v({node})={volts:.9g}\n" for node, volts in nodes.items() if node.lower() not in own)
 
 
 def parse_figures(log, name):
@@ -203,20 +251,26 @@ def grid_tag(temp, vdd):
     return f"t{temp:g}_{supply_tag(vdd)}"
 
 
-# The comparator's DC trip level, by bisection on its input with the core's
-# bias, since a DC sweep's first point can lose npn13G2. Shell variables
-# carry the bounds, because every operating point starts a new plot.
+# The comparator's DC trip level, from a coarse and then a fine DC sweep of
+# its input with the core's bias. A sweep solves its first point by gmin
+# stepping and starts each later point from the one before, which follows
+# the comparator's steep transfer where a point started from nodesets
+# fails its Newton steps. The sweeps run at 37 C, where a first point keeps
+# npn13G2; a missed crossing leaves no value and fails the deck.
 TRIP_SPAN = 0.10
-TRIP_STEPS = 14
+TRIP_COARSE = 1e-3
+TRIP_FINE = 1e-5
 
 
 def trip_search(tag, vref, vdd):
-    lines = [f"set lo = {vref - TRIP_SPAN:g}\nset hi = {vref + TRIP_SPAN:g}\n", f"repeat {TRIP_STEPS}\n",
-             "  let middle = ($lo + $hi) / 2\n  set mid = \"$&middle\"\n  alter Vcin dc = $mid\n  op\n",
-             f"  if v(trig) gt {vdd / 2:g}\n    set hi = $mid\n  else\n    set lo = $mid\n  end\nend\n",
-             "let middle = ($lo + $hi) / 2\n", f"echo \"@ {tag} = $&middle\"\n",
-             f"alter Vcin dc = {vref / 2:g}\n"]
-    return "".join(lines)
+    half = vdd / 2
+    return (f"dc Vcin {vref - TRIP_SPAN:g} {vref + TRIP_SPAN:g} {TRIP_COARSE:g}\n"
+            f"meas dc coarse_{tag} when v(trig)={half:g} rise=1\n"
+            f"let lo = coarse_{tag} - {TRIP_COARSE:g}\nlet hi = coarse_{tag} + {TRIP_COARSE:g}\n"
+            f"dc Vcin $&lo $&hi {TRIP_FINE:g}\n"
+            f"meas dc fine_{tag} when v(trig)={half:g} rise=1\n"
+            f"echo \"@ {tag} = $&fine_{tag}\"\n"
+            f"alter Vcin dc = {vref / 2:g}\n")
 
 
 def copy_grid(bench, range_, code):

@@ -319,33 +319,62 @@ def test_gain_needed_reads_beyond_the_span_in_either_direction():
 
 # ---- DC decks --------------------------------------------------------------
 
+BODY = "Vsup vdd 0 1.2\n.nodeset v(xosc.arm)=1.2\n.control\noption temp=37\nop\necho \"@ w = 1\"\nop\n.endc\n"
+
+
 class FlakyBench(blocks.Bench):
-    """A bench whose first runs fail, as a stranded operating point does."""
+    """A bench whose named decks fail, as a stranded operating point does."""
 
-    def __init__(self, failures):
-        self.failures, self.retries, self.decks = failures, [], []
-
-    def preamble(self, title, options):
-        return f"* {title}\n.options {options}\n"
+    def __init__(self, folder, failing=()):
+        self.folder, self.failing, self.retries, self.decks = folder, set(failing), [], {}
+        self.header = self.netlist = "x"
 
     def run(self, name, text):
-        self.decks.append((name, text.splitlines()[1]))
-        if len(self.decks) <= self.failures:
+        self.decks[name] = text
+        if name in self.failing:
             raise RuntimeError(f"{name}: ngspice failed")
+        if name.endswith("_seed"):
+            (self.folder / f"{name}_nodes.txt").write_text(
+                "vdd = 1.2000000000e+00\nxcore.a = 6.1000000000e-01\nxosc.arm = 1.2000000000e+00\n"
+                "vsup#branch = -2.5000000000e-06\n")
         return {"ok": 1.0}
 
 
-def test_a_failed_dc_deck_runs_once_more_with_the_larger_gmin():
-    bench = FlakyBench(failures=1)
-    assert bench.run_dc("copy_grid", "copy path", "op\n") == {"ok": 1.0}
-    assert bench.retries == ["copy_grid"]
-    assert [name for name, _ in bench.decks] == ["copy_grid", "copy_grid_retry"]
-    assert "gmin=1e-15" in bench.decks[0][1] and "gmin=1e-14" in bench.decks[1][1]
+def test_a_dc_deck_runs_warm_from_its_first_operating_point(tmp_path):
+    bench = FlakyBench(tmp_path)
+    assert bench.run_dc("copy_grid", "copy path", BODY) == {"ok": 1.0}
+    assert list(bench.decks) == ["copy_grid_seed", "copy_grid"] and bench.retries == []
+    seed, warm = bench.decks["copy_grid_seed"], bench.decks["copy_grid"]
+    assert "noopiter" in seed and seed.count("\nop\n") == 1 and "print all > copy_grid_seed_nodes.txt" in seed
+    assert "noopiter" not in warm and ".nodeset v(xcore.a)=0.61\n" in warm
+    assert warm.count("v(xosc.arm)") == 1 and "branch" not in warm
 
 
-def test_a_dc_deck_that_fails_twice_fails():
+@pytest.mark.parametrize("failing, last, gmin", [({"copy_bits"}, "copy_bits_cold", "1e-15"),
+                                                ({"copy_bits_seed"}, "copy_bits_cold", "1e-15"),
+                                                ({"copy_bits", "copy_bits_cold"}, "copy_bits_retry", "1e-14")])
+def test_a_failed_dc_deck_runs_again_cold(tmp_path, failing, last, gmin):
+    bench = FlakyBench(tmp_path, failing)
+    assert bench.run_dc("copy_bits", "bits", BODY) == {"ok": 1.0}
+    assert list(bench.decks)[-1] == last
+    assert f"gmin={gmin} noopiter" in bench.decks[last] and ".nodeset v(xcore.a)" not in bench.decks[last]
+    assert len(bench.retries) == len(failing)
+
+
+def test_a_dc_deck_that_fails_every_way_fails(tmp_path):
     with pytest.raises(RuntimeError):
-        FlakyBench(failures=2).run_dc("copy_bits", "bits", "op\n")
-    clean = FlakyBench(failures=0)
-    clean.run_dc("copy_bits", "bits", "op\n")
-    assert clean.retries == [] and len(clean.decks) == 1
+        FlakyBench(tmp_path, {"copy_bits", "copy_bits_cold", "copy_bits_retry"}).run_dc("copy_bits", "bits", BODY)
+
+
+def test_node_voltages_must_be_numbers(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text("vdd = 1.2e+00\nramp = 2.0e-01\nvramp#branch = 3e-07\n")
+    assert blocks.read_nodes(path) == {"vdd": 1.2, "ramp": 0.2}
+    path.write_text("vdd = 1.2e+00\nramp = 2.0e-0x1\n")
+    with pytest.raises(RuntimeError):
+        blocks.read_nodes(path)
+    path.write_text("no nodes here\n")
+    with pytest.raises(RuntimeError):
+        blocks.read_nodes(path)
+    with pytest.raises(RuntimeError):
+        blocks.read_nodes(tmp_path / "missing.txt")
