@@ -11,7 +11,7 @@ cumcount_tempsense: Temperature-to-Frequency Sensor
 
 The macro turns temperature into a frequency. A PTAT current is made by
 forcing the base-emitter voltage difference of two npn13G2 groups across an
-rhigh resistor, copied through a binary-weighted trim mirror onto a 15.2 pF
+rhigh resistor, copied through a segmented trim mirror onto a 15.2 pF
 cap_cmim capacitor, and the capacitor is reset each time its voltage reaches
 the platform's reference VREF. The ramp frequency is
 
@@ -56,7 +56,9 @@ The top level, ``spice/tempsense.spice``, has the ports below.
      - coarse trim, 224 units a step, static while the sensor runs
    * - CODE7 to CODE0
      - input
-     - fine trim, binary weighted, static while the sensor runs
+     - fine trim, one unit a step, static while the sensor runs. CODE4 to
+       CODE0 are binary weighted, and CODE7 to CODE5 select seven 32-unit
+       banks through a thermometer decoder inside the trim mirror
    * - OSC
      - output
      - square wave at half the ramp frequency, 50 % duty
@@ -154,16 +156,16 @@ supply. A range is the spread of the mismatch samples.
      - Bench
    * - Frequency at 37 C, mid code, against 25 kHz, ten samples
      - within 25 %
-     - -3.0 to +11.0 %
-     - +43.7 to +64.4 %
-     - -29.6 to -19.5 %
+     - -5.4 to +9.2 %
+     - +40.3 to +61.4 %
+     - -31.4 to -20.6 %
      - whole
    * - Margin of 25 kHz inside the lowest and highest code at 37 C, ten
        samples, least
      - at least 0 %
-     - 45.2 %
-     - 18.8 %
-     - 15.6 %
+     - 46.0 %
+     - 20.2 %
+     - 12.8 %
      - whole
    * - Supply current, 1.2 V, 37 C, mid code (G = 1,576)
      - 3.0 uA
@@ -173,9 +175,9 @@ supply. A range is the spread of the mismatch samples.
      - whole
    * - Frequency change with supply, 1.08 to 1.32 V, 37 C
      - 1 %/V
-     - 0.20 %/V
+     - 0.21 %/V
      - 0.004 %/V
-     - 0.43 %/V
+     - 0.44 %/V
      - supply
    * - Steady ramp after a 10 us supply ramp, RAMP empty and charged
      - 100 us
@@ -193,14 +195,14 @@ supply. A range is the spread of the mismatch samples.
        at 37 C and 1.2 V, read at the corner supply
      - 1.0 C
      - 0.002 C
-     - 0.017 C
+     - 0.020 C
      - 0.096 C
      - reading
    * - Same, five mismatch samples, largest
      - 1.0 C
      - 0.12 C
-     - 0.14 C
-     - 0.19 C
+     - 0.12 C
+     - 0.21 C
      - reading
 
 The rows judged on the model, the trimmed part and the trim search's logic
@@ -218,21 +220,21 @@ are below. Sections 8 to 10 give their details.
    * - Largest reading error from 30 to 45 C and 1.08 to 1.32 V after the
        37 C trim at 1.2 V, nominal part and ten samples (model)
      - 1.0 C (stretch 0.5 C)
+     - 0.42 C
+     - 0.33 C
      - 0.41 C
-     - 0.35 C
-     - 0.48 C
      - model
    * - Reading error from the copy path's drift, nominal part (model)
      - 0.10 C
-     - 0.011 C
-     - 0.008 C
-     - 0.055 C
+     - 0.015 C
+     - 0.006 C
+     - 0.053 C
      - drift
    * - Sigma over ten samples of the copy path's drift share (model,
        project row ``copy_drift_mismatch``, open)
      - 0.05 C
-     - 0.069 C
-     - 0.075 C
+     - 0.080 C
+     - 0.076 C
      - 0.072 C
      - model
    * - Resolution of a 10 ms reading from 1 Hz, estimate from .noise
@@ -246,7 +248,7 @@ are below. Sections 8 to 10 give their details.
      - 3 %
      - -0.57 %
      - -0.50 %
-     - -0.59 %
+     - -0.61 %
      - agreement
    * - Reading at 30, 37 and 45 C with the code that the search found
        (transistors)
@@ -277,9 +279,10 @@ are below. Sections 8 to 10 give their details.
 
 The untrimmed frequency cannot stay within 25 % at slow and fast, where the
 kit's rhigh and cap_cmim corners move it by about 1.48 and 0.73. The row
-stays open after three recorded attempts (``doc/design_review.rst``,
-section 6), and the trim reach row shows that every sample can still be
-trimmed to 25 kHz. The tt reading error is near zero by construction,
+is reported as unmet and out of reach, with one record for each of its
+three attempts in ``doc/attempts/`` (``doc/design_review.rst``, section
+6), and the trim reach row shows that every sample can still be trimmed
+to 25 kHz. The tt reading error is near zero by construction,
 because the nominal curve comes from the typical schematic.
 
 OSC periods that begin within 100 us of the supply reaching its level are
@@ -569,12 +572,18 @@ units of the same size sink 8 I1 from a diode of 3,200 DAC units on the
 gate line, so each unit carries I1/400. The 2u/20u copy devices bring the
 reading drift from threshold mismatch over 30 to 45 C from a sigma of
 0.163 C at 1u/10u to 0.078 C (a study of 40 samples). The output has 776
-base units, 224, 448 and 896 units for the RANGE bits and 2^k units for
-CODE bit k, so G = 776 + 224 RANGE + CODE spans 776 to 2,599 units with
-the nominal 1,504 at RANGE 3 and CODE 56. Each bit is one kit device drawn
-with its units as fingers, because the kit's mismatch model scales with
-fingers and not with m. Every bit is switched in series by a thick-oxide
-PMOS, and all share one output cascode.
+base units, 224, 448 and 896 units for the RANGE bits, 2^k units for CODE
+bits 0 to 4, and seven banks of 32 units for CODE7 to CODE5, so
+G = 776 + 224 RANGE + CODE spans 776 to 2,599 units with the nominal 1,504
+at RANGE 3 and CODE 56. Bank k is on when CODE7 to CODE5 read k or more.
+Seven standard cells of the kit decode the three bits (nor3, nor2, a21oi,
+inv, o21ai, nand2 and nand3) and drive the banks' switch gates directly.
+A carry at a multiple of 32 then turns one bank on and 31 binary units
+off, where a binary CODE7 swapped 128 units for 127, so the worst carry's
+error is that of 63 units rather than 255. Each bit and each bank is one
+kit device drawn with its units as fingers, because the kit's mismatch
+model scales with fingers and not with m. Every bit and bank is switched
+in series by a thick-oxide PMOS, and all share one output cascode.
 
 A start-up kick pulls the gate line down while a 128-unit sense copy MK
 carries less than a reference of 0.22 I1, which a 1u/40u over 1u/10u copy
@@ -608,23 +617,31 @@ PTAT bias of 81, 100 and 120 nA at 0, 37 and 70 C.
    * - Largest step from G = 776 up, no mismatch
      - 0.129 %
      - 0.128 %
-     - 0.132 %
-   * - Largest step from G = 776 to 2599, five samples at 37 C
-       (``dac_carry``)
-     - 0.197 %
-     - 0.193 %
-     - 0.199 %
+     - 0.130 %
+   * - Largest step from G = 776 to 2599 at 37 C, mean plus three sigma
+       of 30 samples (``dac_carry``)
+     - 0.170 %
+     - 0.169 %
+     - 0.170 %
+   * - Largest departure of a bank's step from 32 units, no mismatch
+     - 0.017
+     - 0.012
+     - 0.047
    * - Settling to 0.1 % of IOUT after the bias appears
-     - 35.9 us
+     - 36.0 us
      - 42.7 us
-     - 42.1 us
+     - 42.2 us
+   * - IOUT at the start of that run, bias off, against settled
+     - 0.005 %
+     - 0.00002 %
+     - 1.23 %
    * - IOUT change from RAMP at 0.05 to 0.55 V, G = 1504
-     - 0.0019 %
-     - 0.0010 %
-     - 0.010 %
+     - 0.0005 %
+     - 0.0003 %
+     - 0.011 %
    * - IOUT change with supply, G = 1504
      - 1.23 %/V
-     - 2.47 %/V
+     - 2.46 %/V
      - 1.01 %/V
    * - Current without IOUT
      - 951 nA
@@ -632,12 +649,15 @@ PTAT bias of 81, 100 and 120 nA at 0, 37 and 70 C.
      - 1,168 nA
 
 The largest step with mismatch is set by the output units at the lowest
-codes of RANGE 0, where one LSB is 1/903 of IOUT. Over 40 samples at tt
-(``dac_carry``, schematic, stand-in bias) it averaged 0.147 % with a sigma
-of 0.016 %, and the largest was 0.197 %, so about one part in two thousand
-would pass the 0.2 % limit. The units are 1 um by 11 um. Shorter units
-settle the gate line sooner but raise the step's spread, and longer ones
-the reverse (``doc/design_review.rst``, failure 21).
+codes of RANGE 0, where one LSB is about 1/800 of IOUT. The ``dac_carry``
+bench reads RANGE 0 alone, because a carry's current step does not depend
+on RANGE while IOUT is least there. Over 30 samples at tt (schematic,
+stand-in bias) the largest step of a part averaged 0.140 % with a sigma of
+0.010 %, and the largest was 0.166 %. The DNL at the carry from CODE 127 to
+128 has a sigma of 0.121 LSB, against 0.31 LSB with a binary CODE7, and
+0.143 LSB over the seven bank carries. The units are 1 um by 11 um.
+Shorter units settle the gate line sooner but raise the step's spread,
+and longer ones the reverse (``doc/design_review.rst``, failure 21).
 
 7. Oscillator
 =============
@@ -875,12 +895,14 @@ blocks from their schematics. The table lists them.
 
    * - Parameter
      - Run
-   * - Current of the base and of each RANGE and CODE bit into RAMP,
-       37 C, 1.2 V
+   * - Current of the base, of each RANGE bit and lower CODE bit and of
+       each bank into RAMP, 37 C, 1.2 V
      - operating points of the core, trim mirror, comparator and relax_osc
-       with RAMP held, one bit set at a time
+       with RAMP held and the reset latch held in its ramp state, one bit
+       or one more bank at a time
    * - Comparator's DC trip level at each supply
-     - bisection on its input with the core's bias, same process
+     - a coarse and a fine DC sweep of its input with the core's bias,
+       same process
    * - C_eff, t_o and the ramp's floor at each supply
      - whole circuit at mid code and 37 C, one transient a supply, from
        the operating point until two ramp periods agree within 0.005 %
@@ -894,7 +916,7 @@ blocks from their schematics. The table lists them.
 C_eff is 15.61 pF at tt for 15.2 pF of cap_cmim, and it falls by 0.2 % from
 1.08 to 1.32 V, because the channel of the reset switch's dummy empties
 near the top of the ramp at low supply. The comparator trips within
-12 mV of VREF in the ten samples of each corner. In the population below
+27 mV of VREF in the ten samples of each corner. In the population below
 three samples reached the 30 mV edge of the first trip search. The frequencies of all 2,048 codes at 37 C
 and 1.2 V are handed to the RTL search in Icarus (``benches/search.py``),
 and the error is then read through the nominal curve at every temperature
@@ -917,12 +939,12 @@ samples at each corner, from the ``model`` bench, are below.
      - fast
    * - Largest error, 30 to 45 C, 1.08 to 1.32 V (``trimmed_error``)
      - 1.0 C
+     - 0.42 C
+     - 0.33 C
      - 0.41 C
-     - 0.35 C
-     - 0.48 C
    * - Nominal part alone
      -
-     - 0.11 C
+     - 0.10 C
      - 0.04 C
      - 0.15 C
    * - Trim residual at 37 C and 1.2 V, less the trim noise
@@ -932,14 +954,14 @@ samples at each corner, from the ``model`` bench, are below.
      - 0.04 C
    * - Trim noise, noisy search against the noiseless one
      -
-     - 0.12 C
+     - 0.24 C
+     - 0.18 C
      - 0.17 C
-     - 0.16 C
    * - Supply, both terms
      - 0.15 C
      - 0.12 C
-     - 0.06 C
-     - 0.15 C
+     - 0.07 C
+     - 0.17 C
    * - Supply, copy path's current alone
      -
      - 0.09 C
@@ -947,14 +969,14 @@ samples at each corner, from the ``model`` bench, are below.
      - 0.23 C
    * - Supply, oscillator alone (C_eff, t_o, floor, trip)
      -
-     - 0.07 C
+     - 0.08 C
      - 0.13 C
      - 0.10 C
    * - Drift of the copy path's ratios
      - 0.10 C
      - 0.18 C
      - 0.16 C
-     - 0.24 C
+     - 0.25 C
    * - Core (OTA offset, P1 to P2, beta, leakage)
      - 0.35 C
      - 0.16 C
@@ -962,14 +984,13 @@ samples at each corner, from the ``model`` bench, are below.
      - 0.19 C
 
 The supply terms of the copy path and of the oscillator have opposite
-signs, so their sum stays small, as in the ``supply`` bench (0.20, 0.004
-and 0.43 %/V at tt, slow and fast). The drift of the copy path's ratios is
-still the largest share with mismatch, though it fell from 0.27 to 0.33 C
-before the copy devices grew. The trim-noise share is now counted, and is
-of the same size. The total stays under half the limit, and within the
-0.5 C stretch goal in every sample run. These figures come from the
-``model`` bench's runs (the nominal part and ten samples a corner, model,
-extracted core).
+signs, so their sum stays small, as in the ``supply`` bench (0.21, 0.004
+and 0.44 %/V at tt, slow and fast). The drift of the copy path's ratios,
+0.27 to 0.33 C before the copy devices grew, and the trim noise are the
+largest shares with mismatch. The total stays
+under half the limit, and within the 0.5 C stretch goal in every sample
+run. These figures come from the ``model`` bench's runs (the nominal part
+and ten samples a corner, model, extracted core, banked trim mirror).
 
 .. image:: model_error.png
 
@@ -1068,7 +1089,7 @@ carries 0.041 % rms of frequency noise from 0.01 Hz at tt, and 0.029 %
 from 1 Hz, against a step of 0.048 to 0.098 % over the corners' codes. The
 trim-noise share is the error of the noisy search's code less that of the
 noiseless one. At the nominal parts the two searches agree at tt and slow
-and differ by one unit at fast (0.085 C).
+and differ by one unit at fast (0.083 C).
 
 The ``agreement`` bench builds the model at mid code at each corner and
 compares its frequency at 30 and 45 C, at the corner's supply, with the
@@ -1083,16 +1104,16 @@ whole circuit on transistors at the same points. The results are below.
      - fast
    * - Model against transistors at 30 C
      - +0.023 %
-     - +0.019 %
-     - +0.021 %
+     - +0.020 %
+     - +0.022 %
    * - Model against transistors at 45 C
-     - -0.026 %
-     - -0.024 %
+     - -0.025 %
+     - -0.023 %
      - -0.030 %
    * - Slope from 30 to 45 C, model against transistors (``model_slope``)
      - -0.57 %
      - -0.50 %
-     - -0.59 %
+     - -0.61 %
 
 The model's slope is low by about 0.6 % at every corner, 0.05 C at 45 C,
 because it holds t_o and C_eff at their 37 C values. t_o falls as the
@@ -1107,44 +1128,57 @@ each of tt, slow and fast, writes ``doc/population_tt.csv``,
 up in ``doc/population_summary.csv``. It is too long for CI (about 100 s
 of CPU a sample). Each share's sigma is taken over the finished samples,
 with its sign, and the trimmed error is the largest over the grid of
-30 to 45 C and 1.08 to 1.32 V. The figures are below (model, extracted
-core, other blocks schematic).
+30 to 45 C and 1.08 to 1.32 V.
+
+The tables hold rows of two benches. Rows marked ``free_binary`` come from
+``make population`` with the model bench's reset latch free and the
+binary CODE mirror. Rows marked ``held_banked`` were run again with
+``model/population.py rerun`` on the present bench and mirror, which hold
+the latch in every DC run and decode CODE7 to CODE5 into banks. These are
+the eleven samples that had failed or whose block runs had landed off the
+latch's ramp state (fast 23, 40, 48, 72, 151, 167, 175, 182 and 185, slow
+57 and 65). The whole populations are run again with the slope trim. The
+figures are below (model, extracted core, other blocks schematic).
 
 .. list-table::
    :header-rows: 1
 
-   * - Population figure (``make population``)
+   * - Population figure
      - tt
      - slow
      - fast
    * - Samples finished of 200
      - 200
-     - 198
-     - 193
+     - 200
+     - 200
+   * - Rows of the present bench (``held_banked``)
+     - 0
+     - 2
+     - 9
    * - G needed at 37 C, mean
      - 1512
      - 1019
-     - 2087
+     - 2089
    * - G needed, sigma
      - 4.42 %
-     - 4.36 %
-     - 4.54 %
+     - 4.34 %
+     - 4.52 %
    * - Trimmed error, mean
      - 0.195 C
      - 0.155 C
-     - 0.254 C
+     - 0.246 C
    * - Trimmed error, sigma
      - 0.083 C
      - 0.075 C
-     - 0.152 C
+     - 0.082 C
    * - Trimmed error, mean plus 3 sigma
      - 0.445 C
-     - 0.380 C
-     - 0.710 C
+     - 0.379 C
+     - 0.493 C
    * - Trimmed error, worst
      - 0.460 C
      - 0.400 C
-     - 2.021 C
+     - 0.502 C
    * - Trim residual share, sigma
      - 0.032 C
      - 0.048 C
@@ -1152,15 +1186,15 @@ core, other blocks schematic).
    * - Trim-noise share, sigma
      - 0.076 C
      - 0.084 C
-     - 0.072 C
+     - 0.073 C
    * - Supply share, sigma
      - 0.015 C
      - 0.013 C
-     - 0.137 C
+     - 0.018 C
    * - Copy-drift share, sigma
      - 0.082 C
      - 0.076 C
-     - 0.115 C
+     - 0.057 C
    * - Core share, sigma
      - 0.054 C
      - 0.058 C
@@ -1170,26 +1204,15 @@ core, other blocks schematic).
      - 0.048 C
      - 0.049 C
 
-No part at tt or slow reads more than 0.5 C off, and the worst are 0.46
-and 0.40 C. At fast two parts pass 0.5 C, and one of them, sample 182,
-reads 2.02 C off at 30 C and 1.32 V. Its errors at 1.2 V stay under
-0.12 C, its copy currents at 1.32 V bend by up to 0.8 % between RAMP at
-0.09 and 0.2 V at 37 and 45 C, and its oscillator terms at 1.32 V carry
-2.2 C. Whether the model's sampling of that part or the circuit itself is
-at fault has not been found yet: the next run is the whole circuit of
-that sample on transistors at 30 C and 1.32 V. It is kept in the tables,
-and the fast column above includes it. Without it the fast trimmed error
-has a mean of 0.245 C, a sigma of 0.082 C, 0.49 C at mean plus 3 sigma
-and 0.50 C at worst, and the copy-drift share a sigma of 0.057 C.
-
-Nine samples of 600 stopped without figures and stay in the tables as
-failed rows with the bench's reason. At slow two operating points of the
-copy path's bit runs did not converge. At fast five bit runs read the
-base current as -2.7 mA, one whole-circuit run found the reset on, and
-one bit run did not converge. The first two are the reset latch's second
-DC state (note 5), which the bench refuses rather than reads. The tt
-population ran on the same sample seeds as the earlier one, in which four
-samples had failed, and every sample finished.
+Every sample of the 600 now finishes. No part at tt or slow reads more
+than 0.5 C off, and the worst are 0.46 and 0.40 C. At fast one part,
+sample 21 (a ``free_binary`` row), reads 0.502 C, just over the stretch
+goal. Fast sample 182 read 2.02 C off at 30 C and 1.32 V in the earlier
+table, because its copy-path operating points at 1.32 V had landed on the
+reset latch's balance point with the reset switch partly on. With the
+latch held it reads -0.030 C there and 0.233 C at worst. The other failed
+samples had stopped in the latch's second state or on an operating point,
+and each of them now finishes (``doc/design_review.rst``, section 9).
 
 .. image:: model_population.png
 
@@ -1209,19 +1232,19 @@ nominal curve. The results are below.
      - 37 C
      - 45 C
    * - Reading error, transistors
-     - -0.024 C
+     - -0.023 C
      - -0.025 C
      - -0.025 C
    * - Reading error, model
-     - +0.021 C
-     - -0.018 C
-     - -0.058 C
+     - +0.024 C
+     - -0.017 C
+     - -0.057 C
 
 The search found RANGE 3 and CODE 58 (G = 1,506). The largest error on
 transistors is 0.025 C (``function_typical``, limit 1.0 C), and it is
 nearly the same at the three temperatures, so it is the trim's own
-residual at 37 C. The model and the transistors differ by up to 0.045 C
-at 30 C and 0.033 C at 45 C.
+residual at 37 C. The model and the transistors differ by up to 0.047 C
+at 30 C and 0.032 C at 45 C.
 
 11. Crossings
 =============
@@ -1246,8 +1269,15 @@ exceptions and additions.
      - settled, codes ordered, 50 % duty
      - held (``whole_at_high_current``)
    * - Gate line settling at the seven crossings
-     - 28.5 to 46.4 us
-     - held, 46.4 us at ff, 1.32 V and 0 C with the passives at bcs
+     - 28.5 to 48.1 us
+     - held, 48.1 us at ff, 1.32 V and 0 C, where the mirror starts from a
+       different off state found by the transient fallback
+   * - Start states at the seven crossings
+     - core 1.80 %, trim mirror 1.23 % at most
+     - held (``core_start_state``, ``trim_start_off``)
+   * - Bank decoder at the seven crossings
+     - 0.08 units at most
+     - held (``trim_banks``)
    * - Start-up at the three 0 C crossings
      - 74.5 us at worst
      - held (``startup_cold``)
@@ -1290,14 +1320,19 @@ rows use fixed-seed samples. The benches are listed below.
      - function_corners, function_corners_mismatch
    * - core
      - deck, core with its loads, three start conditions
-     - core rows
+     - core rows, core_start_state
    * - relax_osc
      - deck, comparator and relax_osc with a stand-in bias
      - reset_delay, reset_delay_supply, osc_duty
-   * - dac_span, dac_carry
-     - decks, trim_dac with a stand-in bias, the second with mismatch
-     - trim_span_low, trim_span_high, trim_step, trim_settle,
-       trim_step_mismatch
+   * - dac_span
+     - deck, trim_dac with a stand-in bias, settling, span, every state of
+       the bank decoder and the carries of every RANGE
+     - trim_span_low, trim_span_high, trim_step, trim_settle, trim_banks,
+       trim_start_off
+   * - dac_carry
+     - deck, trim_dac with a stand-in bias and mismatch, the carries of
+       RANGE 0 that can be the largest, 30 samples a corner
+     - trim_step_mismatch (mean plus three sigma)
    * - model
      - command ``benches/model.py``, block runs, the RTL search in Icarus,
        error and noise
@@ -1330,11 +1365,13 @@ its last two ramp periods differ by more than 0.01 %. The frequency is the
 mean of the last two settled OSC periods.
 
 The model's whole-circuit runs start from the operating point with RAMP
-held at 0 V and watch RAMP's own edges, and take the last settled ramp by
-the same rule.
+held at 0 V and the reset latch in its ramp state, watch RAMP's own edges,
+and take the last settled ramp by the same rule.
 
-Five faults are planted. ``code7_extra_fingers`` draws the CODE7 unit with
-136 fingers and is caught by ``trim_step``. ``dac_sink_one_finger`` draws
+Five faults are planted. ``code7_extra_fingers`` draws bank 4, the bank
+that CODE7 turns on first, with 40 fingers instead of 32 and is caught by
+``trim_step`` (0.99 % against 0.2 % in a run of ``dac_span`` with the
+patch applied, where ``trim_banks`` read 8.0 units). ``dac_sink_one_finger`` draws
 the trim mirror's 8 I1 sink as one 16 um finger instead of eight 2 um
 fingers, so it no longer shares its diode's threshold, and moves the
 model's copy drift share to 3.9 C at tt. It is caught by
@@ -1367,19 +1404,27 @@ listed miss in ``signoff/pending``.
    estimates on the inner nets of the schematic cells and between the
    blocks. The drawn core carries none in its schematic, since its
    extraction replaces them.
-4. The operating points of the ``core`` and ``dac_span`` benches converge
-   only by ngspice's transient fallback. Both start from states with no
-   current (the core held at zero current, the mirror with its stand-in
-   bias off), where the npn13G2 units and the weak-inversion devices carry
-   femtoamperes. The transient that follows sets the figures. The
-   ``startup`` bench starts from initial conditions with ``uic``.
-5. The model's DC decks go straight to gmin stepping (``noopiter``),
-   because plain Newton steps strand npn13G2 at the slow corner now and
-   then. They sample RAMP up to 0.2 V only, because above the reset
-   detector's threshold the reset latch has two DC states. Six of the
-   600 population samples still stopped in that state and three more on
-   an operating point (section 9), and their rows stay in the tables as
-   failed, with the bench's reason.
+4. The first operating points of the ``core`` bench at slow and of the
+   ``dac_span`` bench at tt and slow converge only by ngspice's transient
+   fallback. Both start from states with no current (the core held at
+   zero current, the mirror with its stand-in bias off), where the
+   npn13G2 units and the weak-inversion devices carry femtoamperes. Each
+   bench reads the state it starts from at t = 0 (``core_start_state``,
+   ``trim_start_off``), and the transient that follows sets the figures.
+   The ``startup`` bench starts from initial conditions with ``uic``.
+5. The model's DC decks hold the oscillator's reset latch in its ramp
+   state, with RST on a bench source at 0 V and nodesets on ARM, DET and
+   RSTD, and refuse any operating point where RSTD passes 10 mV or the
+   hold carries more than 10 nA. Left free, the latch's operating point
+   landed on its balance point or its second state in some samples. The
+   decks start every operating point from nodesets at their first one,
+   which a seed deck finds by gmin stepping alone (``noopiter``), because
+   plain Newton steps from zero strand npn13G2 at the slow corner now and
+   then. A deck that fails runs again cold, and then cold with gmin at
+   1e-14 S (``dc_retries`` counts them). They sample RAMP up to
+   0.2 V only, below the reset detector's threshold, and refuse a current
+   step over 0.05 % between the samples, which the extension to the trip
+   level would multiply.
 6. ``make beta``, ``make sweep`` and ``make population`` are too long or
    too broad for CI. Their tables (``doc/beta_study.csv``,
    ``doc/sweep_temperature.csv``, ``doc/population_*.csv`` with

@@ -635,6 +635,10 @@ at 37 C and each corner's process and supply, without mismatch.
      - tt +0.07 %, slow +34.5 %, fast -22.5 % (slow over fast 1.736).
        Centred, this is still +32 % and -24 %.
 
+Each attempt also stands in a record of its own,
+``doc/attempts/untrimmed_frequency_1.rst`` to ``_3.rst``, which the locked
+row names as the evidence that it is out of reach.
+
 The ``trim_reach`` row holds instead what the trim needs: 25 kHz lies
 inside the frequencies of the lowest and highest code at every corner,
 with ten mismatch samples each.
@@ -797,9 +801,9 @@ exploration copy of ``dac_span``).
      - 46.2 us
      - kept
 
-Over ten samples of the sign-off run the sigma is 0.069 to 0.075 C, and
-over the populations it is 0.082, 0.076 and 0.115 C at tt, slow and fast
-(0.057 C at fast without sample 182, section 8.3). The row ``copy_drift_mismatch``
+Over ten samples of the sign-off run the sigma is 0.072 to 0.080 C, and
+over the populations it is 0.082, 0.076 and 0.057 C at tt, slow and fast
+(the fast figure with its nine samples run again, section 9). The row ``copy_drift_mismatch``
 stays in ``signoff/pending`` with that figure. Lower drift now needs a
 faster gate line at the same NMOS area, such as a larger I1 in the copy
 stage, which the supply aim does not leave room for.
@@ -880,15 +884,12 @@ population are below.
      - 0.084 C
      - 0.072 C
 
-Fast sample 182 reads 2.02 C off at 30 C and 1.32 V while its errors at
-1.2 V stay under 0.12 C. Its copy currents at 1.32 V bend with RAMP's
-voltage at 37 and 45 C, and the oscillator's terms at 1.32 V carry 2.2 C
-of it. The cause is not found yet, and the fast sigmas above include it.
-Without it the fast trimmed error has a sigma of 0.082 C and a worst of
-0.50 C, and the copy-drift share a sigma of 0.057 C. The next run is that
-sample's whole circuit on transistors at 30 C and 1.32 V, which tells the
-model's sampling from the circuit. It stays listed in ``signoff/pending``
-until then.
+Fast sample 182 read 2.02 C off at 30 C and 1.32 V while its errors at
+1.2 V stayed under 0.12 C. The cause was the model bench, whose copy-path
+operating points left the reset latch free (section 9, H1). With the latch
+held the sample reads 0.233 C at worst, and its row and those of the other
+failed or flagged samples were replaced. The figures in the table above
+are those of ``make population`` before that repair.
 
 8.4 The platform's references
 -----------------------------
@@ -902,3 +903,182 @@ within 1 %, a temperature coefficient within 30 ppm/K and noise within
 10 uV rms from 0.01 to 100 Hz, and a CLK_REF whose frequency changes by
 no more than 100 ppm between the trim and a reading. The datasheet's
 operating conditions carry these, with their reading errors.
+
+9. Repairs of the population work
+=================================
+
+The populations, the trim mirror's steps and the sign-off report were read
+again with longer runs: 40 samples of the carry bench, the outlier part's
+whole circuit on transistors, and a scan of every finished fast part's
+block runs. The findings of this part are below with their failing case,
+fix and covering run. Population figures are from the model (extracted
+core, other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - H1
+     - The model's copy-path operating points left the oscillator's reset
+       latch free. Fast sample 182 at RANGE 5 and CODE 130 landed on the
+       NOR latch's balance point at 37 and 45 C and 1.32 V (ARM 0.35 V,
+       RSTD 0.21 V). The reset switch took 0.6 to 0.8 % of the copy
+       current at the 0.2 V point, the extension to the trip level
+       multiplied that by 3.7, C_eff at 1.32 V read 16.93 pF instead of
+       17.13 pF, and the part read 2.02 C off at 30 C and 1.32 V, where
+       its whole circuit on transistors reads -0.035 C. The latch's other state (the
+       switch fully on) stopped fast samples 23, 151, 167, 175 and 185,
+       and 40 failed on the spread check.
+     - Every DC run of the model holds RST at 0 V with a bench source, the
+       latch's state in the ramp phase, and nodesets put ARM, DET and RSTD
+       in that state too. Each operating point echoes ARM, DET, RSTD and
+       the hold's current, and a point with RSTD over 10 mV or a hold
+       current over 10 nA is refused. ``read_points`` refuses a step over
+       0.05 % between successive RAMP points. The whole-circuit runs start
+       from an operating point with RST held by ``.ic``. The noise deck
+       holds no latch, since RAMP is a bench source there and the
+       oscillator is left out.
+     - ``model`` and ``drift`` at every corner, the tests of
+       ``read_points`` in ``tests/test_model.py``, and the rerun samples
+       in ``doc/population_fast.csv`` and ``doc/population_slow.csv``.
+   * - H1
+     - The ``core`` bench's first operating point at slow and the
+       ``dac_span`` bench's at tt and slow converge only by ngspice's
+       transient fallback, so the state they start from was not known.
+     - Both benches read the deciding nodes at t = 0. In ``core`` the
+       voltage across R1 of the three copies, summed, must stay under 5 %
+       of the running core's (1.07 % at slow, the clamp-held copy). In
+       ``dac_span`` IOUT must stay under 2 % of its settled value, the
+       off state held by leakage (1.23 % at fast). The gate line's own
+       start is printed with it.
+     - ``core_start_state`` and ``trim_start_off`` at every corner and
+       crossing.
+   * - H2
+     - The carry from CODE 127 to 128 swapped 128 units for 127. Over 40
+       samples at tt its DNL sigma was 0.31 LSB, so about 0.5 % of parts
+       had a step over 0.2 %, while the five-sample row passed at 0.199 %.
+     - CODE7 to CODE5 select seven 32-unit banks by a thermometer code,
+       decoded by seven standard cells inside the trim mirror that drive
+       the banks' switch gates. CODE4 to CODE0 stay binary. The unit count,
+       gate-line load and ports are unchanged. The worst carry now swaps
+       32 units for 31 binary units, a DNL sigma of 0.12 to 0.17 LSB.
+     - ``trim_step_mismatch`` as mean plus three sigma over 30 samples at
+       every corner, ``trim_step`` with the planted fault
+       ``code7_extra_fingers`` (bank 4 drawn with 40 fingers), and
+       ``trim_banks``, which reads all eight states of the decoder.
+   * - H3
+     - The lock named the untrimmed row's attempts as sentences, while
+       ``signoff`` reads each entry of ``out_of_reach`` as the path of a
+       record.
+     - One record an attempt in ``doc/attempts/untrimmed_frequency_1.rst``
+       to ``_3.rst``, named by the lock.
+     - ``untrimmed_frequency`` stands as out of reach in
+       ``signoff/pending`` with its best figure.
+
+9.1 Latch held in the model
+---------------------------
+
+Fast sample 182 was run again with the latch held (model bench, banked
+trim mirror). Its reading at 30 C and 1.32 V moved from 2.02 C to
+-0.030 C, C_eff at 1.32 V from 16.93 pF to 17.14 pF, and its trimmed
+error over 30 to 45 C and 1.08 to 1.32 V to 0.233 C. The review's run of
+that sample's whole circuit on transistors, at the same code with the
+binary mirror, read -0.035 C there. Holding RST alone stranded one
+operating point of slow sample 1 (37 C, 1.08 V, RAMP at 0.09 V) in every
+stepping method and in the transient fallback. With the nodesets beside
+the hold, the copy decks of 24 samples at slow and 24 at fast ran 2,538
+operating points with none failed, the largest RSTD at 1.3 uV, the
+largest hold current at 1.8 nA and ARM at VDD in every one. The same
+decks with the hold alone failed that one point. Slow sample 57 then
+stranded the last operating point of its comparator trip search at 1.32 V
+with the hold and nodesets, and with the latch free too.
+
+The held latch and the banked mirror made each model run about 45 %
+longer (124 s a run in the sign-off run, against 85 s before), and CI
+took 33.6 minutes. The model's DC decks now start every operating point
+from nodesets at their first one, found by a seed deck with gmin stepping
+alone, and the comparator's trip level comes from a coarse and a fine DC
+sweep instead of 42 bisection points. The copy decks of one part fell from
+56 s to 20 s, and the trip levels agree with the bisection's within 6 uV.
+A deck that fails runs again cold, and then cold with gmin at 1e-14 S,
+and ``dc_retries`` counts those runs. Slow sample 57 finishes warm.
+
+The samples that had failed or that the scan had flagged were run again
+with ``model/population.py rerun``. It runs the model bench on a chosen
+sample from the header of signoff's own sample 1 with the seed changed,
+after checking that sample 2 run the same way gives signoff's figures to
+the letter. The rerun rows are marked ``held_banked`` in the tables, and
+the rows of ``make population`` before these repairs ``free_binary``.
+The whole populations are run again with the slope trim.
+
+9.2 Thermometer banks
+---------------------
+
+With CODE7 to CODE5 as banks, the carry at CODE 128 turns bank 4 on and
+31 binary units off, and every other carry swaps fewer units. Over 30
+samples at tt (``dac_carry``, schematic, stand-in bias) the DNL sigma at
+the 127 to 128 carry is 0.121 LSB against 0.31 LSB before, and over the
+seven bank carries it is 0.143 LSB, as the 1.84 % unit sigma predicts
+(0.146 LSB). The largest step of each sample averages 0.140 % with a sigma
+of 0.010 %, so mean plus three sigma is 0.170 % at tt, 0.169 % at slow
+and 0.170 % at fast. The worst step falls at G = 780 to 904, most often at
+792.
+
+The ``dac_carry`` bench reads RANGE 0 alone, since a carry's current step
+does not depend on RANGE while IOUT is least there. It reads every carry
+into bit 2 and up below CODE 128 and every bank carry above it, because
+carries into bits 0 and 1 swap at most three units and those into bits 2
+to 4 above CODE 128 stay under 0.145 % at three sigma. Operating points
+start from nodesets read from a first operating point of the same sample,
+which holds its mismatch across ``alterparam`` and ``reset``. A run takes
+2.1 to 3.5 s of CPU against about 40 s before.
+
+9.3 Design failures
+-------------------
+
+25. **Carry bench too slow.** Every operating point of the new
+    ``dac_carry`` started from zero, failed plain Newton and spent about
+    0.1 s in gmin stepping, so 128 points took 15 s. A DC sweep that
+    starts each point from the last was no better, with 43 % of its
+    points in gmin stepping and results that moved 0.01 LSB with the
+    path. Nodesets at the running state, with the unit drains at VDD,
+    bring each point to about 40 Newton steps.
+26. **Fixed nodesets at slow.** Nodesets taken from tt were about 50 mV
+    off at slow, and the bench took 8.6 s a run. They are now read from a
+    first operating point of the same sample.
+27. **Six-digit variables.** ngspice's shell variables hold six digits,
+    which rounded each current by about 0.5 pA, 0.002 LSB. The carry
+    bench keeps currents as their excess over CODE 0.
+28. **Trim mirror off state above zero.** The off state that the
+    ``dac_span`` bench starts from is held by leakage alone, and IOUT
+    there is 1.2 % of its settled value at ff, 1.32 V and 70 C.
+    ``trim_start_off`` holds it under 2 %. The other nodes of that off
+    state move the settling too. At ff, 1.32 V and 0 C the banked mirror
+    starts with VCAS at 0.95 V and Y at 0.82 V against 1.15 V and 1.27 V
+    before, and ``trim_settle`` reads 48.1 us against 46.2 us, 1.9 us
+    inside its limit. The mirror's benches are to take their bias from
+    the real core (finding H7), which starts with the supply rather than
+    from the fallback's state.
+29. **Held RST alone.** A bench source on RST stranded one operating
+    point of slow sample 1 in every stepping method (section 9.1).
+    Nodesets on ARM, DET and RSTD beside the hold let it converge.
+30. **Comparator trip search at slow.** Slow sample 57 stranded the last
+    bisection point of the trip search at 1.32 V (comparator output at
+    0.36 V, mid-transition) in every stepping method, with the latch held
+    or free and with plain Newton first. The same point converges with
+    gmin at 1e-14 S or with rshunt at 1e12 Ohm. The trip level now comes
+    from DC sweeps, which carry each point from the one before, and a
+    failed DC deck of the model runs again cold and then with gmin at
+    1e-14 S.
+31. **Model run time.** Every operating point of the model's DC decks
+    went through gmin stepping from zero (``noopiter``), about 0.5 s each,
+    and the banked mirror's standard cells and off banks made each point
+    dearer. Operating points started from nodesets at the deck's first
+    one take plain Newton steps and run about seven times faster (copy
+    grid 19 s to 2.5 s). The trip search's bisection points failed their
+    Newton steps from those nodesets, because the comparator sits
+    mid-transition, so it became two DC sweeps.

@@ -3,7 +3,8 @@
 A temperature-to-frequency sensor macro on IHP SG13G2 for passive
 body-temperature tags. An op-amp-forced dVBE core makes a PTAT current from
 two npn13G2 groups and an rhigh resistor, a trim mirror copies
-776 + 224 RANGE + CODE units of it onto a 15.2 pF cap_cmim ramp, and a
+776 + 224 RANGE + CODE units of it onto a 15.2 pF cap_cmim ramp (CODE7 to
+CODE5 switch seven 32-unit banks through a thermometer decoder), and a
 comparator resets the ramp at the platform's 0.50 V reference. OSC is a
 square wave at half the ramp frequency, trimmed to 25.0 kHz at 37 C and
 rising by 0.57 %/C. The macro runs from 1.08 to 1.32 V over 0 to 70 C and
@@ -38,22 +39,22 @@ A range is the spread of the mismatch samples.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Trimmed error, 30 to 45 C, 1.08 to 1.32 V, nominal and 10 samples (model) | 1.0 C | 0.41 C | 0.35 C | 0.48 C | model |
-| Same, stretch goal (model) | 0.5 C | 0.41 C | 0.35 C | 0.48 C | model |
+| Trimmed error, 30 to 45 C, 1.08 to 1.32 V, nominal and 10 samples (model) | 1.0 C | 0.42 C | 0.33 C | 0.41 C | model |
+| Same, stretch goal (model) | 0.5 C | 0.42 C | 0.33 C | 0.41 C | model |
 | Resolution of a 10 ms reading from 1 Hz, estimate from .noise (model) | 0.05 C rms, stretch | 0.046 C | 0.046 C | 0.047 C | model |
-| Copy path's drift, nominal part (model) | 0.10 C | 0.011 C | 0.008 C | 0.055 C | drift |
-| Copy path's drift, sigma over 10 samples (model, project row) | 0.05 C | 0.069 C, open | 0.075 C, open | 0.072 C, open | model |
-| Model's slope from 30 to 45 C against the transistors | 3 % | -0.57 % | -0.50 % | -0.59 % | agreement |
-| Untrimmed frequency at 37 C, mid code, 10 samples | within 25 % | -3.0 to +11.0 % | +44 to +64 %, open | -30 to -19 %, open | whole |
-| Trim reach around 25 kHz at 37 C, 10 samples, least | at least 0 % | 45.2 % | 18.8 % | 15.6 % | whole |
-| Trim reach with VREF at 0.495 V (slow) and 0.505 V (fast), 10 samples, least | at least 0 % | | 17.9 % | 14.4 % | whole, `reference.toml` |
+| Copy path's drift, nominal part (model) | 0.10 C | 0.015 C | 0.006 C | 0.053 C | drift |
+| Copy path's drift, sigma over 10 samples (model, project row) | 0.05 C | 0.080 C, open | 0.076 C, open | 0.072 C, open | model |
+| Model's slope from 30 to 45 C against the transistors | 3 % | -0.57 % | -0.50 % | -0.61 % | agreement |
+| Untrimmed frequency at 37 C, mid code, 10 samples | within 25 % | -5.4 to +9.2 % | +40 to +61 %, out of reach | -31 to -21 %, out of reach | whole |
+| Trim reach around 25 kHz at 37 C, 10 samples, least | at least 0 % | 46.0 % | 20.2 % | 12.8 % | whole |
+| Trim reach with VREF at 0.495 V (slow) and 0.505 V (fast), 10 samples, least | at least 0 % | | 19.4 % | 11.7 % | whole, `reference.toml` |
 | Supply current, mid code (G = 1,576) | 3.0 uA | 2.54 uA | | | whole |
-| Supply sensitivity at 37 C | 1 %/V | 0.20 %/V | 0.004 %/V | 0.43 %/V | supply |
+| Supply sensitivity at 37 C | 1 %/V | 0.21 %/V | 0.004 %/V | 0.44 %/V | supply |
 | Steady ramp after a 10 us ramp, RAMP empty / full | 100 us | 55.2 / 55.3 us | 52.6 / 52.6 us | 69.9 / 70.8 us | startup |
 | PTAT loop phase margin | 45 deg | 52.3 deg | 54.5 deg | 52.0 deg | loop |
 | Reading with the code that the search found | 1.0 C | 0.025 C | | | trimmed |
-| Reading at 30 to 45 C after a gain trim | 1.0 C | 0.002 C | 0.017 C | 0.096 C | reading |
-| Same, 5 samples, largest | 1.0 C | 0.12 C | 0.14 C | 0.19 C | reading |
+| Reading at 30 to 45 C after a gain trim | 1.0 C | 0.002 C | 0.020 C | 0.096 C | reading |
+| Same, 5 samples, largest | 1.0 C | 0.12 C | 0.12 C | 0.21 C | reading |
 | Search bench failures, 55 cases | 0 | 0 | | | logic |
 | Outputs unknown after reset | 0 | 0 | | | logic |
 | Violations after routing | 0 | 0 | | | flow |
@@ -61,7 +62,7 @@ A range is the spread of the mismatch samples.
 | Hold slack, slow / fast Liberty, 5 % derate | 0 ns | 0.30 / 0.12 ns | | | flow |
 
 The project's own block rows, from the same run, are below. Core rows use
-the extracted core; the trim mirror and oscillator rows use a stand-in
+the extracted core. The trim mirror and oscillator rows use a stand-in
 bias on the schematics.
 
 | Row | Limit | tt | slow | fast | Bench |
@@ -72,48 +73,58 @@ bias on the schematics.
 | OTA pair drain-source voltage (`core_ota_headroom`) | at least 130 mV | 360 mV | 180 mV | 542 mV | core |
 | Start from a forced zero state (`core_start_zero_state`) | 0.95 to 1.05 | 1.000 | 1.000 | 0.9998 | core |
 | Start on a 10 ms ramp (`core_start_slow_ramp`) | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | core |
+| Voltage on R1 at t = 0, three copies summed, over the running core's (`core_start_state`) | 5 % | 0.27 % | 1.07 % | 1.37 % | core |
 | Comparator delay plus reset (`reset_delay`) | 200 ns | 115 ns | 140 ns | 94 ns | relax_osc |
 | t_o against supply (`reset_delay_supply`) | 20 %/V | 5.0 %/V | 6.7 %/V | 17.4 %/V | relax_osc |
 | OSC duty (`osc_duty`) | 45 to 55 % | 50.0 % | 50.0 % | 50.0 % | relax_osc |
 | Span at G = 776 (`trim_span_low`) | at most 0.60 | 0.516 | 0.516 | 0.517 | dac_span |
 | Span at G = 2599 (`trim_span_high`) | at least 1.50 | 1.728 | 1.728 | 1.725 | dac_span |
-| Largest step from G = 776 up, no mismatch (`trim_step`) | 0.2 % | 0.129 % | 0.128 % | 0.132 % | dac_span |
-| Gate line settling (`trim_settle`) | 50 us | 35.9 us | 42.7 us | 42.1 us | dac_span |
-| Largest step, 5 samples at 37 C (`trim_step_mismatch`) | 0.2 % | 0.197 % | 0.193 % | 0.199 % | dac_carry |
+| Largest step from G = 776 up, no mismatch (`trim_step`) | 0.2 % | 0.129 % | 0.128 % | 0.130 % | dac_span |
+| Gate line settling (`trim_settle`) | 50 us | 36.0 us | 42.7 us | 42.2 us | dac_span |
+| IOUT at the settling run's start over settled, bias off (`trim_start_off`) | 2 % | 0.005 % | 0.00002 % | 1.23 % | dac_span |
+| Largest departure of a bank's step from 32 units (`trim_banks`) | 0.5 units | 0.017 | 0.012 | 0.047 | dac_span |
+| Largest step, mean plus 3 sigma of 30 samples at 37 C (`trim_step_mismatch`) | 0.2 % | 0.170 % | 0.169 % | 0.170 % | dac_carry |
 
 The drawn core has no DRC violation, matches its schematic in LVS, takes
 17,469 um2 and holds a loop phase margin of 52.0 to 54.5 degrees
 (`signoff/ptat_core.toml`, SIGNOFF PASS). At the seven crossings of
 `signoff/crossings.toml` every block row holds. The gate line settles in
-46.4 us at worst there, and start-up takes 74.5 us.
+48.1 us at worst there, and start-up takes 74.5 us.
 
 The untrimmed row cannot hold at slow and fast, where the kit's resistor
-and capacitor corners move the frequency by about 1.48 and 0.73, and stands
-open in `signoff/pending` after three recorded attempts. The copy drift's
+and capacitor corners move the frequency by about 1.48 and 0.73. It is
+reported as unmet and out of reach, with one record an attempt in
+`doc/attempts/`, and stays in `signoff/pending`. The copy drift's
 spread over samples is a project row that misses its 0.05 C aim after
 three recorded attempts, and stands open there too. The block rows of the
 core, the trim mirror and the oscillator are in the datasheet.
 
 `make population` runs the model bench over 200 mismatch samples at each
 of tt, slow and fast (about 17 hours of CPU, under 3 hours on 8 cores) and commits
-`doc/population_*.csv` with `doc/population_summary.csv`. Its trimmed
-error over 30 to 45 C and 1.08 to 1.32 V is below (model, extracted core,
-other blocks schematic).
+`doc/population_*.csv` with `doc/population_summary.csv`. Eleven samples
+that had failed or whose block runs had left the reset latch's ramp state
+were run again with `model/population.py rerun` on the present model
+bench and trim mirror (rows marked `held_banked`). The other rows come from
+the bench before the latch was held and from the binary CODE mirror
+(`free_binary`). The trimmed error over 30 to 45 C and 1.08 to 1.32 V is
+below (model, extracted core, other blocks schematic).
 
 | Population figure | tt | slow | fast |
 |---|---|---|---|
-| Samples finished of 200 | 200 | 198 | 193 |
-| Trimmed error, mean | 0.195 C | 0.155 C | 0.254 C |
-| Trimmed error, sigma | 0.083 C | 0.075 C | 0.152 C |
-| Trimmed error, mean plus 3 sigma | 0.445 C | 0.380 C | 0.710 C |
-| Trimmed error, worst | 0.460 C | 0.400 C | 2.021 C |
-| Copy-drift share, sigma | 0.082 C | 0.076 C | 0.115 C |
-| Trim-noise share, sigma | 0.076 C | 0.084 C | 0.072 C |
+| Samples finished of 200 | 200 | 200 | 200 |
+| Rows of the present bench (`held_banked`) | 0 | 2 | 9 |
+| Trimmed error, mean | 0.195 C | 0.155 C | 0.246 C |
+| Trimmed error, sigma | 0.083 C | 0.075 C | 0.082 C |
+| Trimmed error, mean plus 3 sigma | 0.445 C | 0.379 C | 0.493 C |
+| Trimmed error, worst | 0.460 C | 0.400 C | 0.502 C |
+| Copy-drift share, sigma | 0.082 C | 0.076 C | 0.057 C |
+| Trim-noise share, sigma | 0.076 C | 0.084 C | 0.073 C |
 
-One fast sample (182) reads 2.02 C off at 30 C and 1.32 V, with a cause
-not yet found. Without it the fast figures are a sigma of 0.082 C and a
-worst of 0.50 C. It and the nine samples that stopped without figures are
-listed as comments in `signoff/pending`.
+Fast sample 182, which read 2.02 C off at 30 C and 1.32 V, had its
+copy-path operating points on the reset latch's balance point. With the
+latch held it reads 0.233 C at worst. Fast sample 21 (a `free_binary` row)
+reads 0.502 C, over the 0.5 C stretch goal, and stands as a comment in
+`signoff/pending`. The whole populations are run again with the slope trim.
 
 ## Tools and set-up
 
@@ -140,7 +151,7 @@ netlists and the drawn core, runs the tests, runs `signoff run` on
 `signoff/tempsense.toml`, `signoff/ptat_core.toml`,
 `signoff/crossings.toml` and `signoff/reference.toml`, and prints
 `signoff/pending`. In a clean clone on 8 cores with an empty HOME, the
-sign-off step took 1,618 s of wall time and the whole script 27 minutes,
-with 183 minutes of CPU in all. The model bench's 33 runs take about 100 s of CPU
-each. Magic, Netgen and KLayout's Python
+sign-off step took 1,649 s of wall time and the whole script 28 minutes,
+with about 186 minutes of CPU in all. The model bench's 33 runs take about
+80 s of CPU each. Magic, Netgen and KLayout's Python
 module (`$PYTHON_EXE`) are needed for the drawn core.
