@@ -150,8 +150,8 @@ The tests of the measurement scripts run with:
 netlists and the drawn core, runs the tests, runs `signoff run` on
 `signoff/tempsense.toml`, `signoff/ptat_core.toml`,
 `signoff/crossings.toml` and `signoff/reference.toml`, and prints
-`signoff/pending`. In a clean clone on 8 cores with an empty HOME, the
-sign-off step took 1,649 s of wall time and the whole script 28 minutes,
-with about 186 minutes of CPU in all. The model bench's 33 runs take about
+`signoff/pending`. In two clean-clone runs on 8 cores with an empty HOME,
+the sign-off step took 1,437 and 1,649 s of wall time and the whole script
+24 and 28 minutes, with about 186 minutes of CPU in all. The model bench's 33 runs take about
 80 s of CPU each. Magic, Netgen and KLayout's Python
 module (`$PYTHON_EXE`) are needed for the drawn core.
