@@ -176,7 +176,7 @@ def bit_alters(levels):
 # balance point or on its other state, with the reset switch partly or
 # fully on. Nodesets put the rest of the latch in that state too, since the
 # held RST alone stranded the gmin stepping of one slow operating point in
-# about fifty. RAMP is sampled up to 0.2 V only and extended to the trip
+# about 2,500. RAMP is sampled up to 0.2 V only and extended to the trip
 # level in the model, below the reset detector's threshold.
 COPY_CIRCUIT = """
 Vsup vdd 0 {vdd}
@@ -295,9 +295,8 @@ def copy_grid(bench, range_, code):
 
 
 # Operating points rather than a DC sweep, because a sweep's first point
-# starts without the dynamic gmin stepping and loses npn13G2 at 45 C. Plain
-# Newton steps strand npn13G2 at the slow corner now and then, hence
-# noopiter in DC_OPTIONS. Each point echoes the reset latch with it.
+# starts without the dynamic gmin stepping and loses npn13G2 at 45 C. Each
+# point echoes the reset latch with it.
 LATCH = {"arm": "v(xosc.arm)", "det": "v(xosc.det)", "rstd": "v(xosc.rstd)", "hold": "i(Vrst)"}
 RSTD_LIMIT = 0.010              # V on the reset switch's gate
 HOLD_LIMIT = 10e-9              # A that the latch's hold may carry
