@@ -5,15 +5,15 @@
 """Edges, settled periods and frequencies of the oscillator's waveforms.
 
 A frequency bench writes its waveforms with wrdata and one shared time
-scale. The ramp is settled once two successive TRIG periods agree within
-SETTLED, and the frequency is taken over the last whole OSC periods of the
+scale. The ramp is settled once two successive RSTD periods agree within
+SETTLED, and the frequency is taken over the last whole OSC period of the
 settled stretch. A waveform that never settles raises ValueError.
 """
 
 import numpy
 
 SETTLED = 1e-4
-OSC_PERIODS = 2
+OSC_PERIODS = 1
 
 
 def read_columns(path, columns):
@@ -60,12 +60,12 @@ def settled_start(edges, tolerance=SETTLED):
     return edges[first]
 
 
-def settled_frequency(time, trig, osc, periods=OSC_PERIODS, tolerance=SETTLED):
+def settled_frequency(time, reset, osc, periods=OSC_PERIODS, tolerance=SETTLED):
     """OSC frequency over the last whole periods after the ramp has settled.
 
     Returns the frequency and the window (first and last OSC edge) used.
     """
-    start = settled_start(rising_edges(time, trig, mid_swing(trig)), tolerance)
+    start = settled_start(rising_edges(time, reset, mid_swing(reset)), tolerance)
     edges = rising_edges(time, osc, mid_swing(osc))
     edges = edges[edges >= start]
     if len(edges) < periods + 1:

@@ -29,8 +29,8 @@ def read_values(folder):
     """Settled OSC frequency of each run, by name."""
     found = {}
     for name, path in FILES.items():
-        time, trig, osc = read_columns(os.path.join(folder, path), 2)
-        found[name], _ = settled_frequency(time, trig, osc)
+        time, reset, osc = read_columns(os.path.join(folder, path), 2)
+        found[name], _ = settled_frequency(time, reset, osc)
     return found
 
 

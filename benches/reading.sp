@@ -51,65 +51,82 @@ Xload oscq osc vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 set wr_singlescale
-save v(xdut.trig) v(osc) v(vcor)
+save v(xdut.xosc.rstd) v(osc) v(vcor)
 
 * Point 0 is the trim at 37 C and 1.2 V, the readings are at the corner
-* supply.
+* supply. Where the corner supply is 1.2 V, the 37 C reading is the trim
+* run itself, so point 0 writes it and point 37 is not run again.
 * reset restores the deck's temperature, so it is set after each reset.
-* Each run goes on until two ramp periods in a row agree within 0.005 %,
-* then four more ramps (two OSC periods) are kept.
+* Ramps are counted on RSTD, the latch's buffered output, with levels set
+* as fractions of the supply. Each run goes on until two ramp periods in a
+* row agree within 0.005 %, then two more ramps (one OSC period) are kept.
+set again = 1
 foreach point 0 30 37 45
   if $point = 0
-    alterparam vsup=1.2
+    set vs = 1.2
   else
-    alterparam vsup=$vcorner
+    set vs = $vcorner
   end
-  reset
-  if $point = 0
-    option temp=37
-  else
-    option temp=$point
+  set runs = 1
+  if $point = 37
+    set runs = $again
   end
-  stop when v(xdut.trig) gt 0.9
-  tran 200n 900u
-  let count = 0
-  let left = -1
-  let edge1 = 0
-  let edge2 = 0
-  let edge3 = 0
-  while count < 40
-    let edge1 = edge2
-    let edge2 = edge3
-    meas tran edgenow when v(xdut.trig)=0.6 cross=last
-    let edge3 = edgenow
-    let count = count + 1
-    if left = 0
-      break
+  if $runs = 1
+    alterparam vsup=$vs
+    reset
+    if $point = 0
+      option temp=37
+    else
+      option temp=$point
     end
-    if left > 0
-      let left = left - 1
-    end
-    if left < 0
-      if count >= 4
-        if abs((edge2 - edge1)/(edge3 - edge2) - 1) < 5e-5
-          let left = 4
+    let vhi = 0.75*$vs
+    let vlo = 0.25*$vs
+    let vmid = 0.5*$vs
+    stop when v(xdut.xosc.rstd) gt $&vhi
+    tran 200n 900u
+    let count = 0
+    let left = -1
+    let edge1 = 0
+    let edge2 = 0
+    let edge3 = 0
+    while count < 40
+      let edge1 = edge2
+      let edge2 = edge3
+      meas tran edgenow when v(xdut.xosc.rstd)=$&vmid rise=last
+      let edge3 = edgenow
+      let count = count + 1
+      if left = 0
+        break
+      end
+      if left > 0
+        let left = left - 1
+      end
+      if left < 0
+        if count >= 4
+          if abs((edge2 - edge1)/(edge3 - edge2) - 1) < 5e-5
+            let left = 2
+          end
         end
       end
+      delete all
+      stop when v(xdut.xosc.rstd) lt $&vlo
+      resume
+      delete all
+      stop when v(xdut.xosc.rstd) gt $&vhi
+      resume
     end
     delete all
-    stop when v(xdut.trig) lt 0.3
-    resume
-    delete all
-    stop when v(xdut.trig) gt 0.9
-    resume
+    wrdata reading{$point}.txt v(xdut.xosc.rstd) v(osc)
+    if $point = 0
+      let corner = v(vcor)[0]
+      set vcorner = "$&corner"
+      if abs(corner - 1.2) < 1e-6
+        wrdata reading37.txt v(xdut.xosc.rstd) v(osc)
+        set again = 0
+      end
+    end
+    destroy all
   end
-  delete all
-  wrdata reading{$point}.txt v(xdut.trig) v(osc)
-  if $point = 0
-    let corner = v(vcor)[0]
-    set vcorner = "$&corner"
-  end
-  destroy all
 end
 .endc
 .end

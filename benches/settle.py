@@ -39,8 +39,8 @@ def main(names):
         raise SystemExit("usage: settle.py WAVEFORM.txt ...")
     for name in names:
         try:
-            time, trig, _ = read_columns(os.path.join(folder, name), 2)
-            start = settle_time(rising_edges(time, trig, mid_swing(trig)))
+            time, reset, _ = read_columns(os.path.join(folder, name), 2)
+            start = settle_time(rising_edges(time, reset, mid_swing(reset)))
         except ValueError as error:
             raise SystemExit(f"{name}: {error}")
         print(f"settle_us = {start * 1e6:.4g}")

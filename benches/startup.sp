@@ -18,6 +18,9 @@
 .param full=0
 .options method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-15
 
+* RSTD levels, fractions of the supply
+.csparam vhi={0.75*vdd} vlo={0.25*vdd}
+
 * ---- Macro at mid code, fed by a 10 us ramp ------------------------------
 Vsup  sup  0 pwl(0 0 10u {vdd})
 Rsup  sup  vdd 10
@@ -49,15 +52,16 @@ Xload oscq osc vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 set wr_singlescale
-save v(xdut.trig) v(osc)
+save v(xdut.xosc.rstd) v(osc)
 
 * Each run stops once two ramp periods in a row agree within 0.05 %, which
-* leaves the post script two steady periods to judge. The two levels keep
-* the count clear of the spikes on TRIG's edges.
+* leaves the post script two steady periods to judge. Ramps are counted on
+* RSTD, the latch's buffered output, with levels set as fractions of the
+* supply.
 foreach charge 0 1
   alterparam full=$charge
   reset
-  stop when v(xdut.trig) gt 0.9
+  stop when v(xdut.xosc.rstd) gt $&vhi
   tran 200n 200u uic
   let count = 0
   let edge1 = 0
@@ -74,17 +78,17 @@ foreach charge 0 1
       end
     end
     delete all
-    stop when v(xdut.trig) lt 0.3
+    stop when v(xdut.xosc.rstd) lt $&vlo
     resume
     delete all
-    stop when v(xdut.trig) gt 0.9
+    stop when v(xdut.xosc.rstd) gt $&vhi
     resume
   end
   delete all
   if $charge eq 0
-    wrdata ramp_low.txt v(xdut.trig) v(osc)
+    wrdata ramp_low.txt v(xdut.xosc.rstd) v(osc)
   else
-    wrdata ramp_high.txt v(xdut.trig) v(osc)
+    wrdata ramp_high.txt v(xdut.xosc.rstd) v(osc)
   end
   destroy all
 end

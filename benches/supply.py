@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 """Post script of the supply bench.
 
-Reads supply1.08.txt and supply1.32.txt (time, TRIG, OSC, corner supply)
+Reads supply1.08.txt and supply1.32.txt (time, RSTD, OSC, corner supply)
 and prints the change of settled frequency per volt against the frequency
 at the corner's own supply.
 """
@@ -30,8 +30,8 @@ def main():
     try:
         found = {}
         for level, volts in (("low", LOW_V), ("high", HIGH_V)):
-            time, trig, osc, corner = read_columns(os.path.join(folder, f"supply{volts:.2f}.txt"), 3)
-            found[level], _ = settled_frequency(time, trig, osc)
+            time, reset, osc, corner = read_columns(os.path.join(folder, f"supply{volts:.2f}.txt"), 3)
+            found[level], _ = settled_frequency(time, reset, osc)
         at_corner, signed = sensitivity(found["low"], found["high"], corner[0])
     except ValueError as error:
         sys.exit(f"supply: {error}")

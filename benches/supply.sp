@@ -51,15 +51,19 @@ Xload oscq osc vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 set wr_singlescale
-save v(xdut.trig) v(osc) v(vcor)
+save v(xdut.xosc.rstd) v(osc) v(vcor)
 
-* Each supply runs until two ramp periods in a row agree within 0.005 %,
-* then four more ramps (two OSC periods) are kept. The two levels keep the
-* count clear of the spikes on TRIG's edges.
+* Ramps are counted on RSTD, the latch's buffered output, which swings rail
+* to rail, with levels set as fractions of the supply. Each supply runs
+* until two ramp periods in a row agree within 0.005 %, then two more ramps
+* (one OSC period) are kept.
 foreach level 1.08 1.32
   alterparam vsup=$level
   reset
-  stop when v(xdut.trig) gt 0.9
+  let vhi = 0.75*$level
+  let vlo = 0.25*$level
+  let vmid = 0.5*$level
+  stop when v(xdut.xosc.rstd) gt $&vhi
   tran 200n 900u
   let count = 0
   let left = -1
@@ -69,7 +73,7 @@ foreach level 1.08 1.32
   while count < 40
     let edge1 = edge2
     let edge2 = edge3
-    meas tran edgenow when v(xdut.trig)=0.6 cross=last
+    meas tran edgenow when v(xdut.xosc.rstd)=$&vmid rise=last
     let edge3 = edgenow
     let count = count + 1
     if left = 0
@@ -81,19 +85,19 @@ foreach level 1.08 1.32
     if left < 0
       if count >= 4
         if abs((edge2 - edge1)/(edge3 - edge2) - 1) < 5e-5
-          let left = 4
+          let left = 2
         end
       end
     end
     delete all
-    stop when v(xdut.trig) lt 0.3
+    stop when v(xdut.xosc.rstd) lt $&vlo
     resume
     delete all
-    stop when v(xdut.trig) gt 0.9
+    stop when v(xdut.xosc.rstd) gt $&vhi
     resume
   end
   delete all
-  wrdata supply{$level}.txt v(xdut.trig) v(osc) v(vcor)
+  wrdata supply{$level}.txt v(xdut.xosc.rstd) v(osc) v(vcor)
   destroy all
 end
 .endc

@@ -4,11 +4,13 @@
 # ----------------------------------------------------------------------------
 """Post script of the whole bench.
 
-Reads whole.txt (time, TRIG, OSC, VDD, supply current, phase). Phase 0 is
-mid code, judged on settled periods. Phases 1 and 2 are the top and bottom
-codes, each with its first ramp discarded. Prints the untrimmed frequency
-against nominal, the supply current and duty over the measured periods, and
-how far the trim span reaches past the nominal frequency on either side.
+Reads whole.txt (time, RSTD, OSC, VDD, supply current, phase, TRIG). Phase
+0 is mid code, judged on settled periods. Phases 1 and 2 are the top and
+bottom codes. Each starts at a reset edge, and its first whole period is
+discarded, since the gate line still glides to the new code. Prints
+the untrimmed frequency against nominal, the supply current and duty over
+the measured period, how far the trim span reaches past the nominal
+frequency on either side, and the least TRIG peak at the measured resets.
 """
 
 import os
@@ -20,6 +22,8 @@ from periods import mid_swing, read_columns, rising_edges, settled_frequency, wi
 
 NOMINAL_HZ = 25.0e3
 REACH_AGREE = 1e-3
+# TRIG leads RSTD by the latch's delay, a few ns
+TRIG_SPAN = 200e-9
 
 
 def phase_part(time, phase, number):
@@ -30,9 +34,9 @@ def phase_part(time, phase, number):
     return slice(inside[0], inside[-1] + 1)
 
 
-def reach_frequency(time, trig, threshold):
+def reach_frequency(time, reset, threshold):
     """OSC frequency of a code phase from its last two ramp periods."""
-    periods = numpy.diff(rising_edges(time, trig, threshold))[1:]
+    periods = numpy.diff(rising_edges(time, reset, threshold))[1:]
     if len(periods) < 2:
         raise ValueError(f"{len(periods)} whole ramps after the code change, 2 needed")
     last = periods[-2:]
@@ -41,14 +45,25 @@ def reach_frequency(time, trig, threshold):
     return 1 / (2 * numpy.mean(last))
 
 
-def figures(time, trig, osc, vdd, current, phase):
+def trig_peak(time, reset, trig, window, threshold):
+    """Least TRIG peak near the reset edges inside the window."""
+    edges = rising_edges(time, reset, threshold)
+    edges = edges[(edges >= window[0]) & (edges <= window[1])]
+    if len(edges) < 2:
+        raise ValueError(f"{len(edges)} reset edges in the measured window, 2 needed")
+    peaks = [numpy.max(trig[(time > edge - TRIG_SPAN) & (time < edge + TRIG_SPAN)], initial=-1.0)
+             for edge in edges]
+    return min(peaks)
+
+
+def figures(time, reset, osc, vdd, current, phase, trig):
     """Every figure of the bench, by name."""
-    threshold = mid_swing(trig)
+    threshold = mid_swing(reset)
     mid = phase_part(time, phase, 0)
-    frequency, window = settled_frequency(time[mid], trig[mid], osc[mid])
+    frequency, window = settled_frequency(time[mid], reset[mid], osc[mid])
     top, bottom = (phase_part(time, phase, number) for number in (1, 2))
-    highest = reach_frequency(time[top], trig[top], threshold)
-    lowest = reach_frequency(time[bottom], trig[bottom], threshold)
+    highest = reach_frequency(time[top], reset[top], threshold)
+    lowest = reach_frequency(time[bottom], reset[bottom], threshold)
     if not lowest < frequency < highest:
         raise ValueError(f"the codes do not order the frequency: {lowest:.1f}, {frequency:.1f}, {highest:.1f} Hz")
     return {
@@ -59,13 +74,14 @@ def figures(time, trig, osc, vdd, current, phase):
         "f_top_hz": highest,
         "f_bottom_hz": lowest,
         "reach_margin_pct": 100 * min(highest / NOMINAL_HZ - 1, 1 - lowest / NOMINAL_HZ),
+        "trig_peak_mv": 1e3 * trig_peak(time, reset, trig, window, threshold),
     }
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        found = figures(*read_columns(os.path.join(folder, "whole.txt"), 5))
+        found = figures(*read_columns(os.path.join(folder, "whole.txt"), 6))
     except ValueError as error:
         sys.exit(f"whole: {error}")
     for name, value in found.items():

@@ -17,6 +17,9 @@
 
 .options method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-15
 
+* RSTD levels, fractions of the supply
+.csparam vhi={0.75*vdd} vlo={0.25*vdd} vmid={0.5*vdd}
+
 * ---- Platform --------------------------------------------------------------
 Vsup  sup  0 pwl(0 0 10u {vdd})
 Rsup  sup  vdd 10
@@ -62,13 +65,16 @@ Xload oscq osc vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 set wr_singlescale
-save v(xdut.trig) v(osc) v(vdd) i(Vsup) v(phase)
+save v(xdut.xosc.rstd) v(xdut.trig) v(osc) v(vdd) i(Vsup) v(phase)
 
+* Ramps are counted on RSTD, the latch's buffered output, which swings rail
+* to rail, with levels set as fractions of the supply. TRIG is a runt by
+* design, since the reset loop ends it once the latch has set.
 * Mid code runs until two ramp periods in a row agree within 0.005 %, then
-* four more ramps (two OSC periods) are kept. Top and bottom codes keep four
-* ramps each, the first of which mixes two currents. The two levels keep the
-* count clear of the spikes on TRIG's edges.
-stop when v(xdut.trig) gt 0.9
+* two more ramps (one OSC period) are kept. Top and bottom codes keep four
+* ramps each. The first two glide as the gate line settles to the new code
+* (0.14 % apart at tt), so only the last two are judged.
+stop when v(xdut.xosc.rstd) gt $&vhi
 tran 200n 900u
 let count = 0
 let left = -1
@@ -78,7 +84,7 @@ let edge3 = 0
 while count < 40
   let edge1 = edge2
   let edge2 = edge3
-  meas tran edgenow when v(xdut.trig)=0.6 cross=last
+  meas tran edgenow when v(xdut.xosc.rstd)=$&vmid rise=last
   let edge3 = edgenow
   let count = count + 1
   if left = 0
@@ -90,15 +96,15 @@ while count < 40
   if left < 0
     if count >= 4
       if abs((edge2 - edge1)/(edge3 - edge2) - 1) < 5e-5
-        let left = 4
+        let left = 2
       end
     end
   end
   delete all
-  stop when v(xdut.trig) lt 0.3
+  stop when v(xdut.xosc.rstd) lt $&vlo
   resume
   delete all
-  stop when v(xdut.trig) gt 0.9
+  stop when v(xdut.xosc.rstd) gt $&vhi
   resume
 end
 delete all
@@ -132,14 +138,14 @@ foreach phase 1 2
     alter Vc0 dc = 0
   end
   repeat 4
-    stop when v(xdut.trig) lt 0.3
+    stop when v(xdut.xosc.rstd) lt $&vlo
     resume
     delete all
-    stop when v(xdut.trig) gt 0.9
+    stop when v(xdut.xosc.rstd) gt $&vhi
     resume
     delete all
   end
 end
-wrdata whole.txt v(xdut.trig) v(osc) v(vdd) vsup#branch v(phase)
+wrdata whole.txt v(xdut.xosc.rstd) v(osc) v(vdd) vsup#branch v(phase) v(xdut.trig)
 .endc
 .end

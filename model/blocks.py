@@ -368,7 +368,8 @@ Xload oscq osc vdd 0 sg13g2_buf_1
 """
 
 # The loop watches RAMP, not TRIG, because TRIG is a runt pulse of about
-# 0.7 V at ff and 1.08 V in some mismatch samples.
+# 0.7 V at ff and 1.08 V in some mismatch samples. Three edges are enough
+# to judge the first period, since the run starts from a settled bias.
 SETTLE = """stop when v(xdut.ramp) gt {high}
 tran 200n 1.5m
 let count = 0
@@ -389,7 +390,7 @@ while count < 40
     let left = left - 1
   end
   if left < 0
-    if count >= 4
+    if count >= 3
       if abs((edge2 - edge1)/(edge3 - edge2) - 1) < 5e-5
         let left = 2
       end

@@ -37,7 +37,7 @@ def test_periods_that_still_move_are_refused(tail):
 
 
 def test_too_few_osc_periods_are_refused():
-    time, trig, osc, _ = ramps([15e-6, 18e-6, 20e-6, 20e-6])
+    time, trig, osc, _ = ramps([15e-6, 20e-6, 20e-6])
     with pytest.raises(ValueError, match="OSC edges"):
         periods.settled_frequency(time, trig, osc)
 
