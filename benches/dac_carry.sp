@@ -33,25 +33,21 @@ vcinp cinp 0 {vref-0.2}
 vcinn cinn 0 {vref}
 
 * ---- Code inputs through 1 kOhm --------------------------------------------
-* RANGE is 0, and SEL sets CODE. Between whole codes each bit moves linearly
-* from its value at one code to its value at the next, so that a DC sweep of
-* SEL switches the units gradually and every point starts close to the last.
+* SEL is 256 RANGE + CODE, so one source steps every input. Nominal is
+* RANGE 3 and CODE 56, G = 776 + 224 RANGE + CODE = 1504.
 
-.func bit(n, d) {floor(n/d) - 2*floor(n/(2*d))}
-.func ramp(x, d) {bit(floor(x), d) + (x - floor(x))*(bit(floor(x) + 1, d) - bit(floor(x), d))}
-
-vsel  sel 0 0
-vr2   r2s 0 0
-vr1   r1s 0 0
-vr0   r0s 0 0
-bc7   c7s 0 v = (vdd+dvdd)*ramp(v(sel), 128)
-bc6   c6s 0 v = (vdd+dvdd)*ramp(v(sel), 64)
-bc5   c5s 0 v = (vdd+dvdd)*ramp(v(sel), 32)
-bc4   c4s 0 v = (vdd+dvdd)*ramp(v(sel), 16)
-bc3   c3s 0 v = (vdd+dvdd)*ramp(v(sel), 8)
-bc2   c2s 0 v = (vdd+dvdd)*ramp(v(sel), 4)
-bc1   c1s 0 v = (vdd+dvdd)*ramp(v(sel), 2)
-bc0   c0s 0 v = (vdd+dvdd)*ramp(v(sel), 1)
+vsel  sel 0 824
+br2   r2s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5)/1024) - 2*floor((v(sel)+0.5)/2048))
+br1   r1s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5)/512)  - 2*floor((v(sel)+0.5)/1024))
+br0   r0s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5)/256)  - 2*floor((v(sel)+0.5)/512))
+bc7   c7s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5)/128)  - 2*floor((v(sel)+0.5)/256))
+bc6   c6s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5)/64)   - 2*floor((v(sel)+0.5)/128))
+bc5   c5s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5)/32)   - 2*floor((v(sel)+0.5)/64))
+bc4   c4s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5)/16)   - 2*floor((v(sel)+0.5)/32))
+bc3   c3s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5)/8)    - 2*floor((v(sel)+0.5)/16))
+bc2   c2s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5)/4)    - 2*floor((v(sel)+0.5)/8))
+bc1   c1s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5)/2)    - 2*floor((v(sel)+0.5)/4))
+bc0   c0s 0 v = (vdd+dvdd)*(floor((v(sel)+0.5))      - 2*floor((v(sel)+0.5)/2))
 rr2   r2s r2 1k
 rr1   r1s r1 1k
 rr0   r0s r0 1k
@@ -74,9 +70,9 @@ xdac  vdd_dac 0 vbp r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 out trim_dac
 * starts afresh from nodesets at the running state, with up to 300 Newton
 * steps, which spares the gmin stepping that costs 0.1 s an operating point.
 .param dvbp=0.48 dgl=0.21 dsp=0.03 da=0.25 dvcas=0.6 dy=0.26 vnc=0.5 vnb=0.23
-.param vvbn=0.25 va=0.63 vb=0.63 vqa=0.53 vqbb=0.63 dd1=0.49 vtail=0.35 vsu=0.002
+.param vvbn=0.25 va=0.63 vb=0.63 vqa=0.53 vqbb=0.63 dd1=0.49 vtail=0.35 vsu=0.002 dsu2=0.1 dsu3=0.04
 .nodeset v(vbn)={vvbn} v(xc.a)={va} v(xc.b)={vb} v(xc.qa)={vqa} v(xc.qbb)={vqbb}
-.nodeset v(xc.d1)={vdd-dd1} v(xc.tail)={vtail} v(xc.su)={vsu}
+.nodeset v(xc.d1)={vdd-dd1} v(xc.tail)={vtail} v(xc.su)={vsu} v(xc.su2)={vdd-dsu2} v(xc.su3)={vdd-dsu3}
 .nodeset v(vbp)={vdd-dvbp} v(xdac.gl)={vdd-dgl} v(xdac.sp)={vdd-dsp} v(xdac.a)={vdd-da}
 .nodeset v(xdac.vcas)={vdd-dvcas} v(xdac.y)={vdd-dy} v(xdac.nc)={vnc} v(xdac.nb)={vnb}
 * Unit drains start at VDD, as if their switch were off. An on switch pulls
@@ -85,21 +81,22 @@ xdac  vdd_dac 0 vbp r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 out trim_dac
 .nodeset v(xdac.x_c4)={vdd} v(xdac.x_c3)={vdd} v(xdac.x_c2)={vdd} v(xdac.x_c1)={vdd} v(xdac.x_c0)={vdd}
 .nodeset v(xdac.x_b1)={vdd} v(xdac.x_b2)={vdd} v(xdac.x_b3)={vdd} v(xdac.x_b4)={vdd}
 .nodeset v(xdac.x_b5)={vdd} v(xdac.x_b6)={vdd} v(xdac.x_b7)={vdd}
-.options method=gear reltol=1e-5 itl1=300 itl2=300
+.options method=gear reltol=1e-5 itl1=300
 
 .control
 set num_threads=1
 
-* ---- Nodesets from the running state at CODE 0 -----------------------------
+* ---- Nodesets from the running state at CODE 128 ---------------------------
 * The corners move these nodes by 50 mV, so they are read from one operating
 * point of this sample. Its mismatch holds across alterparam and reset.
 
 save v(vdd) v(vbp) v(xdac.gl) v(xdac.sp) v(xdac.a) v(xdac.vcas) v(xdac.y) v(xdac.nc) v(xdac.nb)
-save v(vbn) v(xc.a) v(xc.b) v(xc.qa) v(xc.qbb) v(xc.d1) v(xc.tail) v(xc.su)
+save v(vbn) v(xc.a) v(xc.b) v(xc.qa) v(xc.qbb) v(xc.d1) v(xc.tail) v(xc.su) v(xc.su2) v(xc.su3)
+alter vsel dc=128
 op
-* COREOFF marks a core current under half that of this first operating
-* point anywhere in the sweep, or a first point that does not run (dVBE is
-* about 95 mV), and the figures are printed only while it is zero.
+* COREOFF counts the operating points whose core current is under half
+* that of this first one, which must itself run (dVBE is about 95 mV), and
+* the figures are printed only while it is zero.
 let vr1run = v(xc.a) - v(xc.qa)
 let vhalf = 0.5*vr1run
 set vr1half = "$&vhalf"
@@ -123,6 +120,10 @@ let d = v(xc.tail)
 alterparam vtail=$&d
 let d = v(xc.su)
 alterparam vsu=$&d
+let d = v(vdd) - v(xc.su2)
+alterparam dsu2=$&d
+let d = v(vdd) - v(xc.su3)
+alterparam dsu3=$&d
 let d = v(vdd) - v(vbp)
 alterparam dvbp=$&d
 let d = v(vdd) - v(xdac.gl)
@@ -150,34 +151,47 @@ save i(vout) v(xc.a) v(xc.qa)
 * of an LSB at most against 14.6 % at a bank carry, and stay under 0.14 %.
 * Above CODE 128 a carry into bits 2 to 4 stays under 0.145 % at three
 * sigma, so every multiple of 4 below 128 and every bank carry is read.
-* Run one DC sweep in quarter codes rather than an operating point a code.
-* From nodesets the core's Newton iteration fails above about 20 C and
-* each operating point then needs a gmin stepping, while a sweep starts
-* each point from the last.
 
-dc vsel 0 255 0.25
-let iout = i(vout)
-let vr1 = v(xc.a) - v(xc.qa)
-if vecmin(vr1) lt $vr1half
-  set coreoff = 1
-end
-* whole code C is point 4 C
-let lsb = (iout[1020] - iout[0])/255
-let worst = -1
-let worstg = 0
-let dnl = vector(256)
-let step = vector(256)
+alter vsel dc=0
+op
+let off = $coreoff + (v(xc.a) - v(xc.qa) lt $vr1half)
+set coreoff = "$&off"
+set izero = "$&i(vout)"
+alter vsel dc=255
+op
+let off = $coreoff + (v(xc.a) - v(xc.qa) lt $vr1half)
+set coreoff = "$&off"
+let lsb = (i(vout) - $izero)/255
+set ilsb = "$&lsb"
+
+* Running figures are kept in variables, because vectors belong to the plot
+* of the last operating point. A variable holds six digits, so currents are
+* kept as their excess over CODE 0.
+set worst = -1
+set worstg = 0
 set upper = 4
 while $upper < 256
-  let k = 4*$upper
-  let kb = k - 4
-  let rise = iout[$&k] - iout[$&kb]
-  let step[$upper] = 100*rise/iout[$&k]
-  let dnl[$upper] = rise/lsb - 1
-  if step[$upper] > worst
-    let worst = step[$upper]
-    let worstg = 776 + $upper
+  alter vsel dc=$upper
+  op
+  let off = $coreoff + (v(xc.a) - v(xc.qa) lt $vr1half)
+  set coreoff = "$&off"
+  let excess = i(vout) - $izero
+  set ehigh = "$&excess"
+  let sel = $upper - 1
+  alter vsel dc=$&sel
+  op
+  let off = $coreoff + (v(xc.a) - v(xc.qa) lt $vr1half)
+  set coreoff = "$&off"
+  let rise = $ehigh - (i(vout) - $izero)
+  let step = 100*rise/($izero + $ehigh)
+  if step > $worst
+    set worst = "$&step"
+    let g = 776 + $upper
+    set worstg = "$&g"
   end
+  let dnl = rise/$ilsb - 1
+  set dnl$upper = "$&dnl"
+  set step$upper = "$&step"
   if $upper < 128
     let next = $upper + 4
   else
@@ -186,31 +200,31 @@ while $upper < 256
   set upper = "$&next"
 end
 
-let step_worst_pct = worst
-let step_worst_g = worstg
-let step_c128_pct = step[128]
-let dnl_c32_lsb = dnl[32]
-let dnl_c64_lsb = dnl[64]
-let dnl_c96_lsb = dnl[96]
-let dnl_c128_lsb = dnl[128]
-let dnl_c160_lsb = dnl[160]
-let dnl_c192_lsb = dnl[192]
-let dnl_c224_lsb = dnl[224]
+let step_worst_pct = $worst
+let step_worst_g = $worstg
+let step_c128_pct = $step128
+let dnl_c32_lsb = $dnl32
+let dnl_c64_lsb = $dnl64
+let dnl_c96_lsb = $dnl96
+let dnl_c128_lsb = $dnl128
+let dnl_c160_lsb = $dnl160
+let dnl_c192_lsb = $dnl192
+let dnl_c224_lsb = $dnl224
 let banks = vector(7)
-let banks[0] = dnl[32]
-let banks[1] = dnl[64]
-let banks[2] = dnl[96]
-let banks[3] = dnl[128]
-let banks[4] = dnl[160]
-let banks[5] = dnl[192]
-let banks[6] = dnl[224]
+let banks[0] = $dnl32
+let banks[1] = $dnl64
+let banks[2] = $dnl96
+let banks[3] = $dnl128
+let banks[4] = $dnl160
+let banks[5] = $dnl192
+let banks[6] = $dnl224
 let dnl_bank_worst_lsb = vecmax(banks)
 if $coreoff = 0
   print step_worst_pct step_worst_g step_c128_pct
   print dnl_c32_lsb dnl_c64_lsb dnl_c96_lsb dnl_c128_lsb dnl_c160_lsb dnl_c192_lsb dnl_c224_lsb
   print dnl_bank_worst_lsb
 else
-  echo "dac_carry: core off in the sweep"
+  echo "dac_carry: core off in $coreoff operating points"
 end
 .endc
 

@@ -22,9 +22,8 @@ vsup  vdd 0 {vdd+dvdd}
 vidd  vdd vdd_dac 0
 
 * ---- Core with its loads as in the macro -----------------------------------
-* The comparator loads VBN, and VBP carries the macro's wire load. Its RAMP
-* input sits 0.2 V under VREF, because a balanced comparator costs every
-* operating point a gmin stepping.
+* The comparator loads VBN with its RAMP input under VREF, as for most of a
+* ramp, and VBP carries the macro's wire load.
 
 xc    vdd 0 vbp vbn ptat_core
 xwvbp vbp 0 cparasitic C=20f
@@ -79,11 +78,12 @@ xdac  vdd_dac 0 vbp r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 out trim_dac
 * START = 0 sets the off state for the settling run. START = 1 sets the
 * running state, read from the end of that run, so that every operating
 * point keeps the core out of its zero-current state.
-.param dvbp=0.6 vvbn=0.3 va=0.6 vb=0.6 vqa=0.5 vqbb=0.6 dd1=0.4 vtail=0.3 vsu=0.1
+.param dvbp=0.6 vvbn=0.3 va=0.6 vb=0.6 vqa=0.5 vqbb=0.6 dd1=0.4 vtail=0.3 vsu=0.1 dsu2=0.1 dsu3=0.04
 .param dgl=0.3 dsp=0.05 da=0.3 dvcas=0.6 dy=0.3 vnc=0.5 vnb=0.25
 .nodeset v(vbp)={vdd+dvdd-start*dvbp} v(vbn)={start*vvbn} v(xc.su)={vdd+dvdd-start*(vdd+dvdd-vsu)}
 .nodeset v(xc.a)={start*va} v(xc.b)={start*vb} v(xc.qa)={start*vqa} v(xc.qbb)={start*vqbb}
 .nodeset v(xc.d1)={vdd+dvdd-start*dd1} v(xc.tail)={start*vtail}
+.nodeset v(xc.su2)={vdd+dvdd-start*dsu2} v(xc.su3)={vdd+dvdd-start*dsu3}
 .nodeset v(xdac.gl)={vdd+dvdd-start*dgl} v(xdac.sp)={vdd+dvdd-start*dsp} v(xdac.a)={vdd+dvdd-start*da}
 .nodeset v(xdac.vcas)={vdd+dvdd-start*dvcas} v(xdac.y)={vdd+dvdd-start*dy}
 .nodeset v(xdac.nc)={start*vnc} v(xdac.nb)={start*vnb}
@@ -96,12 +96,12 @@ xdac  vdd_dac 0 vbp r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 out trim_dac
 .nodeset v(xdac.x_b4)={vdd+dvdd} v(xdac.x_b5)={vdd+dvdd} v(xdac.x_b6)={vdd+dvdd}
 .nodeset v(xdac.x_b7)={vdd+dvdd}
 
-.options method=gear reltol=1e-4 chgtol=1e-15 gmin=1e-15
+.options method=gear reltol=1e-4 gmin=1e-15
 
 .control
 set num_threads=1
 save i(vout) i(vidd) v(vdd) v(vbp) v(vbn) v(xc.a) v(xc.b) v(xc.qa) v(xc.qbb) v(xc.d1) v(xc.tail) v(xc.su)
-save v(xdac.gl) v(xdac.sp) v(xdac.a) v(xdac.vcas) v(xdac.y) v(xdac.nc) v(xdac.nb)
+save v(xc.su2) v(xc.su3) v(xdac.gl) v(xdac.sp) v(xdac.a) v(xdac.vcas) v(xdac.y) v(xdac.nc) v(xdac.nb)
 
 * ---- Start of the gate line at nominal code --------------------------------
 * The clamp holds the core off until 2 us, so the run starts from the off
@@ -164,6 +164,10 @@ let d = v(xc.tail)[n]
 alterparam vtail=$&d
 let d = v(xc.su)[n]
 alterparam vsu=$&d
+let d = v(vdd)[n] - v(xc.su2)[n]
+alterparam dsu2=$&d
+let d = v(vdd)[n] - v(xc.su3)[n]
+alterparam dsu3=$&d
 let d = v(vdd)[n] - v(xdac.gl)[n]
 alterparam dgl=$&d
 let d = v(vdd)[n] - v(xdac.sp)[n]
