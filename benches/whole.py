@@ -51,8 +51,12 @@ def trig_peak(time, reset, trig, window, threshold):
     edges = edges[(edges >= window[0]) & (edges <= window[1])]
     if len(edges) < 2:
         raise ValueError(f"{len(edges)} reset edges in the measured window, 2 needed")
-    peaks = [numpy.max(trig[(time > edge - TRIG_SPAN) & (time < edge + TRIG_SPAN)], initial=-1.0)
-             for edge in edges]
+    peaks = []
+    for edge in edges:
+        near = trig[(time > edge - TRIG_SPAN) & (time < edge + TRIG_SPAN)]
+        if len(near) == 0:
+            raise ValueError(f"no TRIG sample within {TRIG_SPAN * 1e9:.0f} ns of the reset at {edge * 1e6:.3f} us")
+        peaks.append(numpy.max(near))
     return min(peaks)
 
 
