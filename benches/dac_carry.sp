@@ -81,7 +81,10 @@ xdac  vdd_dac 0 vbp r2 r1 r0 c7 c6 c5 c4 c3 c2 c1 c0 out trim_dac
 .nodeset v(xdac.x_c4)={vdd} v(xdac.x_c3)={vdd} v(xdac.x_c2)={vdd} v(xdac.x_c1)={vdd} v(xdac.x_c0)={vdd}
 .nodeset v(xdac.x_b1)={vdd} v(xdac.x_b2)={vdd} v(xdac.x_b3)={vdd} v(xdac.x_b4)={vdd}
 .nodeset v(xdac.x_b5)={vdd} v(xdac.x_b6)={vdd} v(xdac.x_b7)={vdd}
-.options method=gear reltol=1e-5 itl1=300
+* A 1 TOhm shunt on every node, 1.2 pA against 0.4 nA a unit, keeps
+* Newton on the running core at the carries where it stalled for some
+* samples, which spent 10 to 20 s each in gmin stepping.
+.options method=gear reltol=1e-5 itl1=300 rshunt=1e12
 
 .control
 set num_threads=1

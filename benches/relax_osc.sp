@@ -74,10 +74,13 @@ Vnor  nvdd  0     {vdd}
 Vnin  nin   0     0
 Xnsw  nout  nin   0     nvdd  0     sg13g2_nor2_1
 
-* The whole benches' options. Adding trtol=1 and vntol=1e-8 moved no figure
-* by over 1 mV or 0.1 ns at tt, and stalled npn13G2.
-.options method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-15
-.save v(ramp) v(trig) v(osc) v(nout) i(Vsk) i(Vsc) i(Vsr) i(Vsi)
+* The whole benches' options, with reltol halved. At 1e-4 a slow sample at
+* 1.08 V stopped on a time step of 2.5e-19 s at INN, and a 1 TOhm shunt on
+* every node moved that stop to a bipolar unit of a tt sample. Adding
+* trtol=1 and vntol=1e-8 moved no figure by over 1 mV or 0.1 ns at tt, and
+* stalled npn13G2.
+.options method=gear reltol=5e-5 chgtol=1e-16 abstol=1e-15
+.save v(ramp) v(trig) v(osc) v(nout) v(xosc.rstd) i(Vsk) i(Vsc) i(Vsr) i(Vsi)
 
 .control
 set num_threads=1
@@ -130,7 +133,13 @@ foreach pt 0 1 2
     * A failed operating point falls back to a transient one, which need not
     * land on the running core. Take the start only if the core's current at
     * t = 0 is within 1 % of its current halfway to the first decision.
-    stop when v(trig) gt $vh
+    * Stop on RSTD, the reset switch's gate, as the whole benches do, because
+    * resuming on TRIG's runt stopped npn13G2 on a time step of 2.5e-19 s.
+    let vhi = 0.75*$vs
+    let vlo = 0.25*$vs
+    set vhi = "$&vhi"
+    set vlo = "$&vlo"
+    stop when v(xosc.rstd) gt $vhi
     tran 200n 3m
     let icore0 = i(Vsk)[0]
     let tfirst = -1
@@ -150,7 +159,6 @@ foreach pt 0 1 2
     * The run goes on until two ramp periods in a row agree within 0.05 %,
     * edges taken where TRIG crosses half the supply, and the cycle between
     * the last two decisions is measured.
-    let vq = $vs/4
     let count = 1
     let e1 = 0
     let e2 = 0
@@ -162,10 +170,10 @@ foreach pt 0 1 2
     end
     while count < 16
       delete all
-      stop when v(trig) lt $&vq
+      stop when v(xosc.rstd) lt $vlo
       resume
       delete all
-      stop when v(trig) gt $vh
+      stop when v(xosc.rstd) gt $vhi
       resume
       let enow = -1
       meas tran enow when v(trig)=$vh rise=last
