@@ -35,10 +35,17 @@ test: netlists
 	/usr/bin/python3 -m pytest -q tests
 
 # Every configuration runs even when one fails, and the target fails after.
+# Run the configurations side by side, so that one's last runs overlap the
+# next one's, and print their reports in order.
 signoff: netlists layout
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run signoff/$$config.toml -j $(JOBS) || status=1; \
-	done; exit $$status
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run signoff/$$config.toml -j $(JOBS) >build/$$config.signoff.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$config.signoff.log; done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -80,7 +80,7 @@ Xnsw  nout  nin   0     nvdd  0     sg13g2_nor2_1
 * trtol=1 and vntol=1e-8 moved no figure by over 1 mV or 0.1 ns at tt, and
 * stalled npn13G2.
 .options method=gear reltol=5e-5 chgtol=1e-16 abstol=1e-15
-.save v(ramp) v(trig) v(osc) v(nout) v(xosc.rstd) i(Vsk) i(Vsc) i(Vsr) i(Vsi)
+.save v(ramp) v(trig) v(osc) v(nout) v(xosc.rstd) v(xosc.arm) i(Vsk) i(Vsc) i(Vsr) i(Vsi)
 
 .control
 set num_threads=1
@@ -111,8 +111,9 @@ foreach pt 0 1 2
     delete all
 
     * ---- Switching threshold of the set input --------------------------------
-    * The copy sweeps with the macro unpowered, then is unpowered itself,
-    * because its femtoampere supply branch stalls the transient.
+    * The copy sweeps with the macro unpowered, so the reset latch holds no
+    * state here, and is then unpowered itself, because its femtoampere
+    * supply branch stalls the transient.
     alter Vsup dc = 0
     let vh = $vs/2
     let lo = 0.3*$vs
@@ -154,6 +155,9 @@ foreach pt 0 1 2
       end
     end
     set start_{$pt} = "$&core_start_pct"
+    * reset latch armed at t = 0, as the .ic holds it
+    let latch0 = (v(xosc.arm)[0] gt 0.9*$vs) & (v(xosc.rstd)[0] lt 0.1*$vs)
+    set latch0 = "$&latch0"
 
     * ---- Settled ramps ---------------------------------------------------------
     * The run goes on until two ramp periods in a row agree within 0.05 %,
@@ -166,6 +170,10 @@ foreach pt 0 1 2
     let settled = 0
     if abs(core_start_pct) gt 1
       echo "relax_osc: the operating point at point $pt missed the running core"
+      let count = 16
+    end
+    if $latch0 = 0
+      echo "relax_osc: the reset latch was not armed at t = 0 at point $pt"
       let count = 16
     end
     while count < 16

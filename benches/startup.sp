@@ -57,11 +57,13 @@ save v(xdut.xosc.rstd) v(osc)
 * Each run stops once two ramp periods in a row agree within 0.05 %, which
 * leaves the post script two steady periods to judge. Ramps are counted on
 * RSTD, the latch's buffered output, with levels set as fractions of the
-* supply.
+* supply. The first stop waits for the end of the supply ramp, because RSTD
+* rises with the supply when the latch powers up set, and resuming there
+* stopped npn13G2 at ss on a time step of 2.5e-19 s.
 foreach charge 0 1
   alterparam full=$charge
   reset
-  stop when v(xdut.xosc.rstd) gt $&vhi
+  stop when v(xdut.xosc.rstd) gt $&vhi when time gt 10u
   tran 200n 200u uic
   let count = 0
   let edge1 = 0

@@ -285,6 +285,37 @@ three attempts in ``doc/attempts/`` (``doc/design_review.rst``, section
 to 25 kHz. The tt reading error is near zero by construction,
 because the nominal curve comes from the typical schematic.
 
+The supply current at mid code is given below for each corner, so that a
+platform can budget it. The specification states 3.0 uA at typical only.
+Nominal figures come from ``whole`` without mismatch at 0, 37 and 70 C,
+and the ranges from its ten mismatch samples at 37 C in the CI run
+(extracted core, other blocks schematic). The slow corner's rhigh sits at
+its low end (res bcs), which raises I1 and every current copied from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply current, mid code
+     - tt
+     - slow
+     - fast
+   * - Nominal, 0 C
+     -
+     - 2.68 uA
+     - 1.70 uA
+   * - Nominal, 37 C
+     - 2.54 uA
+     - 3.33 uA
+     - 2.12 uA
+   * - Nominal, 70 C
+     -
+     - 3.99 uA
+     - 2.60 uA
+   * - Ten samples, 37 C
+     - 2.35 to 2.64 uA
+     - 3.06 to 3.45 uA
+     - 1.97 to 2.20 uA
+
 OSC periods that begin within 100 us of the supply reaching its level are
 not valid. The divider flop and the trim mirror's gate line start in no
 defined state, so the first periods run up to 2 % short, and the start-up
@@ -596,8 +627,9 @@ MK lifts the kick's node to within 45 mV of VDD, which reverse biases MKI.
 At ff, 1.32 V and 70 C each start device draws 10 pA or less from the gate
 line or NB, and the kick adds 15 nA of supply current at tt.
 
-The figures below come from ``dac_span`` and ``dac_carry`` (schematic) with a stand-in
-PTAT bias of 81, 100 and 120 nA at 0, 37 and 70 C.
+The figures below come from ``dac_span`` and ``dac_carry`` on the
+extracted core, with the comparator loading VBN and the macro's wire loads
+(schematic trim mirror, ``signoff sim`` of each bench).
 
 .. list-table::
    :header-rows: 1
@@ -607,55 +639,65 @@ PTAT bias of 81, 100 and 120 nA at 0, 37 and 70 C.
      - slow
      - fast
    * - IOUT at G = 1504
-     - 376.9 nA
-     - 304.4 nA
-     - 454.2 nA
+     - 392.5 nA
+     - 420.7 nA
+     - 377.8 nA
    * - Span, G = 776 and 2599 against 1504
      - 0.516, 1.728
      - 0.516, 1.728
-     - 0.517, 1.725
+     - 0.517, 1.724
    * - Largest step from G = 776 up, no mismatch
-     - 0.129 %
-     - 0.128 %
      - 0.130 %
+     - 0.129 %
+     - 0.133 %
    * - Largest step from G = 776 to 2599 at 37 C, mean plus three sigma
        of 30 samples (``dac_carry``)
      - 0.170 %
      - 0.169 %
-     - 0.170 %
+     - 0.171 %
    * - Largest departure of a bank's step from 32 units, no mismatch
-     - 0.017
-     - 0.012
-     - 0.047
-   * - Settling to 0.1 % of IOUT after the bias appears
-     - 36.0 us
-     - 42.7 us
-     - 42.2 us
-   * - IOUT at the start of that run, bias off, against settled
-     - 0.005 %
-     - 0.00002 %
-     - 1.23 %
+     - 0.018
+     - 0.007
+     - 0.074
+   * - Settling to 0.1 % of IOUT after the core's current reaches 90 %
+     - 47.5 us
+     - 28.4 us
+     - 60.0 us
+   * - The core's own settling to 0.1 % in that run
+     - 48.8 us
+     - 33.8 us
+     - 55.5 us
+   * - IOUT at the start of that run, core off, against settled
+     - 0.19 %
+     - 0.00005 %
+     - 1.47 %
    * - IOUT change from RAMP at 0.05 to 0.55 V, G = 1504
+     - 0.002 %
      - 0.0005 %
-     - 0.0003 %
-     - 0.011 %
-   * - IOUT change with supply, G = 1504
-     - 1.23 %/V
-     - 2.46 %/V
-     - 1.01 %/V
+     - 0.017 %
+   * - IOUT change with supply, G = 1504, core on the same supply
+     - -0.20 %/V
+     - 0.36 %/V
+     - -1.15 %/V
    * - Current without IOUT
-     - 951 nA
-     - 767 nA
-     - 1,168 nA
+     - 990 nA
+     - 1,060 nA
+     - 975 nA
+
+The settling misses its 50 us at fast, because the gate line follows the
+core, which overshoots when it is released from its zero state and rings
+for about 50 us (``doc/design_review.rst``, section 10.2). The row stands
+in ``signoff/pending``.
 
 The largest step with mismatch is set by the output units at the lowest
 codes of RANGE 0, where one LSB is about 1/800 of IOUT. The ``dac_carry``
 bench reads RANGE 0 alone, because a carry's current step does not depend
-on RANGE while IOUT is least there. Over 30 samples at tt (schematic,
-stand-in bias) the largest step of a part averaged 0.140 % with a sigma of
-0.010 %, and the largest was 0.166 %. The DNL at the carry from CODE 127 to
-128 has a sigma of 0.121 LSB, against 0.31 LSB with a binary CODE7, and
-0.143 LSB over the seven bank carries. The units are 1 um by 11 um.
+on RANGE while IOUT is least there. Over 30 samples at tt (extracted core,
+schematic trim mirror) the largest step of a part averaged 0.145 % with a
+sigma of 0.008 %, and the largest was 0.165 %. The DNL at the carry from
+CODE 127 to 128 has a sigma of 0.158 LSB, against 0.31 LSB with a binary
+CODE7, and 0.169 LSB over the seven bank carries. On the stand-in bias,
+with other draws, these were 0.121 and 0.143 LSB. The units are 1 um by 11 um.
 Shorter units settle the gate line sooner but raise the step's spread,
 and longer ones the reverse (``doc/design_review.rst``, failure 21).
 
@@ -671,9 +713,15 @@ reset once RAMP is near zero, a NOR latch and a flip-flop that divides by
 two. A 30 fF cap_cmim on the detector holds the reset about 40 ns past its
 trip, so that the thick switch empties RAMP at 1.08 V. The switch leaks
 about 0.1 nA at ff and 70 C against 0.5 uA of ramp current. The reset is
-level-sensitive, so the oscillator also starts with RAMP charged. The
-figures below come from the ``relax_osc`` bench, with a stand-in bias and
-ramp current.
+level-sensitive, so the oscillator also starts with RAMP charged.
+
+The figures below come from the ``relax_osc`` bench on the extracted core,
+with the ramp current from the trim mirror at RANGE 3 and CODE 128, and
+from its four mismatch samples at each corner (CI run). t_o runs
+from the comparator's decision, TRIG crossing half the supply, to RAMP's
+floor. The TRIG margin is the least peak of TRIG's runt over the switching
+threshold of a copy of the latch's set gate, over 1.08 V, the corner's
+supply and 1.32 V.
 
 .. list-table::
    :header-rows: 1
@@ -682,18 +730,60 @@ ramp current.
      - tt
      - slow
      - fast
-   * - t_o, comparator delay plus reset
-     - 115 ns
-     - 140 ns
-     - 94 ns
-   * - Change of t_o with supply
-     - 5.0 %/V
-     - 6.7 %/V
-     - 17.4 %/V
+   * - t_o, no mismatch
+     - 39.3 ns
+     - 34.5 ns
+     - 44.5 ns
+   * - t_o, four samples
+     - 38.3 to 41.1 ns
+     - 34.3 to 36.5 ns
+     - 43.0 to 46.5 ns
+   * - Change of t_o with supply, no mismatch
+     - 5.6 %/V
+     - 5.9 %/V
+     - 20.3 %/V
+   * - Change of t_o with supply, four samples, largest
+     - 7.5 %/V
+     - 15.0 %/V
+     - 21.6 %/V
+   * - TRIG margin over the set gate's threshold, least of four samples
+     - 391 mV
+     - 530 mV
+     - 272 mV
    * - OSC duty
      - 50.0 %
      - 50.0 %
      - 50.0 %
+
+t_o's change with supply misses its 20 %/V at fast and stands in
+``signoff/pending``. At 0.2 % of the ramp period it moves the frequency by
+about 0.04 %/V. The old bench timed t_o from RAMP crossing VREF with a
+stand-in bias, and read 115, 140 and 94 ns.
+
+The comparator's offset is trimmed out with the gain, and only its drift
+moves a reading. The ``comparator`` bench reads the trip level on the
+extracted core's VBN with the trim mirror on VBP, ten samples a corner. Its
+figures are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - slow
+     - fast
+   * - Offset, sigma of ten samples
+     - 11.2 mV
+     - 11.1 mV
+     - 11.3 mV
+   * - Offset, ten samples
+     - -26.6 to 14.0 mV
+     - -26.3 to 14.2 mV
+     - -27.0 to 13.7 mV
+   * - Offset drift from 30 to 45 C, largest of ten samples
+     - 0.120 mV
+     - 0.113 mV
+     - 0.147 mV
 
 .. image:: startup.png
 
@@ -1254,7 +1344,8 @@ the three of the specification: ff and ss at 70 C and 1.08 V, ff at 0 C and
 1.32 V, and ss at 1.08 V and ff at 1.32 V with the passives at the other
 extreme, each at 0 and 70 C. The bipolar corner follows the MOS corner.
 Every core, oscillator and trim mirror row holds there, with these
-exceptions and additions.
+exceptions and additions. The trim mirror and oscillator figures are on the
+extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -1268,22 +1359,34 @@ exceptions and additions.
    * - Whole circuit at those two crossings
      - settled, codes ordered, 50 % duty
      - held (``whole_at_high_current``)
+   * - PTAT loop phase margin at the seven crossings
+     - 49.5 to 55.6 deg
+     - held, least at ff, 1.32 V and 0 C (``loop_phase_margin``)
    * - Gate line settling at the seven crossings
-     - 28.5 to 48.1 us
-     - held, 48.1 us at ff, 1.32 V and 0 C, where the mirror starts from a
-       different off state found by the transient fallback
+     - 37.0 to 75.2 us
+     - missed at ff, 1.32 V and 0 C (75.2 us), at ss, 1.08 V and 0 C with
+       rc wcs (54.7 us) and at ss, 1.08 V and 70 C with rc wcs (50.1 us),
+       where the core's own settling takes 62.0, 43.0 and 45.7 us
+       (``signoff/pending``)
    * - Start states at the seven crossings
-     - core 1.80 %, trim mirror 1.23 % at most
+     - core 1.82 %, trim mirror 1.25 % at most
      - held (``core_start_state``, ``trim_start_off``)
    * - Bank decoder at the seven crossings
-     - 0.08 units at most
+     - 0.06 units at most
      - held (``trim_banks``)
    * - Start-up at the three 0 C crossings
      - 74.5 us at worst
      - held (``startup_cold``)
-   * - Change of t_o with supply, ff, 1.08 V, 70 C
-     - 18.2 %/V
-     - held, near its 20 %/V limit
+   * - t_o at the seven crossings
+     - 23.7 to 66.3 ns
+     - held (``reset_delay``)
+   * - Change of t_o with supply at the seven crossings
+     - 2.6 to 23.4 %/V
+     - missed at ss, 1.08 V and 70 C (23.4 %/V) and at ff, 1.08 V and
+       70 C (21.4 %/V) (``signoff/pending``)
+   * - TRIG margin over the set gate's threshold
+     - 306 mV at least
+     - held at ff, 1.08 V and 70 C (``trig_latch_margin``)
 
 12. Verification
 ================
@@ -1319,18 +1422,25 @@ rows use fixed-seed samples. The benches are listed below.
        ``benches/reading.py``
      - function_corners, function_corners_mismatch
    * - core
-     - deck, core with its loads, three start conditions
-     - core rows, core_start_state
+     - deck, one core with its loads started three times, six samples a
+       corner for the start rows
+     - core rows, core_start_state, core_start_zero_state,
+       core_start_slow_ramp
    * - relax_osc
-     - deck, comparator and relax_osc with a stand-in bias
-     - reset_delay, reset_delay_supply, osc_duty
+     - deck, extracted core, trim mirror at RANGE 3 and CODE 128,
+       comparator and relax_osc, four samples a corner
+     - reset_delay, reset_delay_supply, trig_latch_margin, osc_duty
+   * - comparator
+     - deck, extracted core and trim mirror, trip level at the corner, at
+       both supply ends and at 30 and 45 C, ten samples a corner
+     - comparator_offset_drift, comparator_offset (sigma)
    * - dac_span
-     - deck, trim_dac with a stand-in bias, settling, span, every state of
-       the bank decoder and the carries of every RANGE
+     - deck, extracted core and trim_dac, settling, span, every state of
+       the bank decoder and the carries of RANGE 0
      - trim_span_low, trim_span_high, trim_step, trim_settle, trim_banks,
        trim_start_off
    * - dac_carry
-     - deck, trim_dac with a stand-in bias and mismatch, the carries of
+     - deck, extracted core and trim_dac with mismatch, the carries of
        RANGE 0 that can be the largest, 30 samples a corner
      - trim_step_mismatch (mean plus three sigma)
    * - model
@@ -1405,13 +1515,13 @@ listed miss in ``signoff/pending``.
    blocks. The drawn core carries none in its schematic, since its
    extraction replaces them.
 4. The first operating points of the ``core`` bench at slow and of the
-   ``dac_span`` bench at tt and slow converge only by ngspice's transient
-   fallback. Both start from states with no current (the core held at
-   zero current, the mirror with its stand-in bias off), where the
-   npn13G2 units and the weak-inversion devices carry femtoamperes. Each
-   bench reads the state it starts from at t = 0 (``core_start_state``,
-   ``trim_start_off``), and the transient that follows sets the figures.
-   The ``startup`` bench starts from initial conditions with ``uic``.
+   ``dac_span`` bench converge only by ngspice's transient fallback. Both
+   start from states with no current (the core held at zero current by a
+   bench clamp on VBP), where the npn13G2 units and the weak-inversion
+   devices carry femtoamperes. Each bench reads the state it starts from
+   at t = 0 (``core_start_state``, ``trim_start_off``), and the transient
+   that follows sets the figures. The ``startup`` bench starts from
+   initial conditions with ``uic``.
 5. The model's DC decks hold the oscillator's reset latch in its ramp
    state, with RST on a bench source at 0 V and nodesets on ARM, DET and
    RSTD, and refuse any operating point where RSTD passes 10 mV or the
@@ -1433,3 +1543,11 @@ listed miss in ``signoff/pending``.
    redraws ``doc/model_error.png`` and ``doc/trim_transfer.png`` from the
    last sign-off run.
 7. Design failures, with cause and fix, are in ``doc/design_review.rst``.
+8. The block benches' operating points on the extracted core need help
+   that the whole-circuit benches do not. ``dac_carry`` sets a 1 TOhm
+   shunt on every node (``rshunt``), 1.2 pA against 0.4 nA a unit,
+   because Newton stalled at some carries. ``relax_osc`` runs at reltol
+   5e-5 and stops and resumes on RSTD, because resuming on TRIG's runt
+   stopped npn13G2 on a time step of 2.5e-19 s. At 70 C every operating
+   point of ``dac_span`` still goes through gmin stepping, which the
+   bipolars' thermal nodes would spare if the deck could set them.

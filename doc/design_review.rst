@@ -1082,3 +1082,211 @@ which holds its mismatch across ``alterparam`` and ``reset``. A run takes
     grid 19 s to 2.5 s). The trip search's bisection points failed their
     Newton steps from those nodesets, because the comparator sits
     mid-transition, so it became two DC sweeps.
+
+10. Repairs of the benches
+==========================
+
+The block benches were run again with mismatch samples at every corner.
+The circuits held, but three benches broke or misjudged with mismatch, and
+the oscillator's and the trim mirror's rows were measured on ideal
+stand-ins. The findings are below with their failing case, fix and
+covering run. Figures are from the schematic with the extracted core
+unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - H4
+     - ``supply`` at fast with three samples stopped at 1.08 V with
+       'argument out of range for divide' while the oscillator ran. TRIG
+       peaked at 0.887 to 0.889 V there, under the bench's fixed 0.9 V
+       level. TRIG is a runt by design, because the reset loop ends it once
+       the latch has set, and ``whole``, ``reading`` and ``startup`` used
+       the same 0.9 V and 0.3 V levels.
+     - The four benches count ramps on RSTD, the reset switch's gate,
+       which swings from rail to rail, at 0.75, 0.25 and 0.5 of the
+       supply. ``whole`` prints the least TRIG peak near the reset edges,
+       and ``relax_osc`` prints the runt's margin over the switching
+       threshold of a copy of the latch's set gate.
+     - ``supply``, ``startup``, ``reading`` and ``whole`` at fast with
+       three samples, and ``whole`` at ff, 1.08 V and 70 C (section
+       10.1). Row ``trig_latch_margin`` with four samples at every corner,
+       and at the seven crossings.
+   * - H5
+     - ``relax_osc`` at tt, slow and fast with four samples. Six of twelve
+       samples stopped because RAMP never reached VREF, and the other six
+       read t_o of 214 to 555 ns. The bench timed t_o from RAMP crossing
+       VREF, so the comparator's offset was read as delay.
+     - t_o runs from the comparator's decision, TRIG crossing half the
+       supply, to RAMP's floor, both read point by point from the end of
+       settled ramps. The offset is trimmed out with the gain. Its spread
+       and its drift from 30 to 45 C are rows of a new ``comparator``
+       bench.
+     - Rows ``reset_delay`` and ``reset_delay_supply`` with four samples
+       at every corner, and ``comparator_offset_drift`` and
+       ``comparator_offset`` with ten.
+   * - H6
+     - ``core`` at slow and fast with six samples read
+       ``zero_state_ratio`` of 0.986 to 1.058 and ``slow_ramp_ratio`` of
+       0.932 to 1.013, though every copy started. The bench's three
+       copies each took their own mismatch draw, so the ratios measured
+       mismatch between cores, about 2.3 % in I1.
+     - One core is started three times in one run, after a 10 us ramp,
+       from the zero state with the clamp and after a 10 ms ramp, and
+       each start is judged against the fast ramp's current of the same
+       core. A core whose voltage across R1 stays under half of VT ln 32
+       prints failing values.
+     - Rows ``core_start_state``, ``core_start_zero_state`` and
+       ``core_start_slow_ramp`` with six samples at every corner. The
+       zero-state ratio reads 0.99963 to 0.99999, the slow ramp's
+       1.00000, and the start state 0.26 to 1.40 %. A core with its
+       start-up gate tied off fails at slow and fast.
+   * - H7
+     - ``relax_osc`` biased VBN with a behavioural PTAT current and stood
+       in for the trim mirror with ideal sources. ``dac_span`` and
+       ``dac_carry`` ran on a stand-in bias that gave 81 nA at slow and
+       0 C against the real core's 112 nA.
+     - Every block bench runs on the extracted core. ``relax_osc`` takes
+       its ramp current from the trim mirror at RANGE 3 and CODE 128, and
+       the trim mirror's benches load VBN with the comparator. Wire loads
+       between blocks are those of the macro.
+     - ``relax_osc``, ``comparator``, ``dac_span`` and ``dac_carry`` at
+       every corner and crossing. The figures that moved are in section
+       10.2.
+   * - H8
+     - The clean-clone CI took 27 to 30 minutes on 8 cores, and the
+       benches spent about 168 CPU minutes.
+     - The whole-circuit benches keep one OSC period after settling, the
+       reading reuses its trim run at 37 C where the corner's supply is
+       1.2 V, the model settles with one ramp fewer, the trim mirror's
+       carries are read in RANGE 0 alone and the core bench starts one
+       core three times.
+     - CI time and the table of bench CPU times in the README.
+
+10.1 Runs of the edge levels
+----------------------------
+
+The four whole-circuit benches were run with three mismatch samples at
+fast. Their results are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Figure
+     - Three samples
+   * - ``supply``, fast
+     - frequency against supply
+     - 0.42 to 0.46 %/V
+   * - ``startup``, fast
+     - first settled period
+     - 69.2 to 73.7 us
+   * - ``reading``, fast
+     - error after the gain trim
+     - 0.09 to 0.21 C
+   * - ``whole``, ff, 1.08 V and 70 C
+     - least TRIG peak
+     - 904 to 913 mV
+
+With ten samples at fast and 1.32 V the least TRIG peak of ``whole`` is
+955 to 990 mV. Without mismatch it is 1,052 mV at tt and 37 C, and over
+0, 37 and 70 C it is 1,070 to 1,078 mV at slow and 961 to 995 mV at fast. The latch's
+set gate switches near half the supply, so the runt clears it by 272 mV
+at least over the 12 samples of ``relax_osc`` (fast sample 4) and by
+306 mV at ff, 1.08 V and 70 C without mismatch. That margin is not thin,
+and TRIG keeps its single-ended output stage.
+
+10.2 Figures moved by the real bias
+-----------------------------------
+
+The rows of the oscillator and the trim mirror moved as below between the
+stand-in bias (CI run of the previous revision) and the extracted core
+(``signoff sim`` of each bench without mismatch, and ``dac_carry`` with
+30 samples).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Stand-in, tt / slow / fast
+     - Real core, tt / slow / fast
+   * - ``reset_delay``
+     - 115 / 140 / 94 ns
+     - 39.3 / 34.5 / 44.5 ns
+   * - ``reset_delay_supply``
+     - 5.0 / 6.7 / 17.4 %/V
+     - 5.6 / 5.9 / 20.3 %/V
+   * - ``trim_settle``
+     - 36.0 / 42.7 / 42.2 us
+     - 47.5 / 28.4 / 60.0 us
+   * - ``trim_start_off``
+     - 0.005 / 0.00002 / 1.23 %
+     - 0.19 / 0.00005 / 1.47 %
+   * - ``trim_step``
+     - 0.129 / 0.128 / 0.130 %
+     - 0.130 / 0.129 / 0.133 %
+   * - ``trim_banks``
+     - 0.017 / 0.012 / 0.047 units
+     - 0.018 / 0.007 / 0.074 units
+   * - ``trim_step_mismatch``
+     - 0.170 / 0.169 / 0.170 %
+     - 0.170 / 0.169 / 0.171 %
+
+The old t_o ran from RAMP crossing VREF to RAMP's next rise and the new one
+from the decision to RAMP's floor, so the two measure different spans. The
+trim spans moved by less than 0.5 %. IOUT at G = 1504 reads 392.5, 420.7 and 377.8 nA against 376.9, 304.4 and 454.2 nA, since
+the real core's current moves less with corner than the stand-in's.
+
+Two rows now miss at fast and at some crossings, and stand in
+``signoff/pending``. Released from its zero state, the extracted core
+overshoots to about six times its current within 1 us at fast, rings, and
+settles to 0.1 % only 55.5 us after it first reaches 90 %. The gate line
+follows it, so ``trim_settle`` reads 60.0 us there and 75.2 us at
+fast_cold against 50 us. The whole circuit still settles within the 100 us
+of ``startup``. The fix belongs in the core's start-up path, whose pull on
+VBP should end before the loop overshoots. ``reset_delay_supply`` reads
+18.4 to 21.6 %/V over the four fast samples and 23.4 %/V at slow_hot against
+20 %/V. t_o is now 0.2 % of the ramp, so this slope adds about 0.04 %/V
+to the frequency's supply sensitivity, against 0.3 %/V in the plan's
+budget. The part of t_o that grows with the supply has not been run apart
+yet.
+
+10.3 Design failures
+--------------------
+
+32. **Tighter charge tolerance.** ``chgtol=1e-15`` in the whole-circuit
+    benches, tried to shorten them, stopped slow runs on an npn13G2 unit.
+    It was reverted.
+33. **Three ramps at the end codes.** The whole bench's top and bottom
+    codes kept four ramps with the first period discarded. With three,
+    their periods were 0.14 % off the four-ramp figure.
+34. **Start-up gate tied off at tt.** The core with its start-up gate tied
+    off fails the start rows at slow and fast. At tt its operating point
+    fails, so that run is void rather than failing on a figure.
+35. **Trim mirror operating points at 70 C.** On the real core every
+    operating point of ``dac_span`` at 70 C failed Newton from its
+    nodesets and took about 0.6 s of gmin stepping, 190 to 260 s a run.
+    In a trial, nodesets on R1's joins, VDD_DAC and the bipolars' thermal
+    nodes brought Newton back, but ``signoff`` renames the thermal nodes'
+    hierarchical names in the deck, so they cannot be set. The carries are
+    now read in RANGE 0 alone, where every carry's step is largest,
+    which takes 40 operating points against 288 and leaves
+    ``trim_step`` at 0.129538 % at tt both ways.
+36. **Carry bench on the real core.** Newton stalled at a few carries for
+    some samples, up to 58 s a run in gmin stepping. A 1 TOhm shunt on
+    every node, 1.2 pA against 0.4 nA a unit, took tt sample 3 from 58 s
+    to 8.7 s and moved its worst step from 0.14544 % to 0.14556 %. Four
+    of 90 samples still take 45 to 58 s.
+37. **Oscillator bench stopping on a time step.** At reltol 1e-4 slow
+    sample 1 at 1.08 V stopped on a time step of 2.5e-19 s at INN. A
+    1 TOhm shunt carried it and stopped tt sample 6 on a bipolar unit
+    instead, and reltol 5e-5 alone then stopped slow sample 3 there. The
+    bench now stops and resumes on RSTD, as the whole benches do, rather
+    than on TRIG's runt, and all 18 samples and seven crossings run.
+38. **Gate line settling on the real core.** See section 10.2. The
+    stand-in bias rose without overshoot and hid the core's own settling.

@@ -48,7 +48,7 @@ A range is the spread of the mismatch samples.
 | Untrimmed frequency at 37 C, mid code, 10 samples | within 25 % | -5.4 to +9.2 % | +40 to +61 %, out of reach | -31 to -21 %, out of reach | whole |
 | Trim reach around 25 kHz at 37 C, 10 samples, least | at least 0 % | 46.0 % | 20.2 % | 12.8 % | whole |
 | Trim reach with VREF at 0.495 V (slow) and 0.505 V (fast), 10 samples, least | at least 0 % | | 19.4 % | 11.7 % | whole, `reference.toml` |
-| Supply current, mid code (G = 1,576) | 3.0 uA | 2.54 uA | | | whole |
+| Supply current at 37 C, mid code (G = 1,576), nominal and 10 samples | 3.0 uA at tt | 2.54 uA, 2.35 to 2.64 uA | 3.33 uA, 3.06 to 3.45 uA | 2.12 uA, 1.97 to 2.20 uA | whole |
 | Supply sensitivity at 37 C | 1 %/V | 0.21 %/V | 0.004 %/V | 0.44 %/V | supply |
 | Steady ramp after a 10 us ramp, RAMP empty / full | 100 us | 55.2 / 55.3 us | 52.6 / 52.6 us | 69.9 / 70.8 us | startup |
 | PTAT loop phase margin | 45 deg | 52.3 deg | 54.5 deg | 52.0 deg | loop |
@@ -61,35 +61,43 @@ A range is the spread of the mismatch samples.
 | Setup slack, slow / fast Liberty, 5 % derate | 0 ns | 9.71 / 9.88 ns | | | flow |
 | Hold slack, slow / fast Liberty, 5 % derate | 0 ns | 0.30 / 0.12 ns | | | flow |
 
-The project's own block rows, from the same run, are below. Core rows use
-the extracted core. The trim mirror and oscillator rows use a stand-in
-bias on the schematics.
+The project's own block rows, from the same run, are below. Every block
+bench runs on the extracted core, and the trim mirror, comparator and
+oscillator are schematics. A range is the spread of the mismatch samples,
+and a figure marked open stands in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | I1 (`core_current`) | 60 to 180 nA | 104.2 nA | 111.8 nA | 100.0 nA | core |
-| V(A) - V(B) (`core_balance`) | within 3 mV | -0.015 mV | 0.005 mV | -0.102 mV | core |
+| V(A) - V(B) (`core_balance`) | within 3 mV | -0.016 mV | 0.005 mV | -0.102 mV | core |
 | Voltage on R1 over dVBE (`core_dvbe_on_r1`) | 0.95 to 1.05 | 1.001 | 1.002 | 1.000 | core |
 | OTA pair drain-source voltage (`core_ota_headroom`) | at least 130 mV | 360 mV | 180 mV | 542 mV | core |
-| Start from a forced zero state (`core_start_zero_state`) | 0.95 to 1.05 | 1.000 | 1.000 | 0.9998 | core |
-| Start on a 10 ms ramp (`core_start_slow_ramp`) | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | core |
-| Voltage on R1 at t = 0, three copies summed, over the running core's (`core_start_state`) | 5 % | 0.27 % | 1.07 % | 1.37 % | core |
-| Comparator delay plus reset (`reset_delay`) | 200 ns | 115 ns | 140 ns | 94 ns | relax_osc |
-| t_o against supply (`reset_delay_supply`) | 20 %/V | 5.0 %/V | 6.7 %/V | 17.4 %/V | relax_osc |
+| Start from a forced zero state, 6 samples (`core_start_zero_state`) | 0.95 to 1.05 | 0.99996 to 0.99997 | 0.99999 | 0.99963 to 0.99969 | core |
+| Start on a 10 ms ramp, 6 samples (`core_start_slow_ramp`) | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | core |
+| Voltage on R1 at t = 0, three starts summed, 6 samples (`core_start_state`) | 5 % | 0.26 to 0.27 % | 1.05 to 1.11 % | 1.34 to 1.40 % | core |
+| t_o, decision to RAMP's floor, 4 samples (`reset_delay`) | 200 ns | 38.3 to 41.1 ns | 34.3 to 36.5 ns | 43.0 to 46.5 ns | relax_osc |
+| t_o against supply, 4 samples (`reset_delay_supply`) | 20 %/V | 7.5 %/V | 15.0 %/V | 21.6 %/V, open | relax_osc |
+| TRIG runt over the set gate's threshold, 4 samples, least (`trig_latch_margin`) | at least 100 mV | 391 mV | 530 mV | 272 mV | relax_osc |
 | OSC duty (`osc_duty`) | 45 to 55 % | 50.0 % | 50.0 % | 50.0 % | relax_osc |
+| Comparator offset drift, 30 to 45 C, 10 samples (`comparator_offset_drift`) | 0.5 mV | 0.120 mV | 0.113 mV | 0.147 mV | comparator |
+| Comparator offset, sigma of 10 samples (`comparator_offset`) | 14 mV | 11.2 mV | 11.1 mV | 11.3 mV | comparator |
 | Span at G = 776 (`trim_span_low`) | at most 0.60 | 0.516 | 0.516 | 0.517 | dac_span |
-| Span at G = 2599 (`trim_span_high`) | at least 1.50 | 1.728 | 1.728 | 1.725 | dac_span |
-| Largest step from G = 776 up, no mismatch (`trim_step`) | 0.2 % | 0.129 % | 0.128 % | 0.130 % | dac_span |
-| Gate line settling (`trim_settle`) | 50 us | 36.0 us | 42.7 us | 42.2 us | dac_span |
-| IOUT at the settling run's start over settled, bias off (`trim_start_off`) | 2 % | 0.005 % | 0.00002 % | 1.23 % | dac_span |
-| Largest departure of a bank's step from 32 units (`trim_banks`) | 0.5 units | 0.017 | 0.012 | 0.047 | dac_span |
-| Largest step, mean plus 3 sigma of 30 samples at 37 C (`trim_step_mismatch`) | 0.2 % | 0.170 % | 0.169 % | 0.170 % | dac_carry |
+| Span at G = 2599 (`trim_span_high`) | at least 1.50 | 1.728 | 1.728 | 1.724 | dac_span |
+| Largest step from G = 776 up, no mismatch (`trim_step`) | 0.2 % | 0.130 % | 0.129 % | 0.133 % | dac_span |
+| Gate line settling (`trim_settle`) | 50 us | 47.5 us | 28.4 us | 60.0 us, open | dac_span |
+| IOUT at the settling run's start over settled, core off (`trim_start_off`) | 2 % | 0.19 % | 0.00005 % | 1.47 % | dac_span |
+| Largest departure of a bank's step from 32 units (`trim_banks`) | 0.5 units | 0.018 | 0.007 | 0.074 | dac_span |
+| Largest step, mean plus 3 sigma of 30 samples at 37 C (`trim_step_mismatch`) | 0.2 % | 0.170 % | 0.169 % | 0.171 % | dac_carry |
 
 The drawn core has no DRC violation, matches its schematic in LVS, takes
 17,469 um2 and holds a loop phase margin of 52.0 to 54.5 degrees
 (`signoff/ptat_core.toml`, SIGNOFF PASS). At the seven crossings of
-`signoff/crossings.toml` every block row holds. The gate line settles in
-48.1 us at worst there, and start-up takes 74.5 us.
+`signoff/crossings.toml` the loop phase margin is 49.5 to 55.6 degrees,
+least at ff, 1.32 V and 0 C, and start-up takes 74.5 us at worst. Two
+block rows miss on the real bias and stand open. The gate line follows the
+core's own settling after its start overshoot, up to 75.2 us at ff, 1.32 V
+and 0 C, and t_o's change with supply reaches 23.4 %/V at ss, 1.08 V and
+70 C (`doc/design_review.rst`, section 10).
 
 The untrimmed row cannot hold at slow and fast, where the kit's resistor
 and capacitor corners move the frequency by about 1.48 and 0.73. It is
