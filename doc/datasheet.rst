@@ -181,9 +181,9 @@ supply. A range is the spread of the mismatch samples.
      - supply
    * - Steady ramp after a 10 us supply ramp, RAMP empty and charged
      - 100 us
-     - 55.2, 55.3 us
+     - 55.3, 55.2 us
      - 52.6, 52.6 us
-     - 69.9, 70.8 us
+     - 70.8, 69.9 us
      - startup
    * - PTAT loop phase margin
      - 45 deg
@@ -228,7 +228,7 @@ are below. Sections 8 to 10 give their details.
      - 0.10 C
      - 0.015 C
      - 0.006 C
-     - 0.053 C
+     - 0.051 C
      - drift
    * - Sigma over ten samples of the copy path's drift share (model,
        project row ``copy_drift_mismatch``, open)
@@ -248,7 +248,7 @@ are below. Sections 8 to 10 give their details.
      - 3 %
      - -0.57 %
      - -0.50 %
-     - -0.61 %
+     - -0.60 %
      - agreement
    * - Reading at 30, 37 and 45 C with the code that the search found
        (transistors)
@@ -1195,7 +1195,7 @@ whole circuit on transistors at the same points. The results are below.
    * - Model against transistors at 30 C
      - +0.023 %
      - +0.020 %
-     - +0.022 %
+     - +0.021 %
    * - Model against transistors at 45 C
      - -0.025 %
      - -0.023 %
@@ -1203,7 +1203,7 @@ whole circuit on transistors at the same points. The results are below.
    * - Slope from 30 to 45 C, model against transistors (``model_slope``)
      - -0.57 %
      - -0.50 %
-     - -0.61 %
+     - -0.60 %
 
 The model's slope is low by about 0.6 % at every corner, 0.05 C at 45 C,
 because it holds t_o and C_eff at their 37 C values. t_o falls as the

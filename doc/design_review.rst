@@ -1165,8 +1165,11 @@ unless a row says otherwise.
        reading reuses its trim run at 37 C where the corner's supply is
        1.2 V, the model settles with one ramp fewer, the trim mirror's
        carries are read in RANGE 0 alone and the core bench starts one
-       core three times.
-     - CI time and the table of bench CPU times in the README.
+       core three times. The four configurations are signed off side by
+       side.
+     - Not met. The clean-clone CI takes 27.7 minutes and 198 minutes of
+       CPU, since the block benches' new samples outweigh the savings.
+       The README gives the time of each bench.
 
 10.1 Runs of the edge levels
 ----------------------------

@@ -42,15 +42,15 @@ A range is the spread of the mismatch samples.
 | Trimmed error, 30 to 45 C, 1.08 to 1.32 V, nominal and 10 samples (model) | 1.0 C | 0.42 C | 0.33 C | 0.41 C | model |
 | Same, stretch goal (model) | 0.5 C | 0.42 C | 0.33 C | 0.41 C | model |
 | Resolution of a 10 ms reading from 1 Hz, estimate from .noise (model) | 0.05 C rms, stretch | 0.046 C | 0.046 C | 0.047 C | model |
-| Copy path's drift, nominal part (model) | 0.10 C | 0.015 C | 0.006 C | 0.053 C | drift |
+| Copy path's drift, nominal part (model) | 0.10 C | 0.015 C | 0.006 C | 0.051 C | drift |
 | Copy path's drift, sigma over 10 samples (model, project row) | 0.05 C | 0.080 C, open | 0.076 C, open | 0.072 C, open | model |
-| Model's slope from 30 to 45 C against the transistors | 3 % | -0.57 % | -0.50 % | -0.61 % | agreement |
+| Model's slope from 30 to 45 C against the transistors | 3 % | -0.57 % | -0.50 % | -0.60 % | agreement |
 | Untrimmed frequency at 37 C, mid code, 10 samples | within 25 % | -5.4 to +9.2 % | +40 to +61 %, out of reach | -31 to -21 %, out of reach | whole |
 | Trim reach around 25 kHz at 37 C, 10 samples, least | at least 0 % | 46.0 % | 20.2 % | 12.8 % | whole |
 | Trim reach with VREF at 0.495 V (slow) and 0.505 V (fast), 10 samples, least | at least 0 % | | 19.4 % | 11.7 % | whole, `reference.toml` |
 | Supply current at 37 C, mid code (G = 1,576), nominal and 10 samples | 3.0 uA at tt | 2.54 uA, 2.35 to 2.64 uA | 3.33 uA, 3.06 to 3.45 uA | 2.12 uA, 1.97 to 2.20 uA | whole |
 | Supply sensitivity at 37 C | 1 %/V | 0.21 %/V | 0.004 %/V | 0.44 %/V | supply |
-| Steady ramp after a 10 us ramp, RAMP empty / full | 100 us | 55.2 / 55.3 us | 52.6 / 52.6 us | 69.9 / 70.8 us | startup |
+| Steady ramp after a 10 us ramp, RAMP empty / full | 100 us | 55.3 / 55.2 us | 52.6 / 52.6 us | 70.8 / 69.9 us | startup |
 | PTAT loop phase margin | 45 deg | 52.3 deg | 54.5 deg | 52.0 deg | loop |
 | Reading with the code that the search found | 1.0 C | 0.025 C | | | trimmed |
 | Reading at 30 to 45 C after a gain trim | 1.0 C | 0.002 C | 0.020 C | 0.096 C | reading |
@@ -158,8 +158,41 @@ The tests of the measurement scripts run with:
 netlists and the drawn core, runs the tests, runs `signoff run` on
 `signoff/tempsense.toml`, `signoff/ptat_core.toml`,
 `signoff/crossings.toml` and `signoff/reference.toml`, and prints
-`signoff/pending`. In two clean-clone runs on 8 cores with an empty HOME,
-the sign-off step took 1,437 and 1,649 s of wall time and the whole script
-24 and 28 minutes, with about 186 minutes of CPU in all. The model bench's 33 runs take about
-80 s of CPU each. Magic, Netgen and KLayout's Python
+`signoff/pending`. The four configurations are signed off side by side,
+so that the short ones fill the cores that the long one leaves idle. On a
+clean clone on 8 cores with an empty HOME the whole script took 27.7
+minutes, the sign-off step 1,645 s and the run 198 minutes of CPU. That is
+over the 25 minutes aimed at, though within the specification's 30. With
+the configurations in sequence the script took 28.8 minutes and 201
+minutes of CPU. The block benches on the real core with their mismatch
+samples added about 30 minutes of summed run time. The shorter settling of
+the whole-circuit benches cut single runs at tt by 14 to 47 %, but does not
+show in the sums, which the previous revision's CI put at 27.4, 36.0 and
+40.6 minutes for `whole`, `reading` and `model`.
+
+The table below gives each bench's run time summed over its runs, from the
+run with the configurations in sequence, where each run had a core to
+itself. That run had six samples a corner in `relax_osc` and ten in the
+core's start rows, where the present configuration has four and six.
+
+| Configuration | Bench | Runs | Summed run time |
+|---|---|---|---|
+| tempsense | model | 33 | 46.3 min |
+| tempsense | reading | 18 | 37.6 min |
+| tempsense | whole | 31 | 27.4 min |
+| reference | whole | 20 | 20.5 min |
+| tempsense | dac_carry | 90 | 13.8 min |
+| tempsense | relax_osc | 21 | 9.6 min |
+| tempsense | core | 33 | 5.6 min |
+| tempsense | comparator | 30 | 4.8 min |
+| tempsense | agreement | 3 | 4.1 min |
+| tempsense | drift | 3 | 3.8 min |
+| tempsense | flow | 1 | 3.7 min |
+| tempsense | supply | 3 | 3.6 min |
+| crossings | dac_span | 7 | 3.4 min |
+| crossings | relax_osc | 7 | 3.0 min |
+| all others | 10 benches | 33 | 9.9 min |
+| all | | 333 | 197.0 min |
+
+Magic, Netgen and KLayout's Python
 module (`$PYTHON_EXE`) are needed for the drawn core.
