@@ -1167,8 +1167,9 @@ unless a row says otherwise.
        carries are read in RANGE 0 alone and the core bench starts one
        core three times. The four configurations are signed off side by
        side.
-     - Not met. The clean-clone CI takes 27.7 minutes and 198 minutes of
-       CPU, since the block benches' new samples outweigh the savings.
+     - Not met. The clean-clone CI took 27.7 and 26.8 minutes and 198 and
+       189 minutes of CPU in two runs, since the block benches' new
+       samples outweigh the savings.
        The README gives the time of each bench.
 
 10.1 Runs of the edge levels
@@ -1251,13 +1252,47 @@ overshoots to about six times its current within 1 us at fast, rings, and
 settles to 0.1 % only 55.5 us after it first reaches 90 %. The gate line
 follows it, so ``trim_settle`` reads 60.0 us there and 75.2 us at
 fast_cold against 50 us. The whole circuit still settles within the 100 us
-of ``startup``. The fix belongs in the core's start-up path, whose pull on
-VBP should end before the loop overshoots. ``reset_delay_supply`` reads
+of ``startup``. VBP falls from 1.32 V to 0.36 V within 1 us of the
+release at fast, so the start-up path's pull on VBP is the first place to
+look. No change to the core has been tried. ``reset_delay_supply`` reads
 18.4 to 21.6 %/V over the four fast samples and 23.4 %/V at slow_hot against
 20 %/V. t_o is now 0.2 % of the ramp, so this slope adds about 0.04 %/V
 to the frequency's supply sensitivity, against 0.3 %/V in the plan's
-budget. The part of t_o that grows with the supply has not been run apart
-yet.
+budget.
+
+The fast corner's ``relax_osc`` deck was run again with the detector's
+nodes saved, and t_o split at its edges as below. The hold from RAMP
+falling under 50 mV to DET crossing half the supply grows nearly in
+proportion to the supply, from 34.6 to 40.5 ns, because DET charges its 30 fF from a constant current
+mirrored from VBN up to a threshold that follows VDD. The switch's
+discharge and the gates shrink with the supply, by less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Span from the decision, ff, 70 C
+     - 1.08 V
+     - 1.32 V
+   * - RAMP under 50 mV
+     - 6.0 ns
+     - 3.6 ns
+   * - DET over half the supply
+     - 40.6 ns
+     - 44.1 ns
+   * - RSTD under half the supply
+     - 42.3 ns
+     - 44.5 ns
+   * - RAMP's floor, t_o
+     - 42.4 ns
+     - 44.5 ns
+
+A shorter hold was tried in the bench's copy of relax_osc, without
+mismatch (failure 39). It moves the slope of both corners down by the same
+amount, so no size of the hold capacitor serves ff and 1.32 V and ss and
+1.08 V at once, while slow_hot already reads -23.4 %/V. A hold that ends at
+a fixed fraction of its RC, such as DET pulled up through a resistor,
+would not follow the supply, but it would no longer follow the bias
+either. It has not been tried. The row stands open.
 
 10.3 Design failures
 --------------------
@@ -1293,3 +1328,9 @@ yet.
     than on TRIG's runt, and all 18 samples and seven crossings run.
 38. **Gate line settling on the real core.** See section 10.2. The
     stand-in bias rose without overshoot and hid the core's own settling.
+39. **Shorter reset hold.** XCDET drawn 3.2 um square instead of 4.5 um
+    halves the hold. At fast, t_o fell from 44.5 to 28.5 ns and its
+    change with supply from 20.3 to 6.3 %/V, with RAMP's floor unchanged
+    at -2.3 and -3.1 mV. At slow the change went from -5.9 to -31.4 %/V,
+    because the switch's discharge and the gates, which shrink with the
+    supply, then lead. The schematic keeps 4.5 um.

@@ -159,12 +159,12 @@ netlists and the drawn core, runs the tests, runs `signoff run` on
 `signoff/tempsense.toml`, `signoff/ptat_core.toml`,
 `signoff/crossings.toml` and `signoff/reference.toml`, and prints
 `signoff/pending`. The four configurations are signed off side by side,
-so that the short ones fill the cores that the long one leaves idle. On a
-clean clone on 8 cores with an empty HOME the whole script took 27.7
-minutes, the sign-off step 1,645 s and the run 198 minutes of CPU. That is
-over the 25 minutes aimed at, though within the specification's 30. With
-the configurations in sequence the script took 28.8 minutes and 201
-minutes of CPU. The block benches on the real core with their mismatch
+so that the short ones fill the cores that the long one leaves idle. In
+two clean-clone runs on 8 cores with an empty HOME the whole script took
+27.7 and 26.8 minutes, the sign-off step 1,645 and 1,593 s, and the runs
+198 and 189 minutes of CPU. That is over the 25 minutes aimed at, though
+within the specification's 30. With the configurations in sequence the
+script took 28.8 minutes and 201 minutes of CPU. The block benches on the real core with their mismatch
 samples added about 30 minutes of summed run time. The shorter settling of
 the whole-circuit benches cut single runs at tt by 14 to 47 %, but does not
 show in the sums, which the previous revision's CI put at 27.4, 36.0 and
