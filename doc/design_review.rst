@@ -1254,7 +1254,11 @@ follows it, so ``trim_settle`` reads 60.0 us there and 75.2 us at
 fast_cold against 50 us. The whole circuit still settles within the 100 us
 of ``startup``. VBP falls from 1.32 V to 0.36 V within 1 us of the
 release at fast, so the start-up path's pull on VBP is the first place to
-look. No change to the core has been tried. ``reset_delay_supply`` reads
+look. In a trial on the bench's copy of the extracted netlist at fast, the
+pull device (MS5, 0.5 um wide) drawn 10 um long instead of 1 um cut the
+overshoot to 3.05 times and settled IOUT in 44.7 us, and 4 um long gave
+5.2 times and 54.0 us. Whether the core then starts at every corner has
+not been run, and the drawn core is unchanged. ``reset_delay_supply`` reads
 18.4 to 21.6 %/V over the four fast samples and 23.4 %/V at slow_hot against
 20 %/V. t_o is now 0.2 % of the ramp, so this slope adds about 0.04 %/V
 to the frequency's supply sensitivity, against 0.3 %/V in the plan's
