@@ -1257,8 +1257,8 @@ release at fast, so the start-up path's pull on VBP is the first place to
 look. In a trial on the bench's copy of the extracted netlist at fast, the
 pull device (MS5, 0.5 um wide) drawn 10 um long instead of 1 um cut the
 overshoot to 3.05 times and settled IOUT in 44.7 us, and 4 um long gave
-5.2 times and 54.0 us. Whether the core then starts at every corner has
-not been run, and the drawn core is unchanged. ``reset_delay_supply`` reads
+5.2 times and 54.0 us. The 10 um device was then drawn (failure 40), and
+the drawn core is unchanged since. ``reset_delay_supply`` reads
 18.4 to 21.6 %/V over the four fast samples and 23.4 %/V at slow_hot against
 20 %/V. t_o is now 0.2 % of the ramp, so this slope adds about 0.04 %/V
 to the frequency's supply sensitivity, against 0.3 %/V in the plan's
@@ -1338,3 +1338,10 @@ either. It has not been tried. The row stands open.
     at -2.3 and -3.1 mV. At slow the change went from -5.9 to -31.4 %/V,
     because the switch's discharge and the gates, which shrink with the
     supply, then lead. The schematic keeps 4.5 um.
+40. **Weaker start-up pull.** MS5 drawn 0.5 um by 10 um instead of 1 um
+    passed DRC and LVS at the same area. ``trim_settle`` fell to 44.9 us
+    at fast and 33.8 us at tt, but stayed over 50 us at fast_cold
+    (56.1 us) and slow_rc_wcs_cold (50.6 us). The core bench's operating
+    point at tt and at one tt sample then failed in every stepping method,
+    and start-up slowed to 90.8 us at fast_cold against 74.5 us and to
+    66.1 us at slow against 52.6 us. The 1 um device stays.
