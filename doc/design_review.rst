@@ -1342,6 +1342,6 @@ either. It has not been tried. The row stands open.
     passed DRC and LVS at the same area. ``trim_settle`` fell to 44.9 us
     at fast and 33.8 us at tt, but stayed over 50 us at fast_cold
     (56.1 us) and slow_rc_wcs_cold (50.6 us). The core bench's operating
-    point at tt and at one tt sample then failed in every stepping method,
-    and start-up slowed to 90.8 us at fast_cold against 74.5 us and to
-    66.1 us at slow against 52.6 us. The 1 um device stays.
+    point at tt and at one tt sample then failed in every stepping method.
+    Start-up took 90.8 us at fast_cold, where the worst crossing had been
+    74.5 us, and 66.1 us at slow against 52.6 us. The 1 um device stays.
