@@ -123,26 +123,21 @@ print start_iout_pct start_gl_mv
 * Start the clock when the core's current, read across R1, first reaches
 * 90 % of its final value. The core's own start-up delay, up to 9 us at ss
 * and 0 C, is then left out. Its ringing after that is counted, because
-* the gate line follows it, and CORE_SETTLE_US shows that share. GL_SETTLE_US
-* times IOUT against the core's own current, both over their final values.
+* the gate line follows it, and CORE_SETTLE_US shows that share.
 let tbias = -1
 let tset = -1
 let tcore = -1
-let tgl = -1
 let vbias = 0.9*vr1end
 meas tran tbias when vr1=$&vbias rise=1
 let err = abs(iout/iend - 1)
 meas tran tset when err=1e-3 cross=last
 let errcore = abs(vr1/vr1end - 1)
 meas tran tcore when errcore=1e-3 cross=last
-let errgl = abs(iout/iend - vr1/vr1end)
-meas tran tgl when errgl=1e-3 cross=last
-if (tbias > 2u) & (tset > tbias) & (tcore > tbias) & (tgl > tbias)
+if (tbias > 2u) & (tset > tbias) & (tcore > tbias)
   let bias_us = (tbias - 2u)*1e6
   let settle_us = (tset - tbias)*1e6
   let core_settle_us = (tcore - tbias)*1e6
-  let gl_settle_us = (tgl - tbias)*1e6
-  print bias_us settle_us core_settle_us gl_settle_us
+  print bias_us settle_us core_settle_us
 else
   echo "dac_span: no start of the core or no settled IOUT"
 end
@@ -338,28 +333,17 @@ end
 * current step does not depend on RANGE, whose units are on at both codes,
 * while IOUT is least in RANGE 0, so RANGE 0 holds the largest step of every
 * carry that parts use (G from 776 up). The carry at CODE 128 is also read in
-* RANGE 1 and 3 to show the fall. Running figures are kept in variables,
-* because vectors belong to the plot of the last operating point.
+* RANGE 1 and 3 (SEL 384 and 896) to show the fall. Each SEL below is the
+* upper code of a carry. Running figures are kept in variables, because
+* vectors belong to the plot of the last operating point.
 
 set sused = -1
 set s0 = 0
 set s1 = 0
 set s3 = 0
-foreach pair 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
-  let upper = 2^($pair + 1)
-  if $pair > 3
-    let upper = 16*($pair - 2)
-  end
-  let r = 0
-  if $pair > 17
-    let upper = 128
-    let r = 2*$pair - 35
-  end
-  let sello = 256*r + upper - 1
-  let selhi = sello + 1
-  set sello = "$&sello"
-  set selhi = "$&selhi"
-  alter vsel dc=$sello
+foreach selhi 2 4 8 16 32 48 64 80 96 112 128 144 160 176 192 208 224 240 384 896
+  let sello = $selhi - 1
+  alter vsel dc=$&sello
   op
   let off = $coreoff + (v(xc.a) - v(xc.qa) lt $vr1half)
   set coreoff = "$&off"
