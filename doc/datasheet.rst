@@ -205,6 +205,11 @@ supply. A range is the spread of the mismatch samples.
      - 0.21 C
      - reading
 
+In the start-up row, steady means that every later ramp period is within
+0.1 % of the final one. The 100 us limit is counted from the supply
+reaching its level. The figures in this table are counted from the start
+of the 10 us ramp, so they include the ramp.
+
 The rows judged on the model, the trimmed part and the trim search's logic
 are below. Sections 8 to 10 give their details.
 
@@ -1374,9 +1379,9 @@ extracted core.
    * - Bank decoder at the seven crossings
      - 0.06 units at most
      - held (``trim_banks``)
-   * - Start-up at the three 0 C crossings
+   * - Start-up at the three 0 C crossings, from the start of the ramp
      - 74.5 us at worst
-     - held (``startup_cold``)
+     - held with the bench's sources (``startup_cold``), see below
    * - t_o at the seven crossings
      - 23.7 to 66.3 ns
      - held (``reset_delay``)
@@ -1387,6 +1392,16 @@ extracted core.
    * - TRIG margin over the set gate's threshold
      - 306 mV at least
      - held at ff, 1.08 V and 70 C (``trig_latch_margin``)
+
+The start-up figure of 74.5 us holds with the bench's sources, counted
+from the start of the ramp, and is reached at ss, 1.08 V and 0 C with rc
+wcs. At ff, 1.32 V and 0 C the steady time is 72.5 us, and the first
+period counted as steady is 0.095 % from the final one, on the 0.1 %
+tolerance (``signoff sim`` of ``startup`` at fast_cold, extracted core,
+other blocks schematic). Another source or a mismatch sample there can
+move the steady time one ramp period, 32.7 us, later. That is 95.2 us
+after the supply reaches its level, still within 100 us. The bench runs
+no mismatch sample at the crossings.
 
 12. Verification
 ================

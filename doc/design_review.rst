@@ -1343,5 +1343,9 @@ either. It has not been tried. The row stands open.
     at fast and 33.8 us at tt, but stayed over 50 us at fast_cold
     (56.1 us) and slow_rc_wcs_cold (50.6 us). The core bench's operating
     point at tt and at one tt sample then failed in every stepping method.
-    Start-up took 90.8 us at fast_cold, where the worst crossing had been
-    74.5 us, and 66.1 us at slow against 52.6 us. The 1 um device stays.
+    Start-up took 90.8 us at fast_cold against 72.5 us, and 66.1 us at
+    slow against 52.6 us. The 1 um device stays.
+41. **Start-up claim on the tolerance edge.** At ff, 1.32 V and 0 C the
+    first steady period is 0.095 % from the final one, so another source
+    can add one ramp period. The datasheet defines steady and narrows the
+    claim.

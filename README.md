@@ -93,7 +93,11 @@ The drawn core has no DRC violation, matches its schematic in LVS, takes
 17,469 um2 and holds a loop phase margin of 52.0 to 54.5 degrees
 (`signoff/ptat_core.toml`, SIGNOFF PASS). At the seven crossings of
 `signoff/crossings.toml` the loop phase margin is 49.5 to 55.6 degrees,
-least at ff, 1.32 V and 0 C, and start-up takes 74.5 us at worst. Two
+least at ff, 1.32 V and 0 C. Start-up takes 74.5 us at worst with the
+bench's sources, counted from the start of the ramp. At ff, 1.32 V and 0 C
+the first steady period lies on the 0.1 % tolerance, so another source or a
+mismatch sample can move the steady time one ramp period later, still
+within 100 us of the supply reaching its level (datasheet, section 11). Two
 block rows miss on the real bias and stand open. The gate line follows the
 core's own settling after its start overshoot, up to 75.2 us at ff, 1.32 V
 and 0 C, and t_o's change with supply reaches 23.4 %/V at ss, 1.08 V and
